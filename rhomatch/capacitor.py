@@ -1,0 +1,64 @@
+"""Rows of equal square cap_cmim units."""
+
+from dataclasses import dataclass, field
+
+from .kit import rule, snap, um
+from .patterns import DUMMY, check_row
+
+
+class CapacitorError(ValueError):
+    pass
+
+
+@dataclass
+class CapUnit:
+    index: int
+    group: str
+    left: float
+    bottom: float
+    side: float
+    instance: object = field(repr=False, default=None)
+
+    @property
+    def x(self):
+        return self.left + self.side / 2
+
+    @property
+    def y(self):
+        return self.bottom + self.side / 2
+
+
+class CapacitorRow:
+    """Square cap_cmim units side by side in the order of a checked sequence.
+
+    The bottom plate is Metal5 and the top plate TopMetal1, as the PCell draws them.
+    """
+
+    def __init__(self, kit, sequence, side, pitch, left=0.0, bottom=0.0):
+        check_row(sequence)
+        if side < rule("Mim_a"):
+            raise CapacitorError(f"cap_cmim side {side} is below the kit's minimum {rule('Mim_a')}")
+        plate = side + 2 * rule("Mim_c")
+        if pitch < plate + rule("Mn_b"):
+            raise CapacitorError(f"pitch {pitch} leaves the Metal5 plates closer than the kit allows")
+        self.kit = kit
+        self.sequence = list(sequence)
+        self.side = snap(side)
+        self.pitch = snap(pitch)
+        cell = kit.pcell("cmim", w=um(side), l=um(side))
+        self.units = []
+        for index, group in enumerate(sequence):
+            x = snap(left + index * self.pitch)
+            instance = kit.place(cell, x, bottom)
+            self.units.append(CapUnit(index, group, x, bottom, self.side, instance))
+
+    def of(self, group):
+        return [unit for unit in self.units if unit.group == group]
+
+    @property
+    def dummies(self):
+        return self.of(DUMMY)
+
+    @property
+    def plate_margin(self):
+        return rule("Mim_c")

@@ -1,0 +1,143 @@
+"""Access to the IHP SG13G2 kit: PCell library, layer names and rule values."""
+
+import json
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+KIT_NAME = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+PCELL_LIBRARY = "SG13_dev"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / KIT_NAME
+    if not path.is_dir():
+        raise KitError(f"kit {KIT_NAME} not found under {root}")
+    return path
+
+
+def klayout_dir():
+    return kit_root() / "libs.tech" / "klayout"
+
+
+@lru_cache(maxsize=None)
+def layer_table():
+    """Map 'Layer.purpose' names to (layer, datatype), read from the kit's .lyp file."""
+    text = (klayout_dir() / "tech" / f"{TECHNOLOGY}.lyp").read_text()
+    table = {}
+    for match in re.finditer(r"<name>([^<]+)</name>\s*<source>(\d+)/(\d+)", text):
+        table.setdefault(match.group(1).strip(), (int(match.group(2)), int(match.group(3))))
+    if not table:
+        raise KitError("no layers read from the kit's layer properties")
+    return table
+
+
+def layer_number(name):
+    """(layer, datatype) of 'Metal1' (drawing) or 'Metal1.pin'."""
+    key = name if "." in name else f"{name}.drawing"
+    try:
+        return layer_table()[key]
+    except KeyError:
+        raise KitError(f"the kit has no layer {key}") from None
+
+
+@lru_cache(maxsize=None)
+def tech_params():
+    path = klayout_dir() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+    return json.loads(path.read_text())["techParams"]
+
+
+def rule(name):
+    """A rule value in um from the kit's technology parameters, such as 'Mn_b'."""
+    try:
+        return float(tech_params()[name])
+    except KeyError:
+        raise KitError(f"the kit has no rule {name}") from None
+
+
+def grid():
+    return rule("grid")
+
+
+def snap(value):
+    step = grid()
+    return round(round(value / step) * step, 6)
+
+
+def um(value):
+    """A length in um as the string form that the kit's PCells take."""
+    return f"{snap(value):g}u"
+
+
+class Kit:
+    """A layout in the sg13g2 technology with the SG13_dev PCells loaded."""
+
+    def __init__(self, top_name):
+        import klayout.db as db
+
+        self.db = db
+        self.layout = db.Layout()
+        self.layout.technology_name = TECHNOLOGY
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(top_name)
+        self.library = db.Library.library_by_name(PCELL_LIBRARY, TECHNOLOGY)
+        if self.library is None:
+            raise KitError(
+                f"PCell library {PCELL_LIBRARY} is not loaded; run under klayout -zz -r "
+                f"with KLAYOUT_PATH={klayout_dir()}")
+        self._variants = {}
+
+    def layer(self, name):
+        number, datatype = layer_number(name)
+        return self.layout.layer(number, datatype)
+
+    def pcell(self, name, **params):
+        """A PCell variant of the kit. Lengths go in as strings ('2u'); counts stay integers."""
+        values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
+        key = (name, tuple(sorted(values.items())))
+        if key not in self._variants:
+            declaration = self.library.layout().pcell_declaration(name)
+            if declaration is None:
+                raise KitError(f"{PCELL_LIBRARY} has no PCell {name}")
+            known = {p.name for p in declaration.get_parameters()}
+            unknown = set(values) - known
+            if unknown:
+                raise KitError(f"PCell {name} has no parameter {', '.join(sorted(unknown))}")
+            cell_index = self.layout.add_pcell_variant(self.library, declaration.id(), values)
+            self._variants[key] = self.layout.cell(cell_index)
+        return self._variants[key]
+
+    def place(self, cell, x, y, parent=None):
+        """Place cell with its origin at (x, y) um, unrotated."""
+        parent = parent or self.top
+        trans = self.db.DCplxTrans(1.0, 0, False, x, y)
+        return parent.insert(self.db.DCellInstArray(cell.cell_index(), trans))
+
+    def shapes_of(self, cell, name):
+        """Region (um) of a layer in a cell, hierarchy flattened."""
+        region = self.db.Region(cell.begin_shapes_rec(self.layer(name)))
+        return region
+
+    def box(self, name, left, bottom, right, top, cell=None):
+        cell = cell or self.top
+        cell.shapes(self.layer(name)).insert(
+            self.db.DBox(snap(left), snap(bottom), snap(right), snap(top)))
+
+    def label(self, name, text, x, y, cell=None):
+        cell = cell or self.top
+        cell.shapes(self.layer(name)).insert(self.db.DText(text, self.db.DTrans(snap(x), snap(y))))
+
+    def write(self, path):
+        Path(path).parent.mkdir(parents=True, exist_ok=True)
+        options = self.db.SaveLayoutOptions()
+        options.write_context_info = False
+        self.layout.write(str(path), options)

@@ -1,0 +1,55 @@
+"""The one parameter file that the schematic, the layout and the benches read."""
+
+import os
+import tomllib
+from pathlib import Path
+
+DEFAULT = Path(__file__).resolve().parent.parent / "params" / "tia.toml"
+
+# key: (kind, least value)
+SCHEMA = {
+    "feedback": {
+        "rf_unit_w_um": (float, 1.0),
+        "rf_unit_l_um": (float, 0.5),
+        "rf_units": (int, 1),
+        "rf_dummies": (int, 1),
+        "cf_unit_um": (float, 1.14),
+        "cf_units": (int, 1),
+        "cf_dummies": (int, 1),
+    },
+}
+
+
+class ParamError(ValueError):
+    pass
+
+
+def path():
+    return Path(os.environ.get("RHOMATCH_PARAMS", DEFAULT))
+
+
+def load(file=None):
+    """Read and check the parameter file; every key of SCHEMA must be there."""
+    file = Path(file) if file else path()
+    try:
+        text = file.read_text()
+    except FileNotFoundError:
+        raise ParamError(f"parameter file {file} is missing") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise ParamError(f"parameter file {file} can't be read: {error}") from None
+    for section, keys in SCHEMA.items():
+        if section not in data:
+            raise ParamError(f"parameter file {file} has no [{section}] table")
+        for key, (kind, least) in keys.items():
+            if key not in data[section]:
+                raise ParamError(f"parameter file {file} has no {section}.{key}")
+            value = data[section][key]
+            if kind is int and (isinstance(value, bool) or not isinstance(value, int)):
+                raise ParamError(f"{section}.{key} in {file} must be a whole number, got {value!r}")
+            if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float))):
+                raise ParamError(f"{section}.{key} in {file} must be a number, got {value!r}")
+            if value < least:
+                raise ParamError(f"{section}.{key} in {file} is {value}, below {least}")
+    return data

@@ -1,0 +1,119 @@
+"""Unit sequences for matched arrays: interleaved rows with dummies, and their centroids."""
+
+from fractions import Fraction
+from itertools import permutations
+
+DUMMY = "D"
+
+
+class PatternError(ValueError):
+    pass
+
+
+def centroid(sequence, group):
+    """Mean position of a group's units in a row, as an exact fraction."""
+    places = [i for i, name in enumerate(sequence) if name == group]
+    if not places:
+        raise PatternError(f"group {group!r} has no unit in {''.join(sequence)}")
+    return Fraction(sum(places), len(places))
+
+
+def centroid_2d(places):
+    """Mean (x, y) of a list of unit positions."""
+    if not places:
+        raise PatternError("no unit positions given")
+    return (Fraction(sum(p[0] for p in places), len(places)),
+            Fraction(sum(p[1] for p in places), len(places)))
+
+
+def groups_of(sequence):
+    return sorted({name for name in sequence if name != DUMMY})
+
+
+def _second_moment_spread(sequence):
+    centre = Fraction(len(sequence) - 1, 2)
+    moments = []
+    for group in groups_of(sequence):
+        places = [i for i, name in enumerate(sequence) if name == group]
+        moments.append(sum((p - centre) ** 2 for p in places) / len(places))
+    return max(moments) - min(moments)
+
+
+def _best_half(counts):
+    """Arrangement of the left half with the least spread of second moments.
+
+    Ties go to the first arrangement found, so the group named first sits outermost.
+    """
+    pool = [name for name in counts for _ in range(counts[name])]
+    if len(pool) > 10:
+        raise PatternError(f"{2 * len(pool)} units are more than this row generator arranges")
+    best = None
+    seen = set()
+    for half in permutations(pool):
+        if half in seen:
+            continue
+        seen.add(half)
+        score = _second_moment_spread(list(half) + list(reversed(half)))
+        if best is None or score < best[0]:
+            best = (score, half)
+    return list(best[1])
+
+
+def common_centroid_row(counts, dummies=1):
+    """A symmetric row such as D A B B A A B B A D for counts {'A': 4, 'B': 4}.
+
+    The row reads the same from both ends, so every group's centroid sits at the row's
+    centre. That needs an even count in every group but at most one, whose odd unit
+    takes the middle.
+    """
+    if not counts:
+        raise PatternError("no groups given")
+    for name, count in counts.items():
+        if name == DUMMY:
+            raise PatternError(f"{DUMMY!r} is reserved for dummies")
+        if not isinstance(count, int) or count < 1:
+            raise PatternError(f"group {name!r} needs a whole number of units, got {count!r}")
+    if dummies < 1:
+        raise PatternError("a matched row needs a dummy at each end")
+    odd = sorted(name for name, count in counts.items() if count % 2)
+    if len(odd) > 1:
+        raise PatternError(
+            f"odd split: groups {', '.join(odd)} have odd unit counts, so no row has one centroid")
+    half = _best_half({name: count // 2 for name, count in counts.items()})
+    middle = odd[:1]
+    row = half + middle + list(reversed(half))
+    sequence = [DUMMY] * dummies + row + [DUMMY] * dummies
+    check_row(sequence)
+    return sequence
+
+
+def check_row(sequence):
+    """Refuse a row without a dummy at each end or with groups of different centroids."""
+    if len(sequence) < 3:
+        raise PatternError("a matched row needs at least one unit between two dummies")
+    if sequence[0] != DUMMY or sequence[-1] != DUMMY:
+        raise PatternError(f"missing dummy: row {''.join(sequence)} must start and end with {DUMMY}")
+    groups = groups_of(sequence)
+    if not groups:
+        raise PatternError("the row holds dummies only")
+    centres = {group: centroid(sequence, group) for group in groups}
+    if len(set(centres.values())) > 1:
+        listing = ", ".join(f"{g} at {float(c):g}" for g, c in centres.items())
+        raise PatternError(f"groups do not share a centroid: {listing}")
+    return centres[groups[0]]
+
+
+def series_chain(sequence, group):
+    """Order in which a group's units are joined in series, left to right.
+
+    Consecutive units are joined alternately at the top and the bottom, so the chain
+    starts and ends at a bottom terminal when the count is even.
+    """
+    places = [i for i, name in enumerate(sequence) if name == group]
+    links = []
+    for k in range(len(places) - 1):
+        side = "top" if k % 2 == 0 else "bottom"
+        links.append((places[k], places[k + 1], side))
+    start = (places[0], "bottom")
+    end = (places[-1], "bottom" if len(places) % 2 == 0 else "top")
+    return start, links, end

@@ -1,0 +1,114 @@
+"""Segmented rppd arrays: every resistor a whole number of equal units."""
+
+import re
+from dataclasses import dataclass, field
+
+from .kit import kit_root, snap, um
+from .patterns import DUMMY, check_row
+
+# head pads of the rppd PCell, measured from the body's ends
+PAD_INSET = 0.13
+PAD_HEIGHT = 0.30
+
+
+class ResistorError(ValueError):
+    pass
+
+
+def _model_text(name):
+    return (kit_root() / "libs.tech" / "ngspice" / "models" / name).read_text()
+
+
+def rppd_model(corner="typ"):
+    """Sheet resistance, width offset and end resistance of rppd from the kit's model files."""
+    corners = _model_text("cornerRES.lib")
+    section = re.search(rf"\.LIB res_{corner}\b(.*?)\.ENDL", corners, re.S)
+    if not section:
+        raise ResistorError(f"cornerRES.lib has no section res_{corner}")
+    rsh = re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", section.group(1))
+    model = _model_text("resistors_mod.lib")
+    body = re.search(r"\.subckt rppd\b(.*?)\.ends rppd", model, re.S)
+    if not rsh or not body:
+        raise ResistorError("rppd's sheet resistance or model not found in the kit")
+    text = body.group(1)
+    weff = re.search(r"weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", text)
+    xw = re.search(r"^\+xw\s*=\s*([0-9.eE+-]+)", text, re.M)
+    rzspec = re.search(r"rzspec\s*=\s*([0-9.eE+-]+)", text)
+    if not (weff and xw and rzspec):
+        raise ResistorError("rppd's width offset or end resistance not found in the kit")
+    return {
+        "rsh": float(rsh.group(1)),
+        "dw_um": float(weff.group(1)) * 1e6 + float(xw.group(1)),
+        "end_ohm_um": float(rzspec.group(1)) * 1e6,
+    }
+
+
+def rppd_ohms(w_um, l_um, corner="typ"):
+    """Hand value of one straight rppd: sheet resistance times squares plus both ends."""
+    model = rppd_model(corner)
+    return model["rsh"] * l_um / (w_um + model["dw_um"]) + 2 * model["end_ohm_um"] / w_um
+
+
+def whole_units(value, unit_value, tolerance=1e-6):
+    """The number of equal units that make value; anything else is refused."""
+    count = value / unit_value
+    if round(count) < 1 or abs(count - round(count)) > tolerance * max(1.0, count):
+        raise ResistorError(f"{value:g} is not a whole number of {unit_value:g} units")
+    return int(round(count))
+
+
+@dataclass
+class Unit:
+    index: int
+    group: str
+    left: float
+    bottom: float
+    width: float
+    length: float
+    instance: object = field(repr=False, default=None)
+
+    @property
+    def x(self):
+        return self.left + self.width / 2
+
+    def pad_y(self, side):
+        if side == "bottom":
+            return self.bottom - PAD_INSET - PAD_HEIGHT / 2
+        if side == "top":
+            return self.bottom + self.length + PAD_INSET + PAD_HEIGHT / 2
+        raise ResistorError(f"a resistor unit has no side {side!r}")
+
+
+class ResistorRow:
+    """Equal vertical rppd units side by side, in the order of a checked sequence."""
+
+    def __init__(self, kit, sequence, width, length, gap, left=0.0, bottom=0.0):
+        check_row(sequence)
+        if width < 1.0:
+            raise ResistorError(f"matched rppd units need a width of at least 1 um, got {width}")
+        self.kit = kit
+        self.sequence = list(sequence)
+        self.width = snap(width)
+        self.length = snap(length)
+        self.pitch = snap(width + gap)
+        cell = kit.pcell("rppd", w=um(width), l=um(length), b=0, ps="0.18u")
+        self.units = []
+        for index, group in enumerate(sequence):
+            x = snap(left + index * self.pitch)
+            instance = kit.place(cell, x, bottom)
+            self.units.append(Unit(index, group, x, bottom, self.width, self.length, instance))
+
+    def of(self, group):
+        return [unit for unit in self.units if unit.group == group]
+
+    @property
+    def dummies(self):
+        return self.of(DUMMY)
+
+    @property
+    def left(self):
+        return self.units[0].left
+
+    @property
+    def right(self):
+        return self.units[-1].left + self.width
