@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rhomatch import params, route  # noqa: E402
 from rhomatch.capacitor import CapacitorRow  # noqa: E402
-from rhomatch.kit import Kit  # noqa: E402
+from rhomatch.kit import Kit, rule  # noqa: E402
 from rhomatch.patterns import common_centroid_row, series_chain  # noqa: E402
 from rhomatch.resistor import ResistorRow  # noqa: E402
 
@@ -38,17 +38,17 @@ for unit in res.units:
 
 # series links on Metal2 tracks, nested so that none cross
 chains = {half: series_chain(res_sequence, half) for half in HALVES}
+spans = {}
 for side, direction in (("top", 1), ("bottom", -1)):
     links = [(a, b) for half in HALVES for a, b, s in chains[half][1] if s == side]
-    spans = [(res.units[a].x, res.units[b].x) for a, b in links]
+    spans[side] = [(res.units[a].x, res.units[b].x) for a, b in links]
     pad_y = res.units[0].pad_y(side)
-    for (a, b), depth in zip(links, route.nesting_depths(spans)):
+    for (a, b), depth in zip(links, route.nesting_depths(spans[side])):
         y = pad_y + direction * TRACK_STEP * (depth + 1)
         route.path(kit, "Metal2", [(res.units[a].x, pad_y), (res.units[a].x, y),
                                    (res.units[b].x, y), (res.units[b].x, pad_y)], STRAP)
-    bottom_spans = spans if side == "bottom" else None
 res_track_floor = res.units[0].pad_y("bottom") - TRACK_STEP * (
-    1 + max(route.nesting_depths(bottom_spans)))
+    1 + max(route.nesting_depths(spans["bottom"])))
 
 # chain ends are the ports: input at the start, output at the end
 ends = {}
@@ -57,34 +57,34 @@ for half in HALVES:
     if last_side != "bottom":
         raise SystemExit(f"{CELL}: an odd unit count leaves the end of {half} at the top")
     for place in (first, last):
-        if not route.clear_of(res.units[place].x, bottom_spans):
+        if not route.clear_of(res.units[place].x, spans["bottom"]):
             raise SystemExit(f"{CELL}: the port strap of unit {place} would cross a link")
     ends[half] = (res.units[first].x, res.units[last].x)
 
 # feedback capacitors, one row under the resistors and centred on them
 cap_sequence = common_centroid_row({half: value["cf_units"] for half in HALVES},
                                    dummies=value["cf_dummies"])
-side = value["cf_unit_um"]
-cap_width = (len(cap_sequence) - 1) * CAP_PITCH + side
+cap_side = value["cf_unit_um"]
+cap_width = (len(cap_sequence) - 1) * CAP_PITCH + cap_side
 centre = (res.left + res.right) / 2
 outer_y = res_track_floor - 1.5 * TRACK_STEP
 inner_y = outer_y - TRACK_STEP
 stack_y = inner_y - 1.4
 cap_top = stack_y - STACK_RISE
-caps = CapacitorRow(kit, cap_sequence, side, CAP_PITCH, left=centre - cap_width / 2,
-                    bottom=cap_top - side)
+caps = CapacitorRow(kit, cap_sequence, cap_side, CAP_PITCH, left=centre - cap_width / 2,
+                    bottom=cap_top - cap_side)
 margin = caps.plate_margin
 
 # each unit: top plate up to a TopMetal1 stack on the left, bottom plate to a Metal5 stack on
 # the right, both ending on Metal3
-tm1 = 1.64
+tab = rule("TM1_a")
 for unit in caps.units:
     top_x = unit.x - 0.9
     bottom_x = unit.x + 0.9
-    plate_top = unit.bottom + side + margin
+    plate_top = unit.bottom + cap_side + margin
     # the tab covers the PCell's whole top plate, which alone is narrower than TM1.a
-    plate = side / 2 - 0.27
-    kit.box("TopMetal1", top_x - tm1 / 2, unit.y - plate, unit.x + plate, stack_y)
+    plate = cap_side / 2 - 0.27
+    kit.box("TopMetal1", top_x - tab / 2, unit.y - plate, unit.x + plate, stack_y)
     kit.box("Metal5", bottom_x - 0.35, plate_top - 0.1, bottom_x + 0.35, stack_y)
     route.via(kit, "Metal3", "TopMetal1", top_x, stack_y)
     route.via(kit, "Metal3", "Metal5", bottom_x, stack_y)
@@ -131,7 +131,7 @@ for half in HALVES:
 rail_top = caps.units[0].bottom - margin - 1.5
 rail_bottom = rail_top - TAP_HEIGHT
 left = min(res.left, caps.units[0].left - margin) - 0.5
-right = max(res.right, caps.units[-1].left + side + margin) + 0.5
+right = max(res.right, caps.units[-1].left + cap_side + margin) + 0.5
 tap = kit.pcell("ptap1", w=f"{right - left:.3f}u", l=f"{TAP_HEIGHT}u")
 kit.place(tap, left, rail_bottom)
 route.pin(kit, "Metal1", "vss", left + 0.3, rail_bottom + 0.15, right - 0.3, rail_top - 0.15)
@@ -144,7 +144,7 @@ for unit in res.dummies:
 # capacitor dummies: both plates joined on Metal3, then to the rail
 for unit in caps.dummies:
     outward = -1 if unit.x < centre else 1
-    x_out = unit.x + outward * (side / 2 + margin + 1.0)
+    x_out = unit.x + outward * (cap_side / 2 + margin + 1.0)
     t = unit.terminals
     route.strap(kit, "Metal3", (min(t["in"], t["out"], x_out), stack_y),
                 (max(t["in"], t["out"], x_out), stack_y), STRAP)

@@ -1,0 +1,249 @@
+Design review
+=============
+
+The TIA was reviewed against its plan before any of it was drawn. Every finding
+changed the plan and none of them eased a limit. This page keeps the findings
+together with the test or run that covers each one. A finding stays open until
+its test exists and passes.
+
+First review
+------------
+
+The first review covered ordinary operation, limits and mode changes, and the
+budgets. Its findings are numbered as in "Design review of the plan".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Input width taken from a gm/ID window of 12 to 15
+     - high
+     - At 0.75 mA the window asks for 64 um to 96 um. The gate-drain overlap of
+       the input device (26 fF at 64 um) sits across Rf, and ss_hot drops to
+       0.81 GHz at 64 um and 0.61 GHz at 96 um before layout. A quarter of
+       64 um is 16 um, which is faster (1.07 GHz to 1.15 GHz), so the
+       quarter-width fault would pass.
+     - The width comes from a bandwidth sweep at ss_hot, which peaks between
+       16 um and 24 um (gm/ID 7 to 9). The overlap is counted as part of Cf.
+     - Sizing tests (the sized point reaches 0.9 GHz at ss_hot, a quarter of
+       its width falls clearly below 700 MHz) and the input_pair_quarter fault
+       on spec:bandwidth. Not built yet, listed in signoff/pending
+       (``rhomatch:sizing_tests``, ``rhomatch:fault:input_pair_quarter``).
+   * - 2
+     - Spec faults planted in the layout alone
+     - high
+     - Halving the feedback units in the layout makes the extracted netlist
+       differ from the schematic. signoff refuses such a netlist with an
+       error, and an error is not a catch, so spec:transimpedance never goes
+       from pass to fail.
+     - Both spec faults patch the sizing parameter file that the schematic,
+       the layout and the benches read. Their build remakes the netlists, the
+       GDS and the extraction.
+     - The input_pair_quarter and feedback_half_units faults, each shown to
+       fail its row. Not built yet, listed in signoff/pending
+       (``rhomatch:fault:input_pair_quarter``, ``rhomatch:fault:feedback_half_units``).
+   * - 3
+     - Rf of about 4 kohm is too small
+     - high
+     - With ss transistors, bcs passives, 125 C and 1.08 V the loop gain is
+       lowest and rppd is at its low sheet resistance. A 4.0 kohm Rf then gives
+       2.81 kohm to 3.07 kohm of Zt, and ff_cold gives 3.21 kohm rather than
+       3.3 kohm.
+     - Rf is sized at that crossing with the end resistance of rppd (35 ohm per
+       end) and its temperature coefficient, which gives about 4.3 kohm at tt.
+       The crossing is kept as the lock corner ss_lowr_hot.
+     - Corner ss_lowr_hot of the transimpedance row. The corner is in the lock.
+       The row is not built yet, listed in signoff/pending
+       (``tia:spec:transimpedance``).
+   * - 4
+     - Extraction with capacitance only
+     - medium
+     - A netlist with capacitance alone has the schematic's DC point, so the
+       systematic offset, pair offset, mirror ratio and resistor ratio rows
+       read zero whatever the layout. A 3 ohm longer ground return on one half
+       moves Vod by several millivolts at ff_hot (see case 1 below).
+     - Extraction with wire resistance, by klayout-pex in RC mode or by Magic
+       with ``parasitics = "rc"``, with a pending row starting with 'tool:'
+       where one of them fails.
+     - The feedback cell is already extracted with ``parasitics = "rc"``. The
+       ground_strap fault (spec:offset_systematic) and the source_strap fault
+       (spec:pair_offset) are not built yet, listed in signoff/pending
+       (``rhomatch:fault:ground_strap``, ``rhomatch:fault:source_strap``,
+       ``rhomatch:pex``).
+   * - 5
+     - Start-up shown only on a supply ramp
+     - medium
+     - The probe reference without its start-up devices still comes up on a
+       1 us or a 100 us ramp at all five corners it was run at. Held at zero
+       until the ramp ends, it stays at zero at tt, ss_cold and ff_cold. A
+       plain ramp also gives a negative settling time, and a measure that
+       finds nothing voids the run.
+     - The start-up bench holds the bias in its zero-current state until the
+       ramp ends and floors the settling time at zero. The startup row's
+       definition states both.
+     - The startup_removed fault, which must fail spec:startup. Not built yet,
+       listed in signoff/pending (``rhomatch:fault:startup_removed``).
+   * - 6
+     - Headroom at 1.08 V
+     - medium
+     - The 4x device of the probe reference is in triode at four of its five
+       corners (VDS 0.10 V against a Vdsat of 0.27 V at ss_hot). Its current
+       spans a factor of 2.2 and rises 52 % from 1.08 V to 1.32 V at ss_hot. A
+       load with a large overdrive leaves saturation at ss and 1.08 V, and the
+       mirror sink is in triode at ss_hot and at ff, 125 C, 1.08 V.
+     - Every device that must be saturated keeps VDS at least 50 mV above
+       Vdsat at 1.08 V at ss_hot, ss_cold and ff_hot_low. The load gets its
+       matching from gate area rather than overdrive. Corner ff_hot_low is
+       added to the lock.
+     - A sizing test on VDS - Vdsat of every such device at those three
+       corners. Not built yet, listed in signoff/pending (``rhomatch:sizing``).
+   * - 7
+     - xschem netlist without ``.subckt``
+     - medium
+     - With the kit's xschemrc, ``xschem -n -s -q -x`` writes the top level as
+       a commented ``**.subckt``. signoff then stops on every cell with "the
+       schematic of CELL has no .subckt CELL".
+     - The project's xschemrc sets ``top_is_subckt``.
+     - test_every_lvs_netlist_holds_its_subckt, which requires every file in
+       build/netlist to hold ``.subckt`` with its cell's name, and the cases
+       of a commented and a misnamed ``.subckt``.
+   * - 8
+     - Offset budget
+     - low
+     - 40 samples at tt give a sigma of 4.5 mV (13.4 mV at 3 sigma), above the
+       12 mV first planned. The kit's 2 nm length mismatch does not shrink
+       with area.
+     - The budget is restated at 13.4 mV, still inside the 30 mV row.
+     - The offset row (40 samples at five corners). Not built yet, listed in
+       signoff/pending (``tia:spec:offset``).
+
+Second review
+-------------
+
+A second review of the plan raised two cases. Both were checked with short
+ngspice runs of the TIA half probe, before the TIA itself is built. The probe
+feeds its mirror diode from an ideal 0.8 mA source, so its figures say where the
+design starts and not where it ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 20 34 26 16
+
+   * - Case
+     - Finding
+     - What the run showed
+     - Fix
+     - Status
+   * - 1
+     - The systematic offset depends on where the user connects vss.
+     - ``probes/run.sh`` with the deck ``probes/tia_offset_ground.sp``. Two
+       halves share one mirror diode, and 3 ohm is put in series with the NMOS
+       source of half N. Vod goes from 0.000 mV to -2.645 mV at ff_hot and
+       to -2.478 mV at tt. A single 3 ohm wire takes 88 % of the 3 mV row at
+       ff_hot. "rhomatch architecture" (section Flow and views) quotes -3.2 mV
+       for the same wire, and this probe does not reach that figure.
+     - One star point for vdd and one for vss, placed on the block's axis.
+       Only that shape is the LEF pin, and the extraction port sits on it, so
+       both halves return through equal paths wherever the user connects.
+     - Not built yet. The rule is in the design description (Supply and
+       ground), and the case is listed in signoff/pending
+       (``rhomatch:design_review:vss_star_point``).
+   * - 2
+     - No row holds the output common mode of 0.55 V to 0.8 V that the port
+       table promises.
+     - ``probes/run.sh`` with the deck ``probes/tia_output_cm.sp``. With a
+       16 um input device v(out) stays between 0.595 V and 0.757 V at the
+       seven corners. With 24 um it falls to 0.541 V at ff_hot and 0.536 V at
+       ff_hot_low, below the 0.55 V floor.
+     - The ac bench prints (outp+outn)/2, and a project test fails when it
+       leaves 0.55 V to 0.8 V at any corner on the extracted netlist.
+     - Not built yet. The rule is in the design description (Output common
+       mode), and the case is listed in signoff/pending
+       (``rhomatch:design_review:output_common_mode``).
+
+Runs of the second review
+-------------------------
+
+``probes/run.sh`` writes a copy of each deck per corner into a temporary folder
+(or the folder given as its argument), puts the kit's .spiceinit beside them
+and runs each copy with ngspice on one thread. It prints the tables below. The
+corners are those of the lock.
+
+In the offset deck the extra 3 ohm sits between the NMOS source and vss while
+the bulk stays on vss, as it does through the guard ring around the pair. The
+source of half N rises by 2.39 mV at ff_hot, and Vod moves a little further
+because the raised source also sees body effect.
+
+.. list-table:: Vod with 0 and 3 ohm in the ground return of half N
+   :header-rows: 1
+
+   * - Corner
+     - Vod, 0 ohm (mV)
+     - Vod, 3 ohm (mV)
+   * - ff_hot
+     - 0.000
+     - -2.645
+   * - tt
+     - 0.000
+     - -2.478
+
+The output deck runs the half probe as it stands and changes only the input
+width. Its half current is the current of the PMOS load.
+
+.. list-table:: Output common mode of one half, ideal 0.8 mA reference
+   :header-rows: 1
+
+   * - Corner
+     - v(out), 16 um (V)
+     - v(out), 24 um (V)
+     - Half current, 16 um (mA)
+     - Half current, 24 um (mA)
+   * - tt
+     - 0.689
+     - 0.634
+     - 0.762
+     - 0.772
+   * - ss_hot
+     - 0.700
+     - 0.642
+     - 0.709
+     - 0.734
+   * - ss_cold
+     - 0.757
+     - 0.708
+     - 0.701
+     - 0.724
+   * - ff_cold
+     - 0.665
+     - 0.614
+     - 0.789
+     - 0.795
+   * - ff_hot
+     - 0.601
+     - 0.541
+     - 0.797
+     - 0.802
+   * - ss_lowr_hot
+     - 0.700
+     - 0.642
+     - 0.709
+     - 0.734
+   * - ff_hot_low
+     - 0.595
+     - 0.536
+     - 0.761
+     - 0.773
+
+Note that ss_lowr_hot reads the same as ss_hot. The two corners differ only in
+the passives, and Rf carries no current at DC. The wider device needs less
+gate-source voltage for the same current, and the common mode drops by 49 mV to
+60 mV from 16 um to 24 um. With this probe 24 um misses the 0.55 V floor at
+both hot ff corners while 16 um clears it by 45 mV or more. The sizing has to
+settle the width against this with the real bias current.

@@ -1,0 +1,2 @@
+[feedback
+rf_units = = 4

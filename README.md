@@ -1,0 +1,47 @@
+# rhomatch
+
+rhomatch is a Python library on `klayout.db` that draws matched devices on IHP SG13G2
+from the kit's own SG13_dev PCells: segmented rppd arrays, common-centroid cap_cmim
+rows, and later interleaved MOS pairs, mirrors and guard rings. Its proof is a
+differential shunt-feedback TIA for a lidar receiver, signed off after extraction over
+corners and mismatch. The design is described in `doc/design.rst`, and the findings of
+the design reviews with the runs behind them in `doc/design_review.rst`.
+
+## Running it
+
+Two commands set up a fresh machine and run everything:
+
+    make signoff    # builds every layout and netlist, then runs signoff on every configuration
+    make test       # builds the same, then runs the project's tests (pytest)
+
+Both install what they use on the first run (`scripts/setup.sh`: Debian packages if
+missing and a Python venv in `build/venv`). CI runs `.ci/run`, which calls `make test`,
+runs `signoff run signoff/tia.toml` whole and prints `signoff/pending`.
+
+## Tools the project needs
+
+| Tool | Use |
+| --- | --- |
+| `signoff` | the sign-off: DRC, LVS, extraction, the specification's rows over corners and mismatch, and the faults. Only a run whose last line is `SIGNOFF PASS` is signed off. |
+| KLayout | the cell scripts in `cells/`, run as `klayout -zz -r` with the kit's PCells |
+| xschem | schematics in `xschem/`, netlisted for LVS with the project's `xschemrc` |
+| ngspice | benches and the project's own checks |
+| Magic, Netgen | used by `signoff` for extraction and LVS |
+| ihp-sg13g2 | the process kit, under `$PDK_ROOT` (default `/opt/pdk`) |
+
+These come with the machine and are not installed by the project.
+
+## Layout of the repository
+
+| Folder | Contents |
+| --- | --- |
+| `rhomatch/` | the library: kit access, patterns, resistor and capacitor rows, routing, parameters |
+| `params/tia.toml` | the one parameter file that schematics, layouts and benches read |
+| `cells/` | one script per cell, with its matching intent (`CELL.toml`) beside it |
+| `xschem/` | schematics, some typed out from the parameter file by the script beside them |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests, cases written by the project (`cases/`) and the fault patches (`faults/`) |
+| `scripts/`, `probes/` | sizing calculations and short ngspice runs behind figures in the docs |
+
+`signoff/pending` lists everything that is not built or not met yet, each with its
+reason. A release needs it empty.
