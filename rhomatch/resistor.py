@@ -49,14 +49,6 @@ def rppd_ohms(w_um, l_um, corner="typ"):
     return model["rsh"] * l_um / (w_um + model["dw_um"]) + 2 * model["end_ohm_um"] / w_um
 
 
-def whole_units(value, unit_value, tolerance=1e-6):
-    """The number of equal units that make value; anything else is refused."""
-    count = value / unit_value
-    if round(count) < 1 or abs(count - round(count)) > tolerance * max(1.0, count):
-        raise ResistorError(f"{value:g} is not a whole number of {unit_value:g} units")
-    return int(round(count))
-
-
 @dataclass
 class Unit:
     index: int

@@ -1,0 +1,30 @@
+import pytest
+
+from rhomatch.capacitor import CapacitorError, CapacitorRow
+from rhomatch.kit import rule
+from rhomatch.patterns import PatternError
+from rhomatch.resistor import ResistorError, ResistorRow
+
+ROW = list("DPNNPD")
+
+
+def test_narrow_resistor_unit_is_refused():
+    with pytest.raises(ResistorError, match="at least 1 um"):
+        ResistorRow(None, ROW, 0.99, 8.0, 1.0)
+
+
+def test_resistor_row_without_dummies_is_refused():
+    with pytest.raises(PatternError, match="missing dummy"):
+        ResistorRow(None, list("PNNP"), 2.0, 8.0, 1.0)
+
+
+def test_small_capacitor_unit_is_refused():
+    with pytest.raises(CapacitorError, match="below the kit's minimum"):
+        CapacitorRow(None, ROW, rule("Mim_a") - 0.01, 4.2)
+
+
+def test_tight_capacitor_pitch_is_refused():
+    side = 1.8
+    least = side + 2 * rule("Mim_c") + rule("Mn_b")
+    with pytest.raises(CapacitorError, match="closer than the kit allows"):
+        CapacitorRow(None, ROW, side, least - 0.005)
