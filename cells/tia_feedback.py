@@ -75,8 +75,8 @@ caps = CapacitorRow(kit, cap_sequence, cap_side, CAP_PITCH, left=centre - cap_wi
                     bottom=cap_top - cap_side)
 margin = caps.plate_margin
 
-# each unit: top plate up to a TopMetal1 stack on the left, bottom plate to a Metal5 stack on
-# the right, both ending on Metal3
+# each unit: top plate up to a TopMetal1 stack on the left ending on Metal3, bottom plate
+# to a Metal5 stack on the right ending on Metal4
 tab = rule("TM1_a")
 for unit in caps.units:
     top_x = unit.x - 0.9
@@ -87,7 +87,7 @@ for unit in caps.units:
     kit.box("TopMetal1", top_x - tab / 2, unit.y - plate, unit.x + plate, stack_y)
     kit.box("Metal5", bottom_x - 0.35, plate_top - 0.1, bottom_x + 0.35, stack_y)
     route.via(kit, "Metal3", "TopMetal1", top_x, stack_y)
-    route.via(kit, "Metal3", "Metal5", bottom_x, stack_y)
+    route.via(kit, "Metal4", "Metal5", bottom_x, stack_y)
     unit.terminals = {"in": top_x, "out": bottom_x}
 
 # inputs on Metal3, outputs on Metal4; the P tracks enclose the N tracks
@@ -103,8 +103,6 @@ for kind in ("in", "out"):
         layer = layers[kind]
         for unit in caps.of(half):
             x = unit.terminals[kind]
-            if layer == "Metal4":
-                route.via(kit, "Metal3", "Metal4", x, stack_y, columns=2, rows=2)
             route.strap(kit, layer, (x, stack_y), (x, y), STRAP)
         route.strap(kit, layer, (spans[half][0], y), (spans[half][1], y), STRAP)
 
@@ -141,14 +139,14 @@ for unit in res.dummies:
     kit.box("Metal1", unit.left + 0.02, rail_bottom + 0.15, unit.left + unit.width - 0.02,
             unit.bottom + unit.length + 0.43)
 
-# capacitor dummies: both plates joined on Metal3, then to the rail
+# capacitor dummies: both plates joined on Metal4, which both stacks hold, then to the rail
 for unit in caps.dummies:
     outward = -1 if unit.x < centre else 1
     x_out = unit.x + outward * (cap_side / 2 + margin + 1.0)
     t = unit.terminals
-    route.strap(kit, "Metal3", (min(t["in"], t["out"], x_out), stack_y),
+    route.strap(kit, "Metal4", (min(t["in"], t["out"], x_out), stack_y),
                 (max(t["in"], t["out"], x_out), stack_y), STRAP)
-    route.via(kit, "Metal1", "Metal3", x_out, stack_y)
+    route.via(kit, "Metal1", "Metal4", x_out, stack_y)
     route.strap(kit, "Metal1", (x_out, stack_y), (x_out, rail_top - 0.3), STRAP)
 
 kit.write(globals().get("out", f"build/gds/{CELL}.gds"))

@@ -146,7 +146,7 @@ Sign-off and extraction
 
 ``signoff run signoff/tia.toml`` passes drc, lvs and pex for ``tia_feedback`` and
 catches both of its faults, a short across Rf of the P half (lvs) and a Metal2
-spacing cut to 0.1 um (drc). It reports 712.72 um2 of area and 47.66 fF of wiring.
+spacing cut to 0.1 um (drc). It reports 712.72 um2 of area and 47.47 fF of wiring.
 Magic extracts the cell with wire resistance (``parasitics = "rc"``).
 
 ``probes/feedback_ac.sh`` runs the schematic netlist and signoff's extraction side
@@ -167,12 +167,12 @@ the 10.3 fF of the two Cf units.
      - 4325.5
    * - in to out at 1 GHz (fF)
      - 8.95
-     - 10.49
-     - 10.59
+     - 10.42
+     - 10.50
    * - all that loads the input at 1 GHz (fF)
      - 13.24
      - 18.34
-     - 16.67
+     - 16.61
 
 The wiring adds 26 ohm to each Rf, and the two halves differ by 1.5 ohm (0.03 %).
 The P input carries 1.7 fF more than the N input because its Metal3 track is the

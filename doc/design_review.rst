@@ -1,10 +1,10 @@
 Design review
 =============
 
-The TIA was reviewed against its plan before any of it was drawn. Every finding
-changed the plan and none of them eased a limit. This page keeps the findings
-together with the test or run that covers each one. A finding stays open until
-its test exists and passes.
+Two reviews of the plan came before any of the TIA was drawn. The findings of the
+first one changed the plan, and none of them eased a limit. This page keeps the
+findings of both together with the test or run that covers each one. A finding
+stays open until its test exists and passes.
 
 First review
 ------------
