@@ -94,9 +94,9 @@ for unit in caps.units:
 layers = {"in": "Metal3", "out": "Metal4"}
 track_y = {}
 for kind in ("in", "out"):
-    spans = {half: (min(u.terminals[kind] for u in caps.of(half)),
-                    max(u.terminals[kind] for u in caps.of(half))) for half in HALVES}
-    depths = route.nesting_depths([spans[h] for h in HALVES])
+    cap_spans = {half: (min(u.terminals[kind] for u in caps.of(half)),
+                        max(u.terminals[kind] for u in caps.of(half))) for half in HALVES}
+    depths = route.nesting_depths([cap_spans[h] for h in HALVES])
     for half, depth in zip(HALVES, depths):
         y = inner_y + TRACK_STEP * depth
         track_y[(half, kind)] = y
@@ -104,7 +104,7 @@ for kind in ("in", "out"):
         for unit in caps.of(half):
             x = unit.terminals[kind]
             route.strap(kit, layer, (x, stack_y), (x, y), STRAP)
-        route.strap(kit, layer, (spans[half][0], y), (spans[half][1], y), STRAP)
+        route.strap(kit, layer, (cap_spans[half][0], y), (cap_spans[half][1], y), STRAP)
 
 # resistor ends down to the capacitor tracks
 for half in HALVES:
@@ -113,7 +113,7 @@ for half in HALVES:
         near = min((u.terminals[kind] for u in caps.of(half)), key=lambda t: abs(t - x))
         pad_y = res.units[0].pad_y("bottom")
         route.strap(kit, "Metal2", (x, pad_y), (x, y), STRAP)
-        if half == "P":
+        if y > inner_y:
             # outer track: reach the resistor end on the track's own layer
             route.strap(kit, layers[kind], (x, y), (near, y), STRAP)
             route.via(kit, "Metal2", layers[kind], x, y, columns=2, rows=2)
