@@ -3,26 +3,6 @@ import pytest
 from rhomatch import params, spice
 from rhomatch.resistor import ResistorError, rppd_model, rppd_ohms
 
-DECK = """* Rf of each half from the schematic netlist, tt
-.lib {models}/cornerRES.lib res_typ
-.lib {models}/cornerCAP.lib cap_typ
-.include {netlist}
-.temp 27
-x1 inp inn outp outn 0 tia_feedback
-vp inp outp dc 1
-vn inn outn dc 1
-rp outp 0 1
-rn outn 0 1
-.control
-op
-let rfp = 1 / -i(vp)
-let rfn = 1 / -i(vn)
-print rfp rfn
-.endc
-.end
-"""
-
-
 def test_hand_value_of_one_unit():
     model = rppd_model()
     assert model == {"rsh": 260.0, "dw_um": pytest.approx(0.012), "end_ohm_um": pytest.approx(35.0)}
@@ -39,7 +19,9 @@ def test_schematic_rf_against_hand_value(root, tmp_path):
     hand = value["rf_units"] * rppd_ohms(value["rf_unit_w_um"], value["rf_unit_l_um"])
     netlist = root / "build" / "netlist" / "tia_feedback.spice"
     assert netlist.exists(), "run make first"
-    output = spice.run(DECK.format(models=spice.models(), netlist=netlist), tmp_path)
+    deck = (root / "probes" / "feedback_ac.sp").read_text().replace("NETLIST", str(netlist))
+    deck = deck.replace("/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models", str(spice.models()))
+    output = spice.run(deck, tmp_path)
     for half in ("rfp", "rfn"):
         assert spice.value(output, half) == pytest.approx(hand, rel=0.01)
         assert spice.value(output, half) != pytest.approx(hand * 1.012, rel=0.01)
