@@ -17,6 +17,40 @@ SCHEMA = {
         "cf_units": (int, 1),
         "cf_dummies": (int, 1),
     },
+    "input": {
+        "unit_w_um": (float, 0.15),
+        "unit_l_um": (float, 0.13),
+        "unit_ng": (int, 1),
+        "units": (int, 1),
+    },
+    "load": {
+        "unit_w_um": (float, 0.15),
+        "unit_l_um": (float, 0.13),
+        "unit_ng": (int, 1),
+        "diode_units": (int, 1),
+        "load_units": (int, 1),
+    },
+    "bias": {
+        "n_unit_w_um": (float, 0.15),
+        "n_unit_l_um": (float, 0.13),
+        "n_unit_ng": (int, 1),
+        "diode_units": (int, 1),
+        "k": (int, 2),
+        "sink_units": (int, 1),
+        "p_unit_w_um": (float, 0.15),
+        "p_unit_l_um": (float, 0.13),
+        "p_unit_ng": (int, 1),
+        "p_units": (int, 1),
+        "rs_units": (int, 1),
+    },
+    "startup": {
+        "sense_w_um": (float, 0.15),
+        "sense_l_um": (float, 0.13),
+        "pullup_w_um": (float, 0.15),
+        "pullup_l_um": (float, 0.13),
+        "kick_w_um": (float, 0.15),
+        "kick_l_um": (float, 0.13),
+    },
 }
 
 

@@ -1,18 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from rhomatch import params
 from rhomatch.params import ParamError
 
-GOOD = """
-[feedback]
-rf_unit_w_um = 2.0
-rf_unit_l_um = 8.05
-rf_units = 4
-rf_dummies = 1
-cf_unit_um = 1.8
-cf_units = 2
-cf_dummies = 1
-"""
+GOOD = (Path(__file__).resolve().parent.parent / "params" / "tia.toml").read_text()
 
 
 def test_project_file_loads():
