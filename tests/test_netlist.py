@@ -6,16 +6,26 @@ import pytest
 from rhomatch.netlist import NetlistError, check_subckt
 
 
+PORTS = {
+    "tia_feedback": ["inp", "inn", "outp", "outn", "vss"],
+    "tia_input_pair": ["inp", "inn", "outp", "outn", "vss"],
+    "tia_load_mirror": ["pb", "outp", "outn", "vdd"],
+    "tia_bias": ["pb", "vdd", "vss"],
+    "tia": ["inp", "inn", "outp", "outn", "vdd", "vss"],
+}
+
+
 def test_every_lvs_netlist_holds_its_subckt(root):
     netlists = sorted((root / "build" / "netlist").glob("*.spice"))
     assert netlists, "build/netlist is empty; run make first"
+    assert set(PORTS) <= {netlist.stem for netlist in netlists}, "run make netlist"
     for netlist in netlists:
         assert check_subckt(netlist), f"{netlist.name} has no ports"
 
 
-def test_feedback_ports(root):
-    ports = check_subckt(root / "build" / "netlist" / "tia_feedback.spice")
-    assert ports == ["inp", "inn", "outp", "outn", "vss"]
+@pytest.mark.parametrize("cell", PORTS)
+def test_ports(root, cell):
+    assert check_subckt(root / "build" / "netlist" / f"{cell}.spice") == PORTS[cell]
 
 
 def test_commented_subckt_fails(root):
