@@ -5,13 +5,16 @@ export PDK_ROOT PDK KLAYOUT_PATH
 
 PYTHON := build/venv/bin/python
 CELLS := tia_feedback
+NETLISTS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
+SUBCELLS := $(filter-out tia,$(NETLISTS))
+BENCHES := ac noise step supply offset
 CONFIGS := tia
 LIBRARY := $(wildcard rhomatch/*.py)
 
-.PHONY: all gds netlist signoff test setup clean
+.PHONY: all gds netlist benches signoff test setup clean
 .DELETE_ON_ERROR:
 
-all: gds netlist
+all: gds netlist benches
 
 setup: build/venv/.done
 
@@ -20,7 +23,9 @@ build/venv/.done: scripts/setup.sh pyproject.toml
 
 gds: $(CELLS:%=build/gds/%.gds)
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(NETLISTS:%=build/netlist/%.spice)
+
+benches: $(BENCHES:%=benches/%.sp)
 
 build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY)
 	@mkdir -p $(@D)
@@ -30,10 +35,26 @@ build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY)
 xschem/tia_feedback.sch: xschem/tia_feedback_sch.py params/tia.toml rhomatch/params.py
 	python3 $< $@
 
+xschem/tia_input_pair.sch xschem/tia_load_mirror.sch xschem/tia_bias.sch xschem/tia.sch &: \
+  xschem/tia_sch.py params/tia.toml rhomatch/params.py \
+  $(SUBCELLS:%=xschem/%.sym)
+	python3 $< xschem
+
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory' \
 	  -o ../build/netlist -N $*.spice $*.sch
+
+# the pin order comes from the symbol, and the top takes in every sub-cell
+$(NETLISTS:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sym
+build/netlist/tia.spice: $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%.sym)
+
+# testbenches take a second rc, because the cells' rc netlists the top level as a .subckt
+benches/%.sp: xschem/tb_%.sch xschem/xschemrc xschem/xschemrc_tb \
+  $(NETLISTS:%=xschem/%.sch) $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile xschemrc_tb --tcl 'set undo_type memory' \
+	  -o ../benches -N $*.sp tb_$*.sch
 
 signoff: setup all
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
@@ -43,3 +64,4 @@ test: setup all
 
 clean:
 	rm -rf build/gds build/netlist build/signoff
+	rm -f $(BENCHES:%=benches/%.sp)

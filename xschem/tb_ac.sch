@@ -1,0 +1,55 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {TIA ac testbench} -760 -200 0 0 0.5 0.5 {}
+C {tia.sym} 0 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} -120 -20 0 0 {name=l1 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -120 20 0 0 {name=l2 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 120 -20 0 1 {name=l3 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 120 20 0 1 {name=l4 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 0 -80 0 0 {name=l5 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} 0 80 0 0 {name=l6 lab=0}
+C {devices/vsource.sym} -760 250 0 0 {name=Vdd value=\{vdd\}}
+C {devices/lab_pin.sym} -760 220 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/gnd.sym} -760 280 0 0 {name=l8 lab=0}
+C {devices/capa.sym} -200 250 0 0 {name=cpdp m=1 value=200f}
+C {devices/lab_pin.sym} -200 220 0 0 {name=l9 sig_type=std_logic lab=inp}
+C {devices/gnd.sym} -200 280 0 0 {name=l10 lab=0}
+C {devices/capa.sym} -80 250 0 0 {name=cpdn m=1 value=200f}
+C {devices/lab_pin.sym} -80 220 0 0 {name=l11 sig_type=std_logic lab=inn}
+C {devices/gnd.sym} -80 280 0 0 {name=l12 lab=0}
+C {devices/capa.sym} 200 250 0 0 {name=cloadp m=1 value=50f}
+C {devices/lab_pin.sym} 200 220 0 0 {name=l13 sig_type=std_logic lab=outp}
+C {devices/gnd.sym} 200 280 0 0 {name=l14 lab=0}
+C {devices/capa.sym} 320 250 0 0 {name=cloadn m=1 value=50f}
+C {devices/lab_pin.sym} 320 220 0 0 {name=l15 sig_type=std_logic lab=outn}
+C {devices/gnd.sym} 320 280 0 0 {name=l16 lab=0}
+C {devices/code_shown.sym} -760 360 0 0 {name=drive only_toplevel=true value="* +i/2 into inp, -i/2 into inn, so Iinp - Iinn = 1 and Zt = Vod"}
+C {devices/isource.sym} -600 250 2 1 {name=iinp value="dc 0 ac 0.5"}
+C {devices/lab_pin.sym} -600 220 0 0 {name=l17 sig_type=std_logic lab=inp}
+C {devices/gnd.sym} -600 280 0 0 {name=l18 lab=0}
+C {devices/isource.sym} -400 250 0 0 {name=iinn value="dc 0 ac 0.5"}
+C {devices/lab_pin.sym} -400 220 0 0 {name=l19 sig_type=std_logic lab=inn}
+C {devices/gnd.sym} -400 280 0 0 {name=l20 lab=0}
+C {devices/code_shown.sym} -760 440 0 0 {name=control only_toplevel=true value=".control
+op
+let idd_ma = -i(vdd) * 1e3
+let vocm_v = (v(outp) + v(outn)) / 2
+print idd_ma
+print vocm_v
+ac dec 50 1e6 1e11
+let zt = abs(v(outp) - v(outn))
+let zt_db = db(zt)
+meas ac zt_ohm find zt at=1e6
+meas ac zt_db_ref find zt_db at=1e6
+meas ac zt_db_max max zt_db
+let peaking_db = zt_db_max - zt_db_ref
+let zt_db_cut = zt_db_ref - 3
+meas ac f3db when zt_db=zt_db_cut fall=last
+let f3db_mhz = f3db / 1e6
+print peaking_db
+print f3db_mhz
+.endc"}
