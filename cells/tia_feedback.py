@@ -78,13 +78,16 @@ margin = caps.plate_margin
 # each unit: top plate up to a TopMetal1 stack on the left ending on Metal3, bottom plate
 # to a Metal5 stack on the right ending on Metal4
 tab = rule("TM1_a")
+# the PCell draws the same small top plate whatever the unit's side, and alone it is narrower
+# than TM1.a, so each tab covers all of it
+plate = kit.shapes_of(caps.units[0].instance.cell, "TopMetal1").bbox()
+dbu = kit.layout.dbu
 for unit in caps.units:
     top_x = unit.x - 0.9
     bottom_x = unit.x + 0.9
     plate_top = unit.bottom + cap_side + margin
-    # the tab covers the PCell's whole top plate, which alone is narrower than TM1.a
-    plate = cap_side / 2 - 0.27
-    kit.box("TopMetal1", top_x - tab / 2, unit.y - plate, unit.x + plate, stack_y)
+    kit.box("TopMetal1", top_x - tab / 2, unit.bottom + plate.bottom * dbu,
+            unit.left + plate.right * dbu, stack_y)
     kit.box("Metal5", bottom_x - 0.35, plate_top - 0.1, bottom_x + 0.35, stack_y)
     route.via(kit, "Metal3", "TopMetal1", top_x, stack_y)
     route.via(kit, "Metal4", "Metal5", bottom_x, stack_y)

@@ -2,12 +2,21 @@
 
 from dataclasses import dataclass, field
 
-from .kit import rule, snap, um
+import math
+
+from .kit import grid, rule, snap, um
 from .patterns import DUMMY, check_row
 
 
 class CapacitorError(ValueError):
     pass
+
+
+def least_side():
+    """Smallest square unit on the grid that meets both the width (Mim.a) and the area (Mim.f) rules."""
+    step = grid()
+    side = max(rule("Mim_a"), math.sqrt(rule("Mim_f")))
+    return round(math.ceil(round(side / step, 6)) * step, 6)
 
 
 @dataclass
@@ -38,6 +47,8 @@ class CapacitorRow:
         check_row(sequence)
         if side < rule("Mim_a"):
             raise CapacitorError(f"cap_cmim side {side} is below the kit's minimum {rule('Mim_a')}")
+        if side * side < rule("Mim_f"):
+            raise CapacitorError(f"cap_cmim of {side} um square is below the kit's least area {rule('Mim_f')} um2")
         plate = side + 2 * rule("Mim_c")
         if pitch < plate + rule("Mn_b"):
             raise CapacitorError(f"pitch {pitch} leaves the Metal5 plates closer than the kit allows")

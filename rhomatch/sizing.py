@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import bench, gmid, params, schematic
+from .capacitor import least_side
 from .resistor import rppd_ohms
 
 # currents at tt
@@ -42,7 +43,7 @@ COMMON_MODE_FLOOR = 0.60    # 50 mV above the port's 0.55 V
 PEAKING_TARGET = 0.3        # dB, keeps the step overshoot near 8 %
 INPUT_UNITS = (2, 3, 4, 5, 6, 8)
 PAIR_UNITS = (2, 4, 6)
-CF_SIDES = (1.14, 1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)
+CF_SIDES = (1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)   # above the kit's least unit, which is added
 
 # devices that must stay saturated, and the corners where that is checked
 SATURATED = {"xpair": "", "xmirror": "", "xbias": "M1_ M2_ M3_ M4_ MSINK"}
@@ -228,7 +229,7 @@ def _feedback(value, folder, every, workers, log):
         log(f"rf units {units}: Zt {figures[TRANSIMPEDANCE_CORNER]['zt_ohm']:.0f} ohm at {TRANSIMPEDANCE_CORNER}")
     value = _variant(value, "feedback", rf_units=pick_rf(sweep))
 
-    sweep = _sweep(value, "feedback", "cf_unit_um", CF_SIDES, folder, every, workers)
+    sweep = _sweep(value, "feedback", "cf_unit_um", (least_side(),) + CF_SIDES, folder, every, workers)
     for side, figures in sweep.items():
         worst = max(figures, key=lambda corner: figures[corner]["peaking_db"])
         log(f"cf unit {side} um: peaking {figures[worst]['peaking_db']:.2f} dB at {worst}, "

@@ -1,6 +1,6 @@
 import pytest
 
-from rhomatch.capacitor import CapacitorError, CapacitorRow
+from rhomatch.capacitor import CapacitorError, CapacitorRow, least_side
 from rhomatch.kit import rule
 from rhomatch.patterns import PatternError
 from rhomatch.resistor import ResistorError, ResistorRow
@@ -28,3 +28,15 @@ def test_tight_capacitor_pitch_is_refused():
     least = side + 2 * rule("Mim_c") + rule("Mn_b")
     with pytest.raises(CapacitorError, match="closer than the kit allows"):
         CapacitorRow(None, ROW, side, least - 0.005)
+
+
+def test_capacitor_unit_just_under_the_least_area_is_refused():
+    assert rule("Mim_a") ** 2 < rule("Mim_f")
+    with pytest.raises(CapacitorError, match="least area"):
+        CapacitorRow(None, ROW, rule("Mim_a"), 4.2)
+
+
+def test_least_side_meets_width_and_area():
+    side = least_side()
+    assert side >= rule("Mim_a") and side * side >= rule("Mim_f")
+    assert (side - 0.005) ** 2 < rule("Mim_f")
