@@ -11,7 +11,7 @@ BENCHES := ac noise step supply offset
 CONFIGS := tia
 LIBRARY := $(wildcard rhomatch/*.py)
 
-.PHONY: all gds netlist benches signoff test setup clean
+.PHONY: all gds netlist benches signoff test setup clean sizing tables
 .DELETE_ON_ERROR:
 
 all: gds netlist benches
@@ -55,6 +55,13 @@ benches/%.sp: xschem/tb_%.sch xschem/xschemrc xschem/xschemrc_tb \
 	@mkdir -p $(@D) $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc_tb --tcl 'set undo_type memory' \
 	  -o ../benches -N $*.sp tb_$*.sch
+
+# sizing by hand: the gm/ID tables, then the parameter file from them and the sweeps
+tables: setup
+	$(PYTHON) scripts/gmid_tables.py
+
+sizing: setup
+	$(PYTHON) -m rhomatch.sizing params/tia.toml
 
 signoff: setup all
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status

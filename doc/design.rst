@@ -1,11 +1,358 @@
 TIA design
 ==========
 
-The TIA is a differential shunt-feedback amplifier with two identical halves. Each
-half is an NMOS common-source stage with a PMOS current-source load, and a feedback
-network of Rf in parallel with Cf from its output back to its input. So far the
-feedback network is drawn and signed off as its own cell, ``tia_feedback``. The
-amplifier, the load mirror and the bias follow.
+The TIA is a differential shunt-feedback amplifier with two identical halves and one
+shared bias. Each half is an NMOS common-source stage with a PMOS current-source load,
+and a feedback network of Rf in parallel with Cf runs from its output back to its
+input. At DC no current flows in Rf, so each input sits at its output voltage and the
+NMOS device is biased as a diode through Rf. The whole circuit is drawn as xschem
+schematics and simulated at the seven corners of the lock before layout. Only the
+feedback network, ``tia_feedback``, has a layout so far.
+
+Circuit
+-------
+
+The schematic hierarchy follows the planned layout cells, so each cell's schematic
+will also be its LVS netlist. Every schematic is typed out from ``params/tia.toml``
+by ``xschem/tia_sch.py`` (and ``xschem/tia_feedback_sch.py``), and every matched
+device is drawn as repeated equal units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Contents
+   * - ``tia``
+     - inp inn outp outn vdd vss
+     - the four cells below, joined by the mirror gate net ``pb``
+   * - ``tia_input_pair``
+     - inp inn outp outn vss
+     - input NMOS of both halves, 4 units of 5 um / 0.13 um (ng 2) each
+   * - ``tia_load_mirror``
+     - pb outp outn vdd
+     - PMOS mirror diode (1 unit) and the two loads (4 units each), 26 um / 0.3 um
+       (ng 4) per unit
+   * - ``tia_bias``
+     - pb vdd vss
+     - beta multiplier with start-up, and the sink that feeds the mirror diode
+   * - ``tia_feedback``
+     - inp inn outp outn vss
+     - Rf and Cf of both halves (see Feedback network)
+
+The bias is a constant-gm (beta multiplier) reference. M1 is the NMOS diode (2 units of
+5 um / 1 um), M2 has K = 4 times its units and carries Rs, two rppd units of the Rf
+unit's size in series (2150 ohm at tt), in its source. The PMOS pair M3 and M4 (6 units
+of 5 um / 1 um each) closes the loop, with M4 as its diode. The sink (8 units, so 4
+times M1) copies the pair current into the mirror diode, and the loads copy that 4
+times again. A half therefore carries 16 times the pair current.
+
+The start-up has three devices. A long PMOS (0.5 um / 16 um, gate on vss) lifts the
+node ``su`` while the bias is off, and ``su`` turns on the kick device (1 um / 0.5 um),
+which pulls the PMOS gate ``nx`` down until current flows. The sense device on the bias
+gate ``nb`` then pulls ``su`` low. The sense device is one full pair unit, because a
+first sizing with a 1 um / 1 um sense device lost to the pull-up at tt, ss_cold and
+ff_cold, where ``nb`` sits near 0.3 V with the pair in moderate inversion. Its kick
+device stayed on and added 9 uA to 26 uA to the pair current. With the unit-sized sense
+device ``su`` stays below 25 mV and the kick device carries under 0.04 uA at every
+corner (``scripts/sizing_report.py``, below).
+
+Sizing
+------
+
+``python3 -m rhomatch.sizing`` writes the parameter file in two steps. A first cut
+comes from the gm/ID tables in ``rhomatch/tables``, which ``scripts/gmid_tables.py``
+writes from ngspice sweeps of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` (W = 10 um, L of
+0.13 um, 0.3 um and 1 um, at tt and the four extreme corners). Then ngspice sweeps of
+the whole schematic, built in a scratch folder for each candidate, settle the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Rule
+     - Result
+   * - pair and PMOS pair
+     - gm/ID of 14 (NMOS) and 10 (PMOS) at L = 1 um and 47 uA, for headroom at 1.08 V
+     - 4 and 6 units, Rs of 2 units from the tables' gate-voltage difference
+   * - load
+     - PSP's Vdsat at most 0.28 V at ss_hot, L = 0.3 um for gate area
+     - 26 um units, 4 per load
+   * - pair current
+     - Rs comes in whole units, so the pair width is swept (2, 4 or 6 units) for a supply
+       current nearest 1.78 mA at tt
+     - 2 units (1.846 mA)
+   * - input width
+     - widest bandwidth at ss_hot among widths whose output common mode stays at
+       0.60 V or more at every corner
+     - 4 units (20 um)
+   * - Rf
+     - fewest units with Zt of 3150 ohm or more at ss_lowr_hot
+     - 4 units (3390 ohm)
+   * - Cf
+     - smallest unit side (two units per half) with peaking of 0.3 dB or less at every
+       corner, which keeps the step overshoot under about 9 %
+     - 1.5 um (7.2 fF per half)
+
+The input width and Cf move each other's optimum, so the last three steps run twice.
+The second pass of the run that wrote the committed file gave these sweeps (all on
+the schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input units
+     - f3db at ss_hot (MHz)
+     - Lowest common mode (V)
+   * - 2
+     - 805
+     - 0.729
+   * - 3
+     - 948
+     - 0.665
+   * - 4
+     - 974
+     - 0.620
+   * - 5
+     - 958
+     - 0.589
+   * - 6
+     - 923
+     - 0.565
+   * - 8
+     - 833
+     - 0.530
+
+Bandwidth peaks at 20 um, as the plan expected, because the gate-drain overlap of a
+wider device sits across Rf. Wider devices also need less gate-source voltage, and
+from 25 um on the output common mode at ff_hot_low drops below the 0.60 V floor. The
+Cf sweep at the sized width ran from 0.47 dB of peaking at ss_cold with the least unit
+(1.145 um, set by the kit's 1.3 um2 least MIM area) down to 0.03 dB at 2 um, while the
+bandwidth at ss_hot fell from 1042 MHz to 859 MHz. ``tests/test_sizing.py`` runs the
+sizing again and requires it to give the committed parameter file.
+
+Headroom and bias currents
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``scripts/sizing_report.py`` prints the saturation margin (VDS - Vdsat, with PSP's own
+Vdsat) of every device that must be saturated, and the currents at each corner.
+
+.. list-table:: Least VDS - Vdsat at 1.08 V (V)
+   :header-rows: 1
+
+   * - Corner
+     - Input pair
+     - Load mirror
+     - Bias
+   * - ss_hot
+     - 0.438
+     - 0.121
+     - 0.190
+   * - ss_cold
+     - 0.514
+     - 0.235
+     - 0.295
+   * - ff_hot_low
+     - 0.339
+     - 0.151
+     - 0.120
+
+.. list-table:: Currents
+   :header-rows: 1
+
+   * - Corner
+     - Pair (uA)
+     - Half (mA)
+   * - tt
+     - 46.1
+     - 0.778
+   * - ss_hot
+     - 52.4
+     - 0.800
+   * - ss_cold
+     - 27.9
+     - 0.432
+   * - ff_cold
+     - 44.8
+     - 0.842
+   * - ff_hot
+     - 79.9
+     - 1.384
+   * - ss_lowr_hot
+     - 68.2
+     - 1.001
+   * - ff_hot_low
+     - 72.9
+     - 1.169
+
+The current spans 0.56 to 1.78 times its tt value, more than the 0.63 to 1.39 of the
+plan. That is the nature of a constant-gm bias, whose current goes as 1/(mu Rs^2), so
+it rises with temperature as the mobility falls. The bandwidth profits from it at
+ss_hot. The supply current reaches 3.27 mA at ff_hot, 18 % under its row, and ss_cold
+runs the halves at 0.43 mA, where the bandwidth is still 1028 MHz.
+
+The same script builds the sized point and a copy with a quarter of the input width
+and runs the ac bench at ss_hot: 974 MHz at 20 um and 292 MHz at 5 um, so the quarter
+width falls 58 % below the 700 MHz row. ``tests/test_sizing.py`` holds the sized point
+to 0.9 GHz, the quarter width to 595 MHz (15 % below the row), every margin to 50 mV at
+ss_hot, ss_cold and ff_hot_low, the kick current to 1 % of the pair current at every
+corner, and the table's prediction for the sized input device (at its operating gate
+voltage at tt) to the ngspice operating point within 5 % on ID and gm.
+
+Benches
+-------
+
+The benches are xschem testbenches (``xschem/tb_*.sch``) netlisted by make into plain
+ngspice decks in ``benches/``. signoff supplies the models, the temperature and
+``vdd`` for each corner, and ``rhomatch.bench`` does the same for the project's own
+runs on any netlist of the TIA. Each input carries a 200 fF photodiode model and each
+output 50 fF.
+
+Zt is defined as Vod/(Iinp - Iinn). The ac, step and offset benches drive +i/2 into inp
+and -i/2 into inn with two sources. The noise bench uses one floating source, which
+pushes 1 A into inp and pulls 1 A out of inn, so Iinp - Iinn is 2 A and ngspice's
+input-referred noise against that source is half the figure referred to
+Iinp - Iinn. The bench prints twice ngspice's value. ``tests/test_noise_referral.py``
+checks that at 1 MHz the bench's referred density equals the differential output
+noise over |Zt| from the ac bench within 2 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Definition
+   * - ac
+     - zt_ohm, f3db_mhz, peaking_db, idd_ma, vocm_v
+     - |Vod| at 1 MHz, the last fall through 3 dB below it, the largest rise above it,
+       supply current and (outp + outn)/2 at the operating point
+   * - noise
+     - in_rms_na, onoise_1meg_nv, in_1meg_pa
+     - integrated from 10 kHz to 700 MHz, and the two densities at 1 MHz
+   * - step
+     - overshoot_pct, rise_ps
+     - 10 uA differential step, overshoot of Vod over its value 7 ns later (floored at
+       0), and the 10 % to 90 % rise time
+   * - supply
+     - startup_ns, psrr_db
+     - start-up after a 1 us ramp with ``nb`` clamped to vss until the ramp ends, and
+       supply ripple over differential output ripple at 100 MHz
+   * - offset
+     - vod_mv, vod_abs_mv
+     - Vod at the operating point, signed and as a magnitude
+
+In the supply bench a switch from ``xdut.xbias.nb`` to ground holds the bias in its
+zero-current state until 1 us, because on a plain ramp a beta multiplier comes up
+through its own capacitances whether the start-up works or not. The final value is the
+supply current of a DC operating point at the full supply. The start-up time is the
+last moment after the ramp at which the supply current is more than 5 % away from it,
+floored at zero. A run that never settles reports the end of the transient, 2990 ns
+after the ramp. With the start-up devices removed (``tests/faults/startup_removed.patch``)
+the bench gives 2990 ns at ss_cold, so the row fails, and signoff's fault
+``startup_removed`` is caught by spec:startup on the schematic.
+
+PSRR needs mismatch to mean anything, because the ripple is common to both halves of a
+symmetric schematic. Without mismatch the bench floors the output ripple at 1 nV per
+volt and prints 180 dB.
+
+Results before layout
+---------------------
+
+``signoff run signoff/tia.toml`` at commit ccbc989 ran every row on the schematic
+(build/signoff/tia/spec/values.csv). Every binding row is met at every corner. The rows
+stay open in signoff/pending because the layout of the whole TIA does not exist yet, so
+nothing has been checked after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - ss_lowr_hot
+     - ff_hot_low
+     - Limit
+   * - Zt (ohm)
+     - 3855
+     - 4202
+     - 4171
+     - 3488
+     - 3512
+     - 3390
+     - 3450
+     - 3000 min
+   * - f3db (MHz)
+     - 1204
+     - 974
+     - 1028
+     - 1397
+     - 1301
+     - 1114
+     - 1192
+     - 700 min
+   * - peaking (dB)
+     - 0.09
+     - 0.00
+     - 0.25
+     - 0.19
+     - 0.00
+     - 0.00
+     - 0.00
+     - 1.5 max
+   * - noise (nA)
+     - 97.5
+     - 111.9
+     - 90.6
+     - 87.8
+     - 111.8
+     - 117.4
+     - 113.9
+     - 300 max
+   * - supply (mA)
+     - 1.85
+     - 1.92
+     - 1.03
+     - 1.98
+     - 3.27
+     - 2.41
+     - 2.78
+     - 4 max
+   * - offset, 3 sigma (mV)
+     - 12.7
+     - 12.2
+     - 12.7
+     - 13.0
+     - 12.2
+     - 
+     - 
+     - 30 max
+   * - start-up (ns)
+     - 15.4
+     - 7.1
+     - 23.4
+     - 16.0
+     - 10.3
+     - 9.1
+     - 6.1
+     - 1000 max
+   * - overshoot (%)
+     - 6.6
+     - 4.0
+     - 8.5
+     - 7.8
+     - 3.9
+     - 3.4
+     - 3.3
+     - 10 max (stretch)
+
+The offset row runs 40 fixed-seed mismatch samples at each of its five corners. The
+systematic offset reads at most 0.34 nV on the schematic, because the two halves are
+exactly alike there, so it tests nothing until the layout is extracted. PSRR over 40
+samples at tt is 53.1 dB at worst (stretch row, 20 dB). Noise stays between 88 nA and
+117 nA, against the plan's estimate of 95 nA to 130 nA.
 
 Feedback network
 ----------------
@@ -26,18 +373,18 @@ units:
      - 4 in series
      - 4301 ohm
    * - Cf
-     - cap_cmim, 1.8 um x 1.8 um, 5.15 fF
+     - cap_cmim, 1.5 um x 1.5 um, 3.6 fF
      - 2 in parallel
-     - 10.3 fF
+     - 7.2 fF
 
 The unit value of rppd is the sheet resistance times the squares plus one end
 resistance at each head, 260 ohm/sq x l / (w + 0.012 um) + 2 x 35 ohm um / w, with
 the sheet resistance, width offset and end term read from the kit's model files.
 ngspice gives the same 4301 ohm for each half of the schematic netlist at tt
 (``tests/test_rf_value.py``). Rf of about 4.3 kohm at tt is the plan's value, which
-gives the transimpedance row its margin at ss_lowr_hot. Cf is a placeholder of two
-units until the sizing sets it, and the input device's gate-drain overlap will be
-counted as part of it then.
+gives the transimpedance row its margin at ss_lowr_hot, and the sizing's sweep
+confirms 4 units. Cf is set by the sizing's peaking sweep, which simulates the input
+device with its gate-drain overlap, so the overlap is counted with it.
 
 Unit width
 ~~~~~~~~~~
@@ -146,13 +493,14 @@ Sign-off and extraction
 
 ``signoff run signoff/tia.toml`` passes drc, lvs and pex for ``tia_feedback`` and
 catches both of its faults, a short across Rf of the P half (lvs) and a Metal2
-spacing cut to 0.1 um (drc). It reports 712.72 um2 of area and 47.47 fF of wiring.
-Magic extracts the cell with wire resistance (``parasitics = "rc"``).
+spacing cut to 0.1 um (drc). With the 1.5 um Cf units of the sizing, the run at
+commit ccbc989 reports 703.70 um2 of area and 47.09 fF of wiring. Magic extracts the
+cell with wire resistance (``parasitics = "rc"``).
 
 ``probes/feedback_ac.sh`` runs the schematic netlist and signoff's extraction side
-by side at tt. The capacitances are the imaginary parts of the currents at 1 GHz,
-so the in-to-out figure includes the distributed capacitance of Rf and reads below
-the 10.3 fF of the two Cf units.
+by side at tt, here on the extraction of that run. The capacitances are the imaginary
+parts of the currents at 1 GHz, so the in-to-out figure includes the distributed
+capacitance of Rf and reads below the 7.2 fF of the two Cf units.
 
 .. list-table::
    :header-rows: 1
@@ -166,13 +514,13 @@ the 10.3 fF of the two Cf units.
      - 4327.0
      - 4325.5
    * - in to out at 1 GHz (fF)
-     - 8.95
-     - 10.42
-     - 10.50
+     - 5.88
+     - 7.32
+     - 7.40
    * - all that loads the input at 1 GHz (fF)
-     - 13.24
-     - 18.34
-     - 16.61
+     - 10.18
+     - 15.22
+     - 13.51
 
 The wiring adds 26 ohm to each Rf, and the two halves differ by 1.5 ohm (0.03 %).
 The P input carries 1.7 fF more than the N input because its Metal3 track is the
@@ -194,8 +542,14 @@ Output common mode
 ------------------
 
 The port table promises the next stage an output common mode of 0.55 V to 0.8 V,
-but no row of the specification holds it. The ac bench will print
-(outp + outn)/2 at the operating point, and a project test will fail it outside
-that range at any corner on the extracted netlist. The half probe shows why it
-matters, because a 24 um input device already drops the common mode to 0.54 V at
-ff_hot and ff_hot_low, while 16 um keeps it at 0.595 V or more.
+but no row of the specification holds it. The ac bench prints (outp + outn)/2 at the
+operating point as ``vocm_v``, and ``rhomatch.bench.common_mode`` fails when it leaves
+that window at any corner. ``tests/test_sizing.py`` applies it to the schematic at the
+seven corners. The same check on the extracted netlist is still open, because the top
+layout does not exist.
+
+The half probe of the second review showed why it matters, because a 24 um input
+device already dropped the common mode to 0.54 V at ff_hot and ff_hot_low. The sized
+20 um device, with the real bias, gives 0.620 V at ff_hot_low and 0.712 V at
+ss_lowr_hot, the two ends of the range over the corners (ac runs of the signoff run at
+commit ccbc989). The sizing keeps 50 mV above the window's floor for the extraction.

@@ -32,10 +32,11 @@ budgets. Its findings are numbered as in "Design review of the plan".
        quarter-width fault would pass.
      - The width comes from a bandwidth sweep at ss_hot, which peaks between
        16 um and 24 um (gm/ID 7 to 9). The overlap is counted as part of Cf.
-     - Sizing tests (the sized point reaches 0.9 GHz at ss_hot, a quarter of
-       its width falls clearly below 700 MHz) and the input_pair_quarter fault
-       on spec:bandwidth. Not built yet, listed in signoff/pending
-       (``rhomatch:sizing_tests``, ``rhomatch:fault:input_pair_quarter``).
+     - ``rhomatch.sizing`` picks the width from a sweep at ss_hot (20 um,
+       974 MHz before layout). tests/test_sizing.py holds the sized point to
+       0.9 GHz and a quarter of its width to 595 MHz (it gives 292 MHz). The
+       input_pair_quarter fault on spec:bandwidth needs the layout and is
+       listed in signoff/pending (``rhomatch:fault:input_pair_quarter``).
    * - 2
      - Spec faults planted in the layout alone
      - high
@@ -59,8 +60,9 @@ budgets. Its findings are numbered as in "Design review of the plan".
      - Rf is sized at that crossing with the end resistance of rppd (35 ohm per
        end) and its temperature coefficient, which gives about 4.3 kohm at tt.
        The crossing is kept as the lock corner ss_lowr_hot.
-     - Corner ss_lowr_hot of the transimpedance row. The corner is in the lock.
-       The row is not built yet, listed in signoff/pending
+     - Corner ss_lowr_hot of the transimpedance row. On the schematic it gives
+       3390 ohm there, the least of the seven corners, with 4 units. After
+       extraction the row is open, listed in signoff/pending
        (``tia:spec:transimpedance``).
    * - 4
      - Extraction with capacitance only
@@ -88,8 +90,11 @@ budgets. Its findings are numbered as in "Design review of the plan".
      - The start-up bench holds the bias in its zero-current state until the
        ramp ends and floors the settling time at zero. The startup row's
        definition states both.
-     - The startup_removed fault, which must fail spec:startup. Not built yet,
-       listed in signoff/pending (``rhomatch:fault:startup_removed``).
+     - The supply bench clamps ``xdut.xbias.nb`` to ground until the ramp ends.
+       tests/test_startup.py and the startup_removed fault remove the start-up
+       devices from the schematic, and the row then fails with 2990 ns at
+       ss_cold. The fault's layout part waits for the bias cell
+       (``rhomatch:fault:startup_removed``).
    * - 6
      - Headroom at 1.08 V
      - medium
@@ -102,8 +107,10 @@ budgets. Its findings are numbered as in "Design review of the plan".
        Vdsat at 1.08 V at ss_hot, ss_cold and ff_hot_low. The load gets its
        matching from gate area rather than overdrive. Corner ff_hot_low is
        added to the lock.
-     - A sizing test on VDS - Vdsat of every such device at those three
-       corners. Not built yet, listed in signoff/pending (``rhomatch:sizing``).
+     - test_saturated_devices_keep_50_mv in tests/test_sizing.py, on VDS - Vdsat
+       of every pair, mirror and bias device at those three corners. The least
+       margin is 0.120 V (see Headroom and bias currents in the design
+       description).
    * - 7
      - xschem netlist without ``.subckt``
      - medium
@@ -121,8 +128,9 @@ budgets. Its findings are numbered as in "Design review of the plan".
        12 mV first planned. The kit's 2 nm length mismatch does not shrink
        with area.
      - The budget is restated at 13.4 mV, still inside the 30 mV row.
-     - The offset row (40 samples at five corners). Not built yet, listed in
-       signoff/pending (``tia:spec:offset``).
+     - The offset row (40 samples at five corners). On the schematic it gives
+       13.0 mV at 3 sigma at worst (ff_cold). After extraction it is open, listed
+       in signoff/pending (``tia:spec:offset``).
 
 Second review
 -------------
@@ -164,9 +172,11 @@ design starts and not where it ends.
        ff_hot_low, below the 0.55 V floor.
      - The ac bench prints (outp+outn)/2, and a project test fails when it
        leaves 0.55 V to 0.8 V at any corner on the extracted netlist.
-     - Not built yet. The rule is in the design description (Output common
-       mode), and the case is listed in signoff/pending
-       (``rhomatch:design_review:output_common_mode``).
+     - Built on the schematic. The ac bench prints ``vocm_v`` and
+       tests/test_sizing.py fails it outside the window at any of the seven
+       corners (0.620 V to 0.712 V with the sized 20 um device). The check on
+       the extracted netlist waits for the top layout and stays listed in
+       signoff/pending (``rhomatch:design_review:output_common_mode``).
 
 Runs of the second review
 -------------------------

@@ -36,11 +36,13 @@ These come with the machine and are not installed by the project.
 | Folder | Contents |
 | --- | --- |
 | `rhomatch/` | the library: kit access, patterns, resistor and capacitor rows, routing, parameters |
-| `params/tia.toml` | the one parameter file that schematics, layouts and benches read |
+| `params/tia.toml` | the one parameter file that schematics, layouts and benches read, written by `make sizing` |
 | `cells/` | one script per cell, with its matching intent (`CELL.toml`) beside it |
-| `xschem/` | schematics, some typed out from the parameter file by the script beside them |
+| `xschem/` | schematics, most typed out from the parameter file by the scripts beside them, and the testbenches (`tb_*.sch`) |
+| `benches/` | the ngspice decks that make netlists from the testbenches (not committed) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, cases written by the project (`cases/`) and the fault patches (`faults/`) |
+| `rhomatch/tables/` | gm/ID tables of the kit's lv devices, written by `make tables` |
 | `scripts/`, `probes/` | sizing calculations and short ngspice runs behind figures in the docs |
 
 `signoff/pending` lists everything that is not built or not met yet, each with its
