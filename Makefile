@@ -4,7 +4,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export PDK_ROOT PDK KLAYOUT_PATH
 
 PYTHON := build/venv/bin/python
-CELLS := tia_feedback
+CELLS := tia_feedback tia_input_pair tia_load_mirror tia_bias
 NETLISTS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
 SUBCELLS := $(filter-out tia,$(NETLISTS))
 BENCHES := ac noise step supply offset

@@ -22,6 +22,7 @@ SCHEMA = {
         "unit_l_um": (float, 0.13),
         "unit_ng": (int, 1),
         "units": (int, 1),
+        "dummies": (int, 1),
     },
     "load": {
         "unit_w_um": (float, 0.15),
@@ -29,6 +30,7 @@ SCHEMA = {
         "unit_ng": (int, 1),
         "diode_units": (int, 1),
         "load_units": (int, 1),
+        "dummies": (int, 1),
     },
     "bias": {
         "n_unit_w_um": (float, 0.15),
@@ -42,6 +44,7 @@ SCHEMA = {
         "p_unit_ng": (int, 1),
         "p_units": (int, 1),
         "rs_units": (int, 1),
+        "dummies": (int, 1),
     },
     "startup": {
         "sense_w_um": (float, 0.15),

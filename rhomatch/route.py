@@ -2,7 +2,7 @@
 
 from .kit import snap
 
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+METALS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 
 def strap(kit, layer, start, end, width, cell=None):

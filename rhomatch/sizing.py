@@ -46,7 +46,7 @@ PAIR_UNITS = (2, 4, 6)
 CF_SIDES = (1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)   # above the kit's least unit, which is added
 
 # devices that must stay saturated, and the corners where that is checked
-SATURATED = {"xpair": "", "xmirror": "", "xbias": "M1_ M2_ M3_ M4_ MSINK"}
+SATURATED = {"xpair": "MIN", "xmirror": "MDIODE MLOAD", "xbias": "M1_ M2_ M3_ M4_ MSINK"}
 HEADROOM_CORNERS = ("ss_hot", "ss_cold", "ff_hot_low")
 HEADROOM = 0.05
 
@@ -131,13 +131,16 @@ NOTES = {
     ("feedback", "cf_units"): "equal units in parallel for each half's Cf",
     ("feedback", "cf_dummies"): "dummy units at each end of the capacitor row, tied to vss",
     ("input", "units"): "units in parallel for each half",
+    ("input", "dummies"): "dummy units at each end of the row, tied to vss",
     ("load", "diode_units"): "mirror diode, fed by the bias sink",
     ("load", "load_units"): "units in parallel for each half's load",
+    ("load", "dummies"): "dummy units at each end of the row, tied to vdd",
     ("bias", "diode_units"): "diode side of the 1:K pair",
     ("bias", "k"): "the other side has k times the diode's units",
     ("bias", "sink_units"): "sink that feeds the load mirror's diode",
     ("bias", "p_units"): "units of each side of the PMOS pair",
     ("bias", "rs_units"): "rppd units of the feedback unit's size, in series",
+    ("bias", "dummies"): "dummy units at each end of every row of the bias cell",
     ("startup", "sense_w_um"): "NMOS on the bias gate, pulls the start-up node low once running",
     ("startup", "pullup_w_um"): "weak PMOS, gate on vss, lifts the start-up node while off",
     ("startup", "kick_w_um"): "NMOS that pulls the PMOS pair's gate low while off",

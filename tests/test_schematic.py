@@ -81,7 +81,8 @@ def test_input_pair(root, value):
     unit = value["input"]
     size = (unit["unit_w_um"], unit["unit_l_um"], unit["unit_ng"])
     expected = Counter({mos("nmos", "outp inp vss vss", *size): unit["units"],
-                        mos("nmos", "outn inn vss vss", *size): unit["units"]})
+                        mos("nmos", "outn inn vss vss", *size): unit["units"],
+                        mos("nmos", "vss vss vss vss", *size): 2 * unit["dummies"]})
     assert Counter(map(key, devices(root, "tia_input_pair"))) == expected
 
 
@@ -90,7 +91,8 @@ def test_load_mirror(root, value):
     size = (unit["unit_w_um"], unit["unit_l_um"], unit["unit_ng"])
     expected = Counter({mos("pmos", "pb pb vdd vdd", *size): unit["diode_units"],
                         mos("pmos", "outp pb vdd vdd", *size): unit["load_units"],
-                        mos("pmos", "outn pb vdd vdd", *size): unit["load_units"]})
+                        mos("pmos", "outn pb vdd vdd", *size): unit["load_units"],
+                        mos("pmos", "vdd vdd vdd vdd", *size): 2 * unit["dummies"]})
     assert Counter(map(key, devices(root, "tia_load_mirror"))) == expected
 
 
@@ -109,6 +111,10 @@ def test_bias(root, value):
         mos("nmos", "su nb vss vss", startup["sense_w_um"], startup["sense_l_um"], 1): 1,
         mos("pmos", "su vss vdd vdd", startup["pullup_w_um"], startup["pullup_l_um"], 1): 1,
         mos("nmos", "nx su vss vss", startup["kick_w_um"], startup["kick_l_um"], 1): 1,
+        mos("nmos", "vss vss vss vss", *nmos): 4 * unit["dummies"],
+        mos("pmos", "vdd vdd vdd vdd", *pmos): 2 * unit["dummies"],
+        ("rppd", ("vss", "vss", "vss"), resistor["rf_unit_w_um"], resistor["rf_unit_l_um"], "b=0"):
+            2 * unit["dummies"],
     })
     nodes = ["ns"] + [f"rs{k}" for k in range(1, unit["rs_units"])] + ["vss"]
     for a, b in zip(nodes, nodes[1:]):
@@ -176,7 +182,7 @@ def test_quarter_input_width_reaches_the_top_netlist(tmp_path, value):
     netlist = build(tmp_path / "sch", file)
     cells = subckts(netlist.read_text())
     pair = cells["tia_input_pair"]
-    assert len(pair) == 2 * value["input"]["units"]
+    assert len(pair) == 2 * (value["input"]["units"] + value["input"]["dummies"])
     assert {um(values["w"]) for *_, values in pair} == {round(value["input"]["unit_w_um"], 4)}
     assert f"from {file};" in (tmp_path / "sch" / "tia_input_pair.sch").read_text()
 

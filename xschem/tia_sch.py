@@ -103,6 +103,8 @@ def input_pair(data, source="params/tia.toml"):
         for k in range(value["units"]):
             sheet.mos("nmos", f"MIN{half}{k + 1}", *size, drain, gate, "vss", "vss")
         sheet.row()
+    for k in range(2 * value["dummies"]):
+        sheet.mos("nmos", f"MDUMMY{k + 1}", *size, "vss", "vss", "vss", "vss")
     sheet.pins([("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("vss", "inout")])
     return sheet.text()
 
@@ -117,6 +119,9 @@ def load_mirror(data, source="params/tia.toml"):
         sheet.row()
         for k in range(value["load_units"]):
             sheet.mos("pmos", f"MLOAD{half}{k + 1}", *size, drain, "pb", "vdd", "vdd")
+    sheet.row()
+    for k in range(2 * value["dummies"]):
+        sheet.mos("pmos", f"MDUMMY{k + 1}", *size, "vdd", "vdd", "vdd", "vdd")
     sheet.pins([("pb", "in"), ("outp", "out"), ("outn", "out"), ("vdd", "inout")])
     return sheet.text()
 
@@ -139,6 +144,10 @@ def bias(data, source="params/tia.toml"):
     for k in range(value["sink_units"]):
         sheet.mos("nmos", f"MSINK{k + 1}", *nmos, "pb", "nb", "vss", "vss")
 
+    sheet.row()
+    for k in range(4 * value["dummies"]):
+        sheet.mos("nmos", f"MNDUMMY{k + 1}", *nmos, "vss", "vss", "vss", "vss")
+
     # PMOS pair
     sheet.row()
     for k in range(value["p_units"]):
@@ -147,6 +156,10 @@ def bias(data, source="params/tia.toml"):
     for k in range(value["p_units"]):
         sheet.mos("pmos", f"M4_{k + 1}", *pmos, "nx", "nx", "vdd", "vdd")
 
+    sheet.row()
+    for k in range(2 * value["dummies"]):
+        sheet.mos("pmos", f"MPDUMMY{k + 1}", *pmos, "vdd", "vdd", "vdd", "vdd")
+
     # Rs
     sheet.row()
     count = value["rs_units"]
@@ -154,6 +167,8 @@ def bias(data, source="params/tia.toml"):
     for k in range(count):
         sheet.rppd(f"RS{k + 1}", unit["rf_unit_w_um"], unit["rf_unit_l_um"],
                    nodes[k], nodes[k + 1], "vss")
+    for k in range(2 * value["dummies"]):
+        sheet.rppd(f"RSDUMMY{k + 1}", unit["rf_unit_w_um"], unit["rf_unit_l_um"], "vss", "vss", "vss")
 
     # start-up
     sheet.row()

@@ -1,0 +1,92 @@
+"""Closed guard rings of the kit's ptap1 or ntap1 around a region."""
+
+from dataclasses import dataclass
+
+from .kit import grid, rule, snap, um
+
+# bar width of each kind; an ntap1 narrower than 1 um fails NBL.a with its buried layer
+BAR = {"ptap1": 0.6, "ntap1": 1.0}
+# Metal1 laid over each bar so that the ring is closed in metal as well as in diffusion
+METAL_INSET = {"ptap1": 0.17, "ntap1": 0.08}
+# the ntap1 PCell draws NWell this far around its active area
+WELL_MARGIN = 0.24
+
+
+class GuardError(ValueError):
+    pass
+
+
+@dataclass
+class Ring:
+    kind: str
+    left: float
+    bottom: float
+    right: float
+    top: float
+    bar: float
+
+    @property
+    def outer(self):
+        return (self.left - self.bar, self.bottom - self.bar, self.right + self.bar, self.top + self.bar)
+
+    def contains(self, left, bottom, right, top):
+        return self.left <= left and self.bottom <= bottom and right <= self.right and top <= self.top
+
+
+def ring(kit, kind, left, bottom, right, top, well=True):
+    """A closed ring whose inner edge is the box (left, bottom, right, top) in um.
+
+    The top and bottom bars run the full outer width and the side bars butt against them,
+    so the active area is one closed loop. An ntap1 ring also gets one NWell over its whole
+    outer box when well is set, for PMOS devices inside it.
+    """
+    if kind not in BAR:
+        raise GuardError(f"no guard ring of {kind!r}; rings are {', '.join(BAR)}")
+    if right - left <= 0 or top - bottom <= 0:
+        raise GuardError(f"guard ring around an empty region ({left}, {bottom}, {right}, {top})")
+    bar = BAR[kind]
+    left, bottom, right, top = snap(left), snap(bottom), snap(right), snap(top)
+    outer_left, outer_right = left - bar, right + bar
+    horizontal = kit.pcell(kind, w=um(outer_right - outer_left), l=um(bar))
+
+    # The PCell centres its contacts along a bar, so the side bar's end contacts can come
+    # closer than Cnt.b to the top and bottom bars' contacts. The region grows upwards by up
+    # to one contact pitch until they clear.
+    flat = _contact_margin(kit, horizontal, vertical=True)
+    for _ in range(round(2 * (rule("Cnt_a") + rule("Cnt_b")) / grid()) + 1):
+        vertical = kit.pcell(kind, w=um(bar), l=um(top - bottom))
+        if _contact_margin(kit, vertical, vertical=True) + flat >= rule("Cnt_b") - 1e-9:
+            break
+        top = snap(top + grid())
+    else:
+        raise GuardError(f"no {kind} side bar near {top - bottom} um keeps its contacts clear of the corners")
+    kit.place(horizontal, outer_left, bottom - bar)
+    kit.place(horizontal, outer_left, top)
+    kit.place(vertical, outer_left, bottom)
+    kit.place(vertical, right, bottom)
+
+    inset = METAL_INSET[kind]
+    metal = [(outer_left + inset, bottom - bar + inset, outer_right - inset, bottom - inset),
+             (outer_left + inset, top + inset, outer_right - inset, top + bar - inset),
+             (outer_left + inset, bottom - bar + inset, left - inset, top + bar - inset),
+             (right + inset, bottom - bar + inset, outer_right - inset, top + bar - inset)]
+    for box in metal:
+        kit.box("Metal1", *box)
+    if kind == "ntap1" and well:
+        margin = WELL_MARGIN
+        kit.box("NWell", outer_left - margin, bottom - bar - margin, outer_right + margin,
+                top + bar + margin)
+    return Ring(kind, left, bottom, right, top, bar)
+
+
+def _contact_margin(kit, cell, vertical):
+    """Least distance from a bar's contacts to its ends along y (vertical) or x."""
+    dbu = kit.layout.dbu
+    body = kit.shapes_of(cell, "Activ").bbox()
+    contacts = kit.shapes_of(cell, "Cont").bbox()
+    if contacts.empty():
+        raise GuardError(f"the kit's {cell.name} has no contacts")
+    if vertical:
+        return min(contacts.bottom - body.bottom, body.top - contacts.top) * dbu
+    return min(contacts.left - body.left, body.right - contacts.right) * dbu
+

@@ -1,0 +1,251 @@
+"""Rows of equal MOS units from the kit's nmos and pmos PCells, with dummies and over-device tracks."""
+
+from dataclasses import dataclass, field
+
+from . import route
+from .kit import grid, rule, snap, um
+from .patterns import DUMMY, check_row
+
+DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+POLY_OVERHANG = 0.18     # the PCell's gate ends past the active area
+# gate bar above the active area, joining the fingers
+BAR_RISE = 0.14
+BAR_HEIGHT = 0.40
+PAD_RISE = 0.34          # active top to the centre of the gate's poly contact
+
+TRACK_GAP = 0.30         # Metal2 to Metal2 between tracks
+TRACK_WIDTH = 0.50       # widest track; narrower where the row is short
+GATE_TRACK_WIDTH = 0.30
+STUB = 0.21              # Metal1 from the gate contact up to the gate tracks
+JUMPER = 0.30            # Metal3 from a diode's gate track to its channel track
+JUMPER_INSET = 0.30
+BELOW_DROP = 0.5         # row bottom to the first track under it
+
+
+class MosError(ValueError):
+    pass
+
+
+@dataclass
+class MosUnit:
+    index: int
+    group: str
+    left: float
+    bottom: float
+    columns: list          # x of each source/drain Metal1 column, left to right
+    fingers: list          # (left, right) of each gate finger
+    instance: object = field(repr=False, default=None)
+
+    @property
+    def x(self):
+        return (self.fingers[0][0] + self.fingers[-1][1]) / 2
+
+    def terminal_columns(self, terminal):
+        """Sources are the even columns and drains the odd ones, as the PCell alternates them."""
+        if terminal == "s":
+            return self.columns[0::2]
+        if terminal == "d":
+            return self.columns[1::2]
+        raise MosError(f"a MOS unit has no terminal {terminal!r}")
+
+
+def check_unit(device, width, length, fingers):
+    if device not in DEVICES:
+        raise MosError(f"no MOS device {device!r}; the rows take {', '.join(DEVICES)}")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise MosError(f"a unit needs a whole number of fingers, got {fingers!r}")
+    finger = width / fingers
+    if finger < rule("Act_a") - 1e-9:
+        raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, under the kit's {rule('Act_a')} um")
+    # the kit's PCell draws a finger off the grid without contacts
+    if abs(round(finger / grid()) * grid() - finger) > 1e-9:
+        raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, off the {grid()} um grid")
+    if length < rule("Gat_a") - 1e-9:
+        raise MosError(f"gate length {length} um is under the kit's {rule('Gat_a')} um")
+
+
+class MosRow:
+    """Equal MOS units side by side, one orientation, in the order of a checked sequence.
+
+    Every unit is its own PCell instance, so no diffusion is shared between groups. The row
+    starts at left, or is centred on centre when that is given.
+    """
+
+    def __init__(self, kit, device, sequence, width, length, fingers, gap, left=0.0, bottom=0.0,
+                 most_width=None, matched=True, centre=None):
+        if matched:
+            check_row(sequence)
+        elif not sequence:
+            raise MosError("a row needs at least one unit")
+        check_unit(device, width, length, fingers)
+        if gap < rule("Act_b") + 0.4:
+            raise MosError(f"gap {gap} um between units leaves too little room for the gate bars")
+        self.kit = kit
+        self.device = device
+        self.sequence = list(sequence)
+        self.width = width
+        self.length = length
+        self.fingers = fingers
+        cell = kit.pcell(device, w=um(width), l=um(length), ng=fingers)
+        dbu = kit.layout.dbu
+        active = kit.shapes_of(cell, "Activ").bbox()
+        self.unit_width = snap(active.width() * dbu)
+        self.active_height = snap(active.height() * dbu)
+        if most_width is not None and len(sequence) * (self.unit_width + gap) - gap > most_width:
+            raise MosError(f"{len(sequence)} units of {self.unit_width} um do not fit in {most_width} um")
+        metal = kit.shapes_of(cell, "Metal1").merged()
+        columns = sorted(shape.bbox().center().x * dbu for shape in metal.each())
+        gates = sorted(((shape.bbox().left * dbu, shape.bbox().right * dbu)
+                        for shape in kit.shapes_of(cell, "GatPoly").merged().each()))
+        if len(columns) != fingers + 1 or len(gates) != fingers:
+            raise MosError(f"the kit's {device} PCell drew {len(columns)} columns and {len(gates)} gates "
+                           f"for {fingers} fingers")
+        self.pitch = snap(self.unit_width + gap)
+        if centre is not None:
+            left = snap(centre - (len(sequence) * self.pitch - gap) / 2)
+        self.bottom = bottom
+        self.top = snap(bottom + self.active_height)
+        self.units = []
+        for index, group in enumerate(sequence):
+            x = snap(left + index * self.pitch)
+            instance = kit.place(cell, x, bottom)
+            self.units.append(MosUnit(index, group, x, bottom, [snap(x + c) for c in columns],
+                                      [(snap(x + a), snap(x + b)) for a, b in gates], instance))
+        for unit in self.units:
+            self._gate_contact(unit)
+
+    def _gate_contact(self, unit):
+        first, last = unit.fingers[0][0], unit.fingers[-1][1]
+        self.kit.box("GatPoly", first, self.top + BAR_RISE, last, self.top + BAR_RISE + BAR_HEIGHT)
+        route.via(self.kit, "GatPoly", "Metal1", unit.x, self.pad_y, columns=2, rows=1)
+
+    @property
+    def pad_y(self):
+        return snap(self.top + PAD_RISE)
+
+    def gate_track_y(self, index):
+        base = self.pad_y + 0.105 + rule("M1_b") + 0.2
+        return snap(base + index * (GATE_TRACK_WIDTH + TRACK_GAP) + GATE_TRACK_WIDTH / 2)
+
+    def tracks_top(self, gates=1):
+        """Top edge of the gate tracks that wire will draw for that many gate nets."""
+        return snap(self.gate_track_y(gates - 1) + GATE_TRACK_WIDTH / 2)
+
+    def of(self, group):
+        return [unit for unit in self.units if unit.group == group]
+
+    @property
+    def dummies(self):
+        return self.of(DUMMY)
+
+    @property
+    def left(self):
+        return self.units[0].left
+
+    @property
+    def right(self):
+        return self.units[-1].left + self.unit_width
+
+    def wire(self, nets, rail, reach=(0.0, 0.0), below=False, jumpers=True):
+        """Tracks and vias for the nets of each group: {group: {'g': net, 'd': net, 's': net}}.
+
+        Source and drain tracks run on Metal2 across the active area, gate tracks on Metal2 above
+        the gate contacts. Dummies have every terminal on the rail, with the gate tied to the
+        first source column in Metal1. reach extends every track past the row's (left, right).
+        A net with both a gate and a channel track (a diode) gets a Metal3 jumper at each end,
+        unless jumpers is cleared because the caller joins the two tracks itself.
+        With below set, the source and drain tracks run under the row instead, for a unit too
+        short to carry them, and the columns reach down to them in Metal1.
+        """
+        groups = sorted({unit.group for unit in self.units} - {DUMMY})
+        missing = [group for group in groups if group not in nets]
+        if missing:
+            raise MosError(f"no nets given for group {', '.join(missing)}")
+        terminals = {DUMMY: {"g": rail, "d": rail, "s": rail}}
+        terminals.update({group: nets[group] for group in groups})
+
+        channel = []
+        for group in groups + [DUMMY]:
+            for terminal in ("d", "s"):
+                if terminals[group][terminal] not in channel:
+                    channel.append(terminals[group][terminal])
+        gate = []
+        for group in groups:
+            if terminals[group]["g"] not in gate:
+                gate.append(terminals[group]["g"])
+
+        # source and drain tracks spread over the active height, or stacked under the row
+        if below:
+            step = TRACK_WIDTH + TRACK_GAP
+            width = TRACK_WIDTH
+            first = self.bottom - BELOW_DROP - step * len(channel)
+            lowest = first + step / 2 - width / 2
+            for unit in self.units:
+                for x in unit.columns:
+                    self.kit.box("Metal1", x - 0.08, lowest, x + 0.08, self.bottom + 0.2)
+        else:
+            step = self.active_height / len(channel)
+            width = min(TRACK_WIDTH, snap(step - TRACK_GAP))
+            first = self.bottom
+        if width < rule("Mn_a"):
+            raise MosError(f"{len(channel)} tracks do not fit on {self.active_height} um of active area")
+        x_from, x_to = snap(self.left - reach[0]), snap(self.right + reach[1])
+        tracks = Tracks(x_from, x_to, width)
+        for k, net in enumerate(channel):
+            y = snap(first + step * (k + 0.5))
+            tracks.channel[net] = y
+            tracks.bottom = min(tracks.bottom, snap(y - width / 2))
+            route.strap(self.kit, "Metal2", (x_from, y), (x_to, y), width)
+            for unit in self.units:
+                for terminal in ("d", "s"):
+                    if terminals[unit.group][terminal] == net:
+                        for x in unit.terminal_columns(terminal):
+                            route.via(self.kit, "Metal1", "Metal2", x, y, columns=1, rows=1)
+
+        # gate tracks above the contacts
+        for k, net in enumerate(gate):
+            y = self.gate_track_y(k)
+            tracks.gate[net] = y
+            tracks.top = snap(y + GATE_TRACK_WIDTH / 2)
+            route.strap(self.kit, "Metal2", (x_from, y), (x_to, y), GATE_TRACK_WIDTH)
+        stub_top = tracks.top - GATE_TRACK_WIDTH / 2 + 0.105
+        for unit in self.units:
+            if unit.group == DUMMY:
+                column = unit.columns[0]
+                self.kit.box("Metal1", column - 0.08, self.top - 0.2, column + 0.08, self.pad_y + 0.105)
+                self.kit.box("Metal1", min(column - 0.08, unit.x - 0.35), self.pad_y - 0.105,
+                             max(column + 0.08, unit.x + 0.35), self.pad_y + 0.105)
+                continue
+            self.kit.box("Metal1", unit.x - STUB / 2, self.pad_y, unit.x + STUB / 2, stub_top)
+            route.via(self.kit, "Metal1", "Metal2", unit.x, tracks.gate[terminals[unit.group]["g"]],
+                      columns=1, rows=1)
+
+        # diode nets: gate track to channel track
+        for net in gate if jumpers else []:
+            if net in tracks.channel:
+                low, high = tracks.channel[net], tracks.gate[net]
+                for x in (x_from + JUMPER_INSET, x_to - JUMPER_INSET):
+                    route.strap(self.kit, "Metal3", (x, low), (x, high), JUMPER)
+                    route.via(self.kit, "Metal2", "Metal3", x, low, columns=1, rows=1)
+                    route.via(self.kit, "Metal2", "Metal3", x, high, columns=1, rows=1)
+        return tracks
+
+
+@dataclass
+class Tracks:
+    left: float
+    right: float
+    width: float
+    channel: dict = field(default_factory=dict)
+    gate: dict = field(default_factory=dict)
+    top: float = 0.0
+    bottom: float = float("inf")
+
+    def y(self, net):
+        """The channel track of a net, or its gate track when it has no channel track."""
+        if net in self.channel:
+            return self.channel[net]
+        if net in self.gate:
+            return self.gate[net]
+        raise MosError(f"no track for net {net!r}")
