@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rhomatch import guard, params, route  # noqa: E402
-from rhomatch.kit import Kit  # noqa: E402
+from rhomatch.kit import CellError, Kit  # noqa: E402
 from rhomatch.mos import POLY_OVERHANG, MosRow  # noqa: E402
 from rhomatch.patterns import common_centroid_row, series_chain  # noqa: E402
 from rhomatch.resistor import ResistorRow  # noqa: E402
@@ -33,7 +33,7 @@ nmos_unit = (bias["n_unit_w_um"], bias["n_unit_l_um"], bias["n_unit_ng"])
 pmos_unit = (bias["p_unit_w_um"], bias["p_unit_l_um"], bias["p_unit_ng"])
 kit = Kit(CELL)
 if (startup["sense_w_um"], startup["sense_l_um"]) != (bias["n_unit_w_um"], bias["n_unit_l_um"]):
-    raise SystemExit(f"{CELL}: the sense device sits in the sink row, so it must be one sink unit")
+    raise CellError(f"{CELL}: the sense device sits in the sink row, so it must be one sink unit")
 
 # NMOS rows, centred on x = 0: the 1:K pair, the sink with the sense device in its middle, the kick
 pair = common_centroid_row({"A": bias["diode_units"], "B": bias["k"] * bias["diode_units"]},
@@ -83,11 +83,10 @@ for row, nets, rail, below in rows:
     row.tracks = tracks
 
 # guard rings, each tied to its rail track where that crosses the side bars
-n_rows = [row for row, *_ in rows[:3]]
-p_rows = [row for row, *_ in rows[3:]]
+n_rows = [row for row, *_ in rows if row.device == "nmos"]
+p_rows = [row for row, *_ in rows if row.device == "pmos"]
 p_ring = guard.ring(kit, "ptap1", -half, -POLY_OVERHANG - CLEAR, half, nmos_top + CLEAR)
-n_ring = guard.ring(kit, "ntap1", -half, p_ring_bottom, half,
-                    pullup.tracks.top + CLEAR)
+n_ring = guard.ring(kit, "ntap1", -half, p_ring_bottom, half, p_rows[-1].tracks.top + CLEAR)
 for ring, members, rail in ((p_ring, n_rows, "vss"), (n_ring, p_rows, "vdd")):
     for row in members:
         if rail in row.tracks.channel:
@@ -101,7 +100,7 @@ res = ResistorRow(kit, sequence, unit["rf_unit_w_um"], unit["rf_unit_l_um"], RES
                   left=reach_right + 2.0, bottom=2.0)
 (first, _), links, (last, last_side) = series_chain(sequence, "R")
 if last_side != "bottom":
-    raise SystemExit(f"{CELL}: an odd count of Rs units leaves its vss end at the top")
+    raise CellError(f"{CELL}: an odd count of Rs units leaves its vss end at the top")
 for place in {first, last} | {a for a, _, _ in links} | {b for _, b, _ in links}:
     for side in ("top", "bottom"):
         if side == "bottom" and place == last:
@@ -137,7 +136,7 @@ for dummy in res.dummies:
 # spines, with the cell's pins at their top ends
 for net, ys in attach.items():
     if not ys:
-        raise SystemExit(f"{CELL}: nothing reaches the {net} spine")
+        raise CellError(f"{CELL}: nothing reaches the {net} spine")
     x = spine_x[net]
     route.strap(kit, "Metal3", (x, min(ys)), (x, max(ys)), SPINE)
     if net in PINS:

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from rhomatch import params, route  # noqa: E402
 from rhomatch.capacitor import CapacitorRow  # noqa: E402
-from rhomatch.kit import Kit, rule  # noqa: E402
+from rhomatch.kit import CellError, Kit, rule  # noqa: E402
 from rhomatch.patterns import common_centroid_row, series_chain  # noqa: E402
 from rhomatch.resistor import ResistorRow  # noqa: E402
 
@@ -55,10 +55,10 @@ ends = {}
 for half in HALVES:
     (first, _), _, (last, last_side) = chains[half]
     if last_side != "bottom":
-        raise SystemExit(f"{CELL}: an odd unit count leaves the end of {half} at the top")
+        raise CellError(f"{CELL}: an odd unit count leaves the end of {half} at the top")
     for place in (first, last):
         if not route.clear_of(res.units[place].x, spans["bottom"]):
-            raise SystemExit(f"{CELL}: the port strap of unit {place} would cross a link")
+            raise CellError(f"{CELL}: the port strap of unit {place} would cross a link")
     ends[half] = (res.units[first].x, res.units[last].x)
 
 # feedback capacitors, one row under the resistors and centred on them

@@ -6,8 +6,9 @@ shared bias. Each half is an NMOS common-source stage with a PMOS current-source
 and a feedback network of Rf in parallel with Cf runs from its output back to its
 input. At DC no current flows in Rf, so each input sits at its output voltage and the
 NMOS device is biased as a diode through Rf. The whole circuit is drawn as xschem
-schematics and simulated at the seven corners of the lock before layout. Only the
-feedback network, ``tia_feedback``, has a layout so far.
+schematics and simulated at the seven corners of the lock before layout. Its four
+sub-cells have layouts that pass DRC and LVS on their own, and the top cell that joins
+them is not drawn yet.
 
 Circuit
 -------

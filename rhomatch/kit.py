@@ -15,6 +15,10 @@ class KitError(RuntimeError):
     pass
 
 
+class CellError(RuntimeError):
+    """A cell script that can't draw its cell. KLayout exits 0 on SystemExit, so scripts raise this."""
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

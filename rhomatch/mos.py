@@ -92,8 +92,10 @@ class MosRow:
         active = kit.shapes_of(cell, "Activ").bbox()
         self.unit_width = snap(active.width() * dbu)
         self.active_height = snap(active.height() * dbu)
-        if most_width is not None and len(sequence) * (self.unit_width + gap) - gap > most_width:
-            raise MosError(f"{len(sequence)} units of {self.unit_width} um do not fit in {most_width} um")
+        span = snap(len(sequence) * (self.unit_width + gap) - gap)
+        if most_width is not None and span > snap(most_width):
+            raise MosError(f"{len(sequence)} units of {self.unit_width} um need {span} um, "
+                           f"wider than the {most_width} um given")
         metal = kit.shapes_of(cell, "Metal1").merged()
         columns = sorted(shape.bbox().center().x * dbu for shape in metal.each())
         gates = sorted(((shape.bbox().left * dbu, shape.bbox().right * dbu)

@@ -1,0 +1,80 @@
+import os
+import subprocess
+
+import pytest
+
+from rhomatch import guard
+from rhomatch.kit import rule
+from rhomatch.mos import MosError, MosRow, check_unit
+from rhomatch.patterns import PatternError
+
+from conftest import ROOT
+
+# six units of 5 um in 2 fingers: 1.32 um of active each, 0.7 um apart
+ROW_SPAN = 6 * 1.32 + 5 * 0.7
+
+
+def test_least_unit_is_taken():
+    check_unit("nmos", rule("Act_a"), rule("Gat_a"), 1)
+    check_unit("pmos", 26.0, 0.3, 4)
+
+
+@pytest.mark.parametrize("device, width, length, fingers, message", [
+    ("nfet", 5.0, 0.13, 2, "no MOS device"),
+    ("nmos", 5.0, 0.13, 0, "whole number of fingers"),
+    ("nmos", 5.0, 0.13, 2.0, "whole number of fingers"),
+    ("nmos", 2 * rule("Act_a") - 0.01, 0.13, 2, "under the kit's"),
+    ("nmos", 5.005, 0.13, 2, "off the"),
+    ("pmos", 5.0, rule("Gat_a") - 0.005, 1, "gate length"),
+])
+def test_unit_the_kit_cannot_draw_is_refused(device, width, length, fingers, message):
+    with pytest.raises(MosError, match=message):
+        check_unit(device, width, length, fingers)
+
+
+def test_row_without_dummies_is_refused():
+    with pytest.raises(PatternError, match="missing dummy"):
+        MosRow(None, "nmos", list("ABBA"), 5.0, 0.13, 2, 0.7)
+
+
+def test_row_with_shifted_groups_is_refused():
+    with pytest.raises(PatternError, match="do not share a centroid"):
+        MosRow(None, "nmos", list("DAABBD"), 5.0, 0.13, 2, 0.7)
+
+
+def test_tight_gap_is_refused():
+    with pytest.raises(MosError, match="gate bars"):
+        MosRow(None, "nmos", list("DABBAD"), 5.0, 0.13, 2, rule("Act_b"))
+
+
+@pytest.mark.parametrize("kind, box, message", [
+    ("ntap2", (0, 0, 5, 5), "no guard ring"),
+    ("ptap1", (0, 0, 0, 5), "empty region"),
+    ("ntap1", (0, 5, 5, 5), "empty region"),
+])
+def test_ring_the_library_cannot_draw_is_refused(kind, box, message):
+    with pytest.raises(guard.GuardError, match=message):
+        guard.ring(None, kind, *box)
+
+
+def row_in(most, tmp_path):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    env = dict(os.environ, KLAYOUT_PATH=kit)
+    out = tmp_path / "row.gds"
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / "mos_row_width.py"),
+                             "-rd", f"most={most}", "-rd", f"out={out}"],
+                            capture_output=True, text=True, env=env, timeout=300)
+    return result, out
+
+
+def test_row_that_just_fits_is_drawn(tmp_path):
+    result, out = row_in(round(ROW_SPAN, 3), tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert out.is_file()
+
+
+def test_row_wider_than_its_cell_is_refused(tmp_path):
+    result, out = row_in(round(ROW_SPAN - 0.005, 3), tmp_path)
+    assert result.returncode != 0
+    assert "wider than" in result.stdout + result.stderr
+    assert not out.exists()

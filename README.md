@@ -2,7 +2,7 @@
 
 rhomatch is a Python library on `klayout.db` that draws matched devices on IHP SG13G2
 from the kit's own SG13_dev PCells: segmented rppd arrays, common-centroid cap_cmim
-rows, and later interleaved MOS pairs, mirrors and guard rings. Its proof is a
+rows, interleaved MOS pairs and mirrors with dummies, and closed guard rings. Its proof is a
 differential shunt-feedback TIA for a lidar receiver, signed off after extraction over
 corners and mismatch. The design is described in `doc/design.rst`, and the findings of
 the design reviews with the runs behind them in `doc/design_review.rst`.
@@ -35,7 +35,7 @@ These come with the machine and are not installed by the project.
 
 | Folder | Contents |
 | --- | --- |
-| `rhomatch/` | the library: kit access, patterns, resistor and capacitor rows, routing, parameters |
+| `rhomatch/` | the library: kit access, patterns, resistor, capacitor and MOS rows, guard rings, routing, parameters |
 | `params/tia.toml` | the one parameter file that schematics, layouts and benches read, written by `make sizing` |
 | `cells/` | one script per cell, with its matching intent (`CELL.toml`) beside it |
 | `xschem/` | schematics, most typed out from the parameter file by the scripts beside them, and the testbenches (`tb_*.sch`) |
