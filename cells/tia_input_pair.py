@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rhomatch import guard, params, route  # noqa: E402
+from rhomatch import guard, params  # noqa: E402
 from rhomatch.kit import Kit  # noqa: E402
 from rhomatch.mos import MosRow  # noqa: E402
 from rhomatch.patterns import common_centroid_row  # noqa: E402
@@ -25,18 +25,10 @@ row = MosRow(kit, "nmos", sequence, value["unit_w_um"], value["unit_l_um"], valu
 reach = CLEAR + guard.BAR["ptap1"] + OUTSIDE
 tracks = row.wire(NETS, rail="vss", reach=(reach, reach))
 
-# p+ guard ring on vss, joined to the vss track where it crosses the side bars
-ring = guard.ring(kit, "ptap1", row.left - CLEAR, row.bottom - 0.18 - CLEAR, row.right + CLEAR,
-                  tracks.top + CLEAR)
-for x in (ring.left - ring.bar / 2, ring.right + ring.bar / 2):
-    route.via(kit, "Metal1", "Metal2", x, tracks.y("vss"), columns=1, rows=1)
+# p+ guard ring on vss
+guard.around_row(kit, "ptap1", row, tracks, "vss", CLEAR)
 
-# pins at the track ends: half P on the left, half N on the right
-left_end, right_end = row.left - reach, row.right + reach
-for net, end in (("inp", left_end), ("outp", left_end), ("vss", left_end),
-                 ("inn", right_end), ("outn", right_end)):
-    y = tracks.y(net)
-    x = end if end == left_end else end - 0.5
-    route.pin(kit, "Metal2", net, x, y - 0.1, x + 0.5, y + 0.1)
+# pins: half P on the left, half N on the right
+tracks.pins(kit, left=("inp", "outp", "vss"), right=("inn", "outn"))
 
 kit.write(globals().get("out", f"build/gds/{CELL}.gds"))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rhomatch import guard, params, route  # noqa: E402
+from rhomatch import guard, params  # noqa: E402
 from rhomatch.kit import Kit  # noqa: E402
 from rhomatch.mos import MosRow  # noqa: E402
 from rhomatch.patterns import common_centroid_row  # noqa: E402
@@ -28,15 +28,7 @@ reach = CLEAR + guard.BAR["ntap1"] + OUTSIDE
 tracks = row.wire(NETS, rail="vdd", reach=(reach, reach))
 
 # n+ guard ring on vdd, with one NWell over the ring and the row
-ring = guard.ring(kit, "ntap1", row.left - CLEAR, row.bottom - 0.31 - CLEAR, row.right + CLEAR,
-                  tracks.top + CLEAR)
-for x in (ring.left - ring.bar / 2, ring.right + ring.bar / 2):
-    route.via(kit, "Metal1", "Metal2", x, tracks.y("vdd"), columns=1, rows=2)
-
-left_end, right_end = row.left - reach, row.right + reach
-for net, end in (("outp", left_end), ("vdd", left_end), ("pb", left_end), ("outn", right_end)):
-    y = tracks.y(net)
-    x = end if end == left_end else end - 0.5
-    route.pin(kit, "Metal2", net, x, y - 0.1, x + 0.5, y + 0.1)
+guard.around_row(kit, "ntap1", row, tracks, "vdd", CLEAR)
+tracks.pins(kit, left=("outp", "vdd", "pb"), right=("outn",))
 
 kit.write(globals().get("out", f"build/gds/{CELL}.gds"))

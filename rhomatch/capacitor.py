@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import math
 
 from .kit import grid, rule, snap, um
-from .patterns import DUMMY, check_row
+from .patterns import UnitRow, check_row
 
 
 class CapacitorError(ValueError):
@@ -37,7 +37,7 @@ class CapUnit:
         return self.bottom + self.side / 2
 
 
-class CapacitorRow:
+class CapacitorRow(UnitRow):
     """Square cap_cmim units side by side in the order of a checked sequence.
 
     The bottom plate is Metal5 and the top plate TopMetal1, as the PCell draws them.
@@ -62,13 +62,6 @@ class CapacitorRow:
             x = snap(left + index * self.pitch)
             instance = kit.place(cell, x, bottom)
             self.units.append(CapUnit(index, group, x, bottom, self.side, instance))
-
-    def of(self, group):
-        return [unit for unit in self.units if unit.group == group]
-
-    @property
-    def dummies(self):
-        return self.of(DUMMY)
 
     @property
     def plate_margin(self):

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass
 
+from . import route
 from .kit import grid, rule, snap, um
 
 # bar width of each kind; an ntap1 narrower than 1 um fails NBL.a with its buried layer
@@ -89,4 +90,17 @@ def _contact_margin(kit, cell, vertical):
     if vertical:
         return min(contacts.bottom - body.bottom, body.top - contacts.top) * dbu
     return min(contacts.left - body.left, body.right - contacts.right) * dbu
+
+
+def around_row(kit, kind, row, tracks, rail, clear):
+    """A ring at clear um around a MOS row and its gate tracks, tied to the rail's track where
+    that crosses the side bars."""
+    from .mos import POLY_OVERHANG, WELL_OVERHANG
+
+    below = WELL_OVERHANG if row.device == "pmos" else POLY_OVERHANG
+    closed = ring(kit, kind, row.left - clear, row.bottom - below - clear, row.right + clear,
+                  tracks.top + clear)
+    for x in (closed.left - closed.bar / 2, closed.right + closed.bar / 2):
+        route.via(kit, "Metal1", "Metal2", x, tracks.y(rail), columns=1, rows=1)
+    return closed
 

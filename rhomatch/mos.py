@@ -4,11 +4,12 @@ from dataclasses import dataclass, field
 
 from . import route
 from .kit import grid, rule, snap, um
-from .patterns import DUMMY, check_row
+from .patterns import DUMMY, UnitRow, check_row
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 POLY_OVERHANG = 0.18     # the PCell's gate ends past the active area
+WELL_OVERHANG = 0.31     # the PMOS PCell's NWell past the active area
 # gate bar above the active area, joining the fingers
 BAR_RISE = 0.14
 BAR_HEIGHT = 0.40
@@ -65,7 +66,7 @@ def check_unit(device, width, length, fingers):
         raise MosError(f"gate length {length} um is under the kit's {rule('Gat_a')} um")
 
 
-class MosRow:
+class MosRow(UnitRow):
     """Equal MOS units side by side, one orientation, in the order of a checked sequence.
 
     Every unit is its own PCell instance, so no diffusion is shared between groups. The row
@@ -133,17 +134,6 @@ class MosRow:
     def tracks_top(self, gates=1):
         """Top edge of the gate tracks that wire will draw for that many gate nets."""
         return snap(self.gate_track_y(gates - 1) + GATE_TRACK_WIDTH / 2)
-
-    def of(self, group):
-        return [unit for unit in self.units if unit.group == group]
-
-    @property
-    def dummies(self):
-        return self.of(DUMMY)
-
-    @property
-    def left(self):
-        return self.units[0].left
 
     @property
     def right(self):
@@ -251,3 +241,10 @@ class Tracks:
         if net in self.gate:
             return self.gate[net]
         raise MosError(f"no track for net {net!r}")
+
+    def pins(self, kit, left=(), right=(), length=0.5):
+        """A Metal2 pin on the track of each net, at the left or the right end."""
+        for nets, x in ((left, self.left), (right, self.right - length)):
+            for net in nets:
+                y = self.y(net)
+                route.pin(kit, "Metal2", net, x, y - 0.1, x + length, y + 0.1)

@@ -117,3 +117,19 @@ def series_chain(sequence, group):
     start = (places[0], "bottom")
     end = (places[-1], "bottom" if len(places) % 2 == 0 else "top")
     return start, links, end
+
+
+class UnitRow:
+    """Group lookups shared by the rows of equal units; a row keeps its units in self.units."""
+
+    def of(self, group):
+        return [unit for unit in self.units if unit.group == group]
+
+    @property
+    def dummies(self):
+        return self.of(DUMMY)
+
+    @property
+    def left(self):
+        return self.units[0].left
+

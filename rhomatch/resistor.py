@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from .kit import kit_root, snap, um
-from .patterns import DUMMY, check_row
+from .patterns import UnitRow, check_row
 
 # head pads of the rppd PCell, measured from the body's ends
 PAD_INSET = 0.13
@@ -71,7 +71,7 @@ class Unit:
         raise ResistorError(f"a resistor unit has no side {side!r}")
 
 
-class ResistorRow:
+class ResistorRow(UnitRow):
     """Equal vertical rppd units side by side, in the order of a checked sequence."""
 
     def __init__(self, kit, sequence, width, length, gap, left=0.0, bottom=0.0):
@@ -89,17 +89,6 @@ class ResistorRow:
             x = snap(left + index * self.pitch)
             instance = kit.place(cell, x, bottom)
             self.units.append(Unit(index, group, x, bottom, self.width, self.length, instance))
-
-    def of(self, group):
-        return [unit for unit in self.units if unit.group == group]
-
-    @property
-    def dummies(self):
-        return self.of(DUMMY)
-
-    @property
-    def left(self):
-        return self.units[0].left
 
     @property
     def right(self):
