@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # DC balance of the two halves of tia_input_pair and tia_load_mirror, schematic against extraction
 set -euo pipefail
+shopt -s inherit_errexit
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(dirname "$here")
@@ -10,7 +11,8 @@ export OMP_NUM_THREADS=1
 
 run_dir=${1:-$(mktemp -d)}
 extracted_dir=${2:-$root/build/signoff/tia/netlists}
-diode_current=${DIODE_CURRENT:-0.78m}
+# the TIA's point at tt: one diode unit against four per load, so a quarter of the 0.78 mA half
+diode_current=${DIODE_CURRENT:-0.195m}
 mkdir -p "$run_dir"
 cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run_dir/"
 
@@ -34,6 +36,12 @@ netlist() {
     [ -f "$path" ] || fail "$view netlist of $cell is missing ($path)"
     echo "$path"
 }
+
+for cell in tia_input_pair tia_load_mirror; do
+    for view in schematic extracted; do
+        netlist "$cell" "$view" > /dev/null
+    done
+done
 
 # write one deck for a cell, view and corner, run it and give the log's path
 simulate() {
@@ -69,6 +77,7 @@ figure() {
 # One gate voltage is used for every run, the one that gives 0.78 mA a half on the schematic
 # at tt, so the corners and the extraction show how the current moves at fixed bias.
 if [ -n "${GATE_VOLTAGE:-}" ]; then
+    [[ $GATE_VOLTAGE =~ ^[0-9]*\.?[0-9]+$ ]] || fail "GATE_VOLTAGE must be a number in volts"
     gate=$GATE_VOLTAGE
 else
     log=$(simulate "$here/subcell_dc_pair.sp" tia_input_pair schematic tt vg_target _sweep)
@@ -77,8 +86,8 @@ fi
 
 # input pair
 echo "tia_input_pair, both gates at $gate V, drains at 0.65 V"
-printf '%-7s %-10s %9s %9s %9s %9s %9s %9s %8s %9s %6s\n' \
-    corner view ip_mA in_mA diff_pct vos_uV hand_uV gm_mS vgt_V ir_mV check
+printf '%-7s %-10s %9s %9s %9s %9s %9s %8s %8s %6s\n' \
+    corner view ip_mA in_mA diff_pct vos_uV hand_uV gm_mS vgt_V check
 disagree=0
 for corner in tt ff_hot; do
     for view in schematic extracted; do
@@ -90,7 +99,6 @@ for corner in tt ff_hot; do
         hand=$(figure "$log" hand_uv 2)
         gm=$(figure "$log" gm_ms 2)
         target=$(figure "$log" target_gate_v 2)
-        drop=$(awk -v t="$target" -v g="$gate" 'BEGIN {printf "%.2f", (t - g) * 1e3}')
 
         # The hand estimate must be within 20 % of the simulated offset. Below 1 uV the
         # ratio means nothing, so there the limit is 0.2 uV.
@@ -100,13 +108,13 @@ for corner in tt ff_hot; do
             print (d <= limit ? "ok" : "DIFFER") }')
         [ "$check" = ok ] || disagree=1
 
-        printf '%-7s %-10s %9.5f %9.5f %9.4f %9.2f %9.2f %9.3f %8.4f %9s %6s\n' \
-            "$corner" "$view" "$ip" "$in" "$percent" "$offset" "$hand" "$gm" "$target" "$drop" "$check"
+        printf '%-7s %-10s %9.5f %9.5f %9.4f %9.2f %9.2f %8.3f %8.5f %6s\n' \
+            "$corner" "$view" "$ip" "$in" "$percent" "$offset" "$hand" "$gm" "$target" "$check"
     done
 done
 echo "vos_uV is v(inn) - v(inp) at equal drain currents, hand_uV is (ip - in) / gm with gm of"
-echo "one half from a 1 mV common gate step, vgt_V is the gate voltage for 0.78 mA a half in that"
-echo "run and ir_mV is vgt_V minus the common gate voltage"
+echo "one half from a 1 mV common gate step, and vgt_V is the gate voltage that would give"
+echo "0.78 mA a half in that run"
 
 # load mirror
 echo
@@ -117,12 +125,15 @@ for corner in tt ff_hot; do
     vdd=$(awk -v c="$corner" '$1 == c {print $4}' <<< "$corners")
     for view in schematic extracted; do
         log=$(simulate "$here/subcell_dc_mirror.sp" tia_load_mirror "$view" "$corner" "$gate")
+        vsg=$(figure "$log" diode_vsg_v 2)
+        diode=$(figure "$log" diode_ma 2)
+        ip=$(figure "$log" load_ma 2)
+        in=$(figure "$log" load_ma 3)
+        ratio_p=$(figure "$log" ratio 2)
+        ratio_n=$(figure "$log" ratio 3)
+        percent=$(figure "$log" delta_pct 2)
         printf '%-7s %-10s %5s %8.4f %9.5f %9.5f %9.5f %8.4f %8.4f %9.4f\n' \
-            "$corner" "$view" "$vdd" \
-            "$(figure "$log" diode_vsg_v 2)" "$(figure "$log" diode_ma 2)" \
-            "$(figure "$log" load_ma 2)" "$(figure "$log" load_ma 3)" \
-            "$(figure "$log" ratio 2)" "$(figure "$log" ratio 3)" \
-            "$(figure "$log" delta_pct 2)"
+            "$corner" "$view" "$vdd" "$vsg" "$diode" "$ip" "$in" "$ratio_p" "$ratio_n" "$percent"
     done
 done
 

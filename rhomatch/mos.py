@@ -242,6 +242,16 @@ class Tracks:
             return self.gate[net]
         raise MosError(f"no track for net {net!r}")
 
+    def riser(self, kit, net, x, top, width=0.5):
+        """A Metal3 strap from the net's track at x up to top, with the net's pin at its end.
+
+        A rail taken out at the row's axis feeds mirror-image halves through equal drops.
+        """
+        y = self.y(net)
+        route.via(kit, "Metal2", "Metal3", x, y, columns=2, rows=2)
+        route.strap(kit, "Metal3", (x, y), (x, top), width)
+        route.pin(kit, "Metal3", net, x - width / 2, top - width, x + width / 2, top)
+
     def pins(self, kit, left=(), right=(), length=0.5):
         """A Metal2 pin on the track of each net, at the left or the right end."""
         for nets, x in ((left, self.left), (right, self.right - length)):
