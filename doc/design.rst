@@ -355,6 +355,12 @@ exactly alike there, so it tests nothing until the layout is extracted. PSRR ove
 samples at tt is 53.1 dB at worst (stretch row, 20 dB). Noise stays between 88 nA and
 117 nA, against the plan's estimate of 95 nA to 130 nA.
 
+The sub-schematics gained their layout's dummy devices at commit 9ad3f65. In the run
+at 33a69dd every row of the table without mismatch reads the same. The two rows that
+draw mismatch samples moved, to 12.5 mV of offset at 3 sigma (ff_cold) and 55.1 dB of
+PSRR, because the fixed-seed draws now also go to the dummies. The systematic offset
+reads 1.4 uV at ss_cold, which is still the solver's noise on two equal halves.
+
 Feedback network
 ----------------
 
@@ -526,6 +532,239 @@ capacitance of Rf and reads below the 7.2 fF of the two Cf units.
 The wiring adds 26 ohm to each Rf, and the two halves differ by 1.5 ohm (0.03 %).
 The P input carries 1.7 fF more than the N input because its Metal3 track is the
 outer one. Against the 200 fF photodiode model this is under 1 %, so we left it.
+
+Transistor cells
+----------------
+
+The input pair, the load mirror and the bias are drawn by ``rhomatch.mos`` and
+``rhomatch.guard`` from the same parameter file as their schematics. Each cell
+keeps its matching intent in ``cells/CELL.toml`` beside its script.
+
+Unit rows
+~~~~~~~~~
+
+A row is a checked sequence of equal units with a dummy at each end, as for the
+feedback resistors. Every unit is its own instance of the kit's ``nmos`` or ``pmos``
+PCell, unrotated, so no diffusion is shared and every unit has a unit of the same
+size on both sides. The PCell leaves the gate fingers of a unit apart, so a poly
+bar joins them above the active area and one poly contact sits in the middle of the
+bar. The PCell alternates source and drain columns, starting with a source, and all
+units face the same way.
+
+The source and drain nets run on Metal2 tracks straight across the active area of
+the whole row, one track per net, and each column gets one via to its own net's
+track. Every unit therefore has the same metal over it, and only the places of the
+vias differ between groups. The gate nets run on Metal2 tracks above the poly
+contacts, reached by a short Metal1 stub from each contact. A dummy has every
+terminal on the rail (vss for NMOS, vdd for PMOS), with its gate contact tied to its
+first source column in Metal1. Where a net has both a gate and a drain track (the
+mirror diode, the bias diodes), the two tracks are joined by Metal3 jumpers at both
+ends of the row, or at the bias cell's Metal3 spine.
+
+The dummies are also in the sub-schematics (``MDUMMY``, ``MNDUMMY``, ``MPDUMMY`` and
+``RSDUMMY`` devices with every terminal on a rail), so layout and schematic have the
+same devices. The benches see them as devices with no bias, and the headroom check
+leaves them out.
+
+Guard rings
+~~~~~~~~~~~
+
+A ring is four bars of the kit's ``ptap1`` or ``ntap1``. The top and bottom bars run
+the full outer width and the side bars butt against them, so the diffusion is one
+closed loop, and Metal1 is laid over all four bars so that the metal is closed too.
+An ntap1 bar is 1 um wide, because the PCell draws nBuLay with it and NBL.a asks for
+1 um, and the n+ ring gets one NWell over its whole outer box for the PMOS inside.
+
+The PCell centres its contacts along a bar. In the first DRC run of the bias cell,
+the side bars' end contacts came 0.16 um from the contacts of the top and bottom
+bars, under Cnt.b (0.18 um). The ring now lengthens its side bars in 5 nm steps, by
+at most one contact pitch, until the contacts clear.
+
+The kit's deck checks LU.b (every part of an N+ area outside a well within 20 um of a
+substrate tie), and it holds in every cell. With the p+ ring taken out of the input
+pair, the deck reports ten LU.b errors, one for each unit, because no other tie is
+near. That is the fault ``guard_ring_removed`` of ``signoff/tia.toml``. The plan also
+asks the match lint to catch it, which comes with the lint.
+
+Cells
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Row
+     - Sequence
+     - Unit
+     - Pitch
+   * - ``tia_input_pair``
+     - input NMOS
+     - D P N N P P N N P D
+     - 5 um / 0.13 um, 2 fingers
+     - 2.02 um
+   * - ``tia_load_mirror``
+     - mirror PMOS
+     - D P N N P M P N N P D
+     - 26 um / 0.3 um, 4 fingers
+     - 3.72 um
+   * - ``tia_bias``
+     - 1:K NMOS pair
+     - D B B A B B B B A B B D
+     - 5 um / 1 um
+     - 2.38 um
+   * - ``tia_bias``
+     - sink and sense
+     - D S S S S T S S S S D
+     - 5 um / 1 um
+     - 2.38 um
+   * - ``tia_bias``
+     - PMOS pair
+     - D A B B A B A A B A B B A D
+     - 5 um / 1 um
+     - 2.38 um
+   * - ``tia_bias``
+     - Rs
+     - D R R D
+     - rppd, 2 um x 8.05 um
+     - 3.0 um
+
+P and N are the two halves, M the mirror diode. In the bias, A is the diode side of
+each pair (M1, M4), B the other side (M2 with K = 4, M3), S the sink and T the
+start-up sense device, which is one sink unit and takes the middle of the sink row.
+Every row reads the same from both ends, so all groups of a row share its centre.
+
+The input pair sits in a p+ ring on vss and the load mirror in an n+ ring on vdd.
+The pins of half P are at the left end of the tracks and those of half N at the
+right end. The rail (vss of the pair, vdd of the mirror) leaves on a Metal3 riser
+from the middle of its track, on the row's axis, and is pinned above the ring, so
+the top cell can feed both halves from one point between them. The ring is tied to
+the rail track at both ends of the row.
+
+The bias cell stacks the three NMOS rows (the pair, the sink with the sense device,
+then the kick device) in one p+ ring, and the PMOS pair with the long pull-up above
+it in an n+ ring. The pull-up is only 0.5 um wide, so its source and drain tracks
+run under it instead of across it. Every track runs out to the right, where a Metal3
+spine for each net joins the rows. Rs and its dummies stand right of the spines on a
+ptap strip, and reach the ns and vss spines on Metal4, above the row tracks that end
+under the spines. A first draw joined them on Metal2 and shorted nb and ns to vss,
+which LVS reported.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Port
+     - Layer
+   * - ``tia_input_pair``
+     - inp, outp (left), inn, outn (right)
+     - Metal2
+   * - ``tia_input_pair``
+     - vss, on the axis above the ring
+     - Metal3
+   * - ``tia_load_mirror``
+     - outp, pb (left), outn (right)
+     - Metal2
+   * - ``tia_load_mirror``
+     - vdd, on the axis above the ring
+     - Metal3
+   * - ``tia_bias``
+     - pb, vdd, vss
+     - Metal3, at the top of their spines
+
+Sign-off of the cells
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/tia.toml`` at commit 33a69dd passes drc, lvs and pex for all
+four sub-cells, and catches all four faults, including ``guard_ring_removed`` (ten
+LU.b errors) and ``startup_removed``, whose patch now also takes the sense unit, the
+kick and the pull-up out of the bias cell's layout. Magic extracts each cell with wire
+resistance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices in LVS
+     - Area (um2)
+     - Wiring (fF)
+   * - ``tia_input_pair``
+     - 10
+     - 197.27
+     - 24.50
+   * - ``tia_load_mirror``
+     - 11
+     - 591.49
+     - 55.27
+   * - ``tia_bias``
+     - 43
+     - 2095.17
+     - 134.53
+   * - ``tia_feedback``
+     - 16
+     - 703.70
+     - 47.09
+
+The bias cell is the largest, because its two rings, the spines and the Rs row stand
+side by side. The sum of the four is about 3590 um2, against the stretch row's
+0.01 mm2 for the whole block.
+
+``tests/test_readback.py`` reads every MOS unit back from the built GDS and maps the
+rows onto the intent's patterns. Every unit of a row has the parameter file's W, L and
+finger count and is unrotated, and the groups' centroids of every row coincide to the
+database unit (0 dbu apart in all five rows).
+
+``probes/subcell_dc.sh`` runs the two halves of the pair and of the mirror at DC, on
+the schematic and on signoff's extraction of that run. The pair has both gates at
+0.660 V (0.78 mA a half on the schematic at tt) and both drains at 0.65 V. The offset
+is the gate difference that brings the two drain currents together, and a hand
+estimate of the current difference over gm agrees with it within 6 %. The mirror
+diode is fed 0.195 mA, a quarter of the half current, with both outputs at 0.65 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic
+     - tt, extracted
+     - ff_hot, schematic
+     - ff_hot, extracted
+   * - pair current P / N (mA)
+     - 0.7800 / 0.7800
+     - 0.7389 / 0.7384
+     - 1.4943 / 1.4943
+     - 1.3917 / 1.3905
+   * - pair offset (uV)
+     - 0
+     - 81
+     - 0
+     - 158
+   * - gm of a half (mS)
+     - 6.38
+     - 5.85
+     - 8.29
+     - 7.43
+   * - mirror ratio P / N
+     - 3.955 / 3.955
+     - 3.920 / 3.916
+     - 4.088 / 4.088
+     - 4.056 / 4.052
+   * - mirror P/N difference (%)
+     - 0
+     - 0.12
+     - 0
+     - 0.11
+
+At a fixed gate voltage the wiring costs the pair 5 % of its current at tt and 7 % at
+ff_hot, from the drop in the vss track and the source vias, and about 3 % of gm at
+equal current. The
+halves differ by far less, 81 uV at tt and 158 uV at ff_hot, against 3 mV for the
+whole block's systematic offset. The rail is fed from the axis, so the drop is the
+same on both sides, but it is not linear along the row, and the P units (positions
+1, 4, 5 and 8) and the N units (2, 3, 6 and 7) of D P N N P P N N P D sample it at
+different distances from the feed. The first draw (commit 9ad3f65), with the vss
+pin at the row's left end, gave 83 uV and 164 uV, so most of the remainder comes from that curvature and
+from the drain tracks, which leave at opposite ends. The mirror's halves differ by
+0.12 %, which moves one output's current by about 0.9 uA.
 
 Supply and ground
 -----------------
