@@ -93,8 +93,8 @@ budgets. Its findings are numbered as in "Design review of the plan".
      - The supply bench clamps ``xdut.xbias.nb`` to ground until the ramp ends.
        tests/test_startup.py and the startup_removed fault remove the start-up
        devices from the schematic, and the row then fails with 2990 ns at
-       ss_cold. The fault's layout part waits for the bias cell
-       (``rhomatch:fault:startup_removed``).
+       ss_cold. Since commit 5219e68 the fault's patch also takes the sense
+       unit, the kick and the pull-up out of the bias cell's layout.
    * - 6
      - Headroom at 1.08 V
      - medium
