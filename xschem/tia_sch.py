@@ -77,6 +77,10 @@ class Sheet:
             self.label(net, x + dx, y + dy, flip=int(dx > 0))
         self.x += PITCH
 
+    def units(self, kind, prefix, count, size, d, g, s, b):
+        for k in range(count):
+            self.mos(kind, f"{prefix}{k + 1}", *size, d, g, s, b)
+
     def rppd(self, name, w, l, a, b, body):
         x, y = self.x, self.y
         self.lines.append(
@@ -100,11 +104,9 @@ def input_pair(data, source="params/tia.toml"):
     sheet = Sheet(source)
     size = (value["unit_w_um"], value["unit_l_um"], value["unit_ng"])
     for half, gate, drain in (("P", "inp", "outp"), ("N", "inn", "outn")):
-        for k in range(value["units"]):
-            sheet.mos("nmos", f"MIN{half}{k + 1}", *size, drain, gate, "vss", "vss")
+        sheet.units("nmos", f"MIN{half}", value["units"], size, drain, gate, "vss", "vss")
         sheet.row()
-    for k in range(2 * value["dummies"]):
-        sheet.mos("nmos", f"MDUMMY{k + 1}", *size, "vss", "vss", "vss", "vss")
+    sheet.units("nmos", "MDUMMY", 2 * value["dummies"], size, "vss", "vss", "vss", "vss")
     sheet.pins([("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("vss", "inout")])
     return sheet.text()
 
@@ -113,15 +115,12 @@ def load_mirror(data, source="params/tia.toml"):
     value = data["load"]
     sheet = Sheet(source)
     size = (value["unit_w_um"], value["unit_l_um"], value["unit_ng"])
-    for k in range(value["diode_units"]):
-        sheet.mos("pmos", f"MDIODE{k + 1}", *size, "pb", "pb", "vdd", "vdd")
+    sheet.units("pmos", "MDIODE", value["diode_units"], size, "pb", "pb", "vdd", "vdd")
     for half, drain in (("P", "outp"), ("N", "outn")):
         sheet.row()
-        for k in range(value["load_units"]):
-            sheet.mos("pmos", f"MLOAD{half}{k + 1}", *size, drain, "pb", "vdd", "vdd")
+        sheet.units("pmos", f"MLOAD{half}", value["load_units"], size, drain, "pb", "vdd", "vdd")
     sheet.row()
-    for k in range(2 * value["dummies"]):
-        sheet.mos("pmos", f"MDUMMY{k + 1}", *size, "vdd", "vdd", "vdd", "vdd")
+    sheet.units("pmos", "MDUMMY", 2 * value["dummies"], size, "vdd", "vdd", "vdd", "vdd")
     sheet.pins([("pb", "in"), ("outp", "out"), ("outn", "out"), ("vdd", "inout")])
     return sheet.text()
 
@@ -135,30 +134,23 @@ def bias(data, source="params/tia.toml"):
     pmos = (value["p_unit_w_um"], value["p_unit_l_um"], value["p_unit_ng"])
 
     # 1:K NMOS pair and sink
-    for k in range(value["diode_units"]):
-        sheet.mos("nmos", f"M1_{k + 1}", *nmos, "nb", "nb", "vss", "vss")
+    sheet.units("nmos", "M1_", value["diode_units"], nmos, "nb", "nb", "vss", "vss")
     sheet.row()
-    for k in range(value["k"] * value["diode_units"]):
-        sheet.mos("nmos", f"M2_{k + 1}", *nmos, "nx", "nb", "ns", "vss")
+    sheet.units("nmos", "M2_", value["k"] * value["diode_units"], nmos, "nx", "nb", "ns", "vss")
     sheet.row()
-    for k in range(value["sink_units"]):
-        sheet.mos("nmos", f"MSINK{k + 1}", *nmos, "pb", "nb", "vss", "vss")
+    sheet.units("nmos", "MSINK", value["sink_units"], nmos, "pb", "nb", "vss", "vss")
 
     sheet.row()
-    for k in range(4 * value["dummies"]):
-        sheet.mos("nmos", f"MNDUMMY{k + 1}", *nmos, "vss", "vss", "vss", "vss")
+    sheet.units("nmos", "MNDUMMY", 4 * value["dummies"], nmos, "vss", "vss", "vss", "vss")
 
     # PMOS pair
     sheet.row()
-    for k in range(value["p_units"]):
-        sheet.mos("pmos", f"M3_{k + 1}", *pmos, "nb", "nx", "vdd", "vdd")
+    sheet.units("pmos", "M3_", value["p_units"], pmos, "nb", "nx", "vdd", "vdd")
     sheet.row()
-    for k in range(value["p_units"]):
-        sheet.mos("pmos", f"M4_{k + 1}", *pmos, "nx", "nx", "vdd", "vdd")
+    sheet.units("pmos", "M4_", value["p_units"], pmos, "nx", "nx", "vdd", "vdd")
 
     sheet.row()
-    for k in range(2 * value["dummies"]):
-        sheet.mos("pmos", f"MPDUMMY{k + 1}", *pmos, "vdd", "vdd", "vdd", "vdd")
+    sheet.units("pmos", "MPDUMMY", 2 * value["dummies"], pmos, "vdd", "vdd", "vdd", "vdd")
 
     # Rs
     sheet.row()
