@@ -94,19 +94,18 @@ for ring, members, rail in ((p_ring, n_rows, "vss"), (n_ring, p_rows, "vdd")):
                 route.via(kit, "Metal1", "Metal2", x, row.tracks.channel[rail], columns=1, rows=1)
 
 # Rs, right of the spines, with dummies tied to a substrate tap under it
-sequence = common_centroid_row({"R": bias["rs_units"]}, dummies=dummies) if bias["rs_units"] % 2 == 0 \
-    else ["D"] + ["R"] * bias["rs_units"] + ["D"]
+sequence = common_centroid_row({"R": bias["rs_units"]}, dummies=dummies)
 res = ResistorRow(kit, sequence, unit["rf_unit_w_um"], unit["rf_unit_l_um"], RES_GAP,
                   left=reach_right + 2.0, bottom=2.0)
 (first, _), links, (last, last_side) = series_chain(sequence, "R")
 if last_side != "bottom":
     raise CellError(f"{CELL}: an odd count of Rs units leaves its vss end at the top")
-for place in {first, last} | {a for a, _, _ in links} | {b for _, b, _ in links}:
-    for side in ("top", "bottom"):
-        if side == "bottom" and place == last:
-            continue
-        route.via(kit, "Metal1", "Metal2", res.units[place].x, res.units[place].pad_y(side),
-                  columns=4, rows=1)
+# pad vias, except at the vss end, which drops to the tap in Metal1
+for place, resistor in enumerate(res.units):
+    if resistor.group != "R":
+        continue
+    for side in ("top", "bottom") if place != last else ("top",):
+        route.via(kit, "Metal1", "Metal2", resistor.x, resistor.pad_y(side), columns=4, rows=1)
 for a, b, side in links:
     y = res.units[a].pad_y(side)
     route.strap(kit, "Metal2", (res.units[a].x, y), (res.units[b].x, y), 0.5)

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from . import route
 from .kit import grid, rule, snap, um
+from .mos import POLY_OVERHANG, WELL_OVERHANG
 
 # bar width of each kind; an ntap1 narrower than 1 um fails NBL.a with its buried layer
 BAR = {"ptap1": 0.6, "ntap1": 1.0}
@@ -26,13 +27,6 @@ class Ring:
     top: float
     bar: float
 
-    @property
-    def outer(self):
-        return (self.left - self.bar, self.bottom - self.bar, self.right + self.bar, self.top + self.bar)
-
-    def contains(self, left, bottom, right, top):
-        return self.left <= left and self.bottom <= bottom and right <= self.right and top <= self.top
-
 
 def ring(kit, kind, left, bottom, right, top, well=True):
     """A closed ring whose inner edge is the box (left, bottom, right, top) in um.
@@ -53,10 +47,10 @@ def ring(kit, kind, left, bottom, right, top, well=True):
     # The PCell centres its contacts along a bar, so the side bar's end contacts can come
     # closer than Cnt.b to the top and bottom bars' contacts. The region grows upwards by up
     # to one contact pitch until they clear.
-    flat = _contact_margin(kit, horizontal, vertical=True)
+    flat = _contact_margin(kit, horizontal)
     for _ in range(round(2 * (rule("Cnt_a") + rule("Cnt_b")) / grid()) + 1):
         vertical = kit.pcell(kind, w=um(bar), l=um(top - bottom))
-        if _contact_margin(kit, vertical, vertical=True) + flat >= rule("Cnt_b") - 1e-9:
+        if _contact_margin(kit, vertical) + flat >= rule("Cnt_b") - 1e-9:
             break
         top = snap(top + grid())
     else:
@@ -80,23 +74,18 @@ def ring(kit, kind, left, bottom, right, top, well=True):
     return Ring(kind, left, bottom, right, top, bar)
 
 
-def _contact_margin(kit, cell, vertical):
-    """Least distance from a bar's contacts to its ends along y (vertical) or x."""
-    dbu = kit.layout.dbu
+def _contact_margin(kit, cell):
+    """Least distance in y from a bar's contacts to its bottom or top edge."""
     body = kit.shapes_of(cell, "Activ").bbox()
     contacts = kit.shapes_of(cell, "Cont").bbox()
     if contacts.empty():
         raise GuardError(f"the kit's {cell.name} has no contacts")
-    if vertical:
-        return min(contacts.bottom - body.bottom, body.top - contacts.top) * dbu
-    return min(contacts.left - body.left, body.right - contacts.right) * dbu
+    return min(contacts.bottom - body.bottom, body.top - contacts.top) * kit.layout.dbu
 
 
 def around_row(kit, kind, row, tracks, rail, clear):
     """A ring at clear um around a MOS row and its gate tracks, tied to the rail's track where
     that crosses the side bars."""
-    from .mos import POLY_OVERHANG, WELL_OVERHANG
-
     below = WELL_OVERHANG if row.device == "pmos" else POLY_OVERHANG
     closed = ring(kit, kind, row.left - clear, row.bottom - below - clear, row.right + clear,
                   tracks.top + clear)

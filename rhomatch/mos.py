@@ -187,7 +187,6 @@ class MosRow(UnitRow):
         for k, net in enumerate(channel):
             y = snap(first + step * (k + 0.5))
             tracks.channel[net] = y
-            tracks.bottom = min(tracks.bottom, snap(y - width / 2))
             route.strap(self.kit, "Metal2", (x_from, y), (x_to, y), width)
             for unit in self.units:
                 for terminal in ("d", "s"):
@@ -232,7 +231,6 @@ class Tracks:
     channel: dict = field(default_factory=dict)
     gate: dict = field(default_factory=dict)
     top: float = 0.0
-    bottom: float = float("inf")
 
     def y(self, net):
         """The channel track of a net, or its gate track when it has no channel track."""
@@ -243,10 +241,7 @@ class Tracks:
         raise MosError(f"no track for net {net!r}")
 
     def riser(self, kit, net, x, top, width=0.5):
-        """A Metal3 strap from the net's track at x up to top, with the net's pin at its end.
-
-        A rail taken out at the row's axis feeds mirror-image halves through equal drops.
-        """
+        """A Metal3 strap from the net's track at x up to top, with the net's pin at its end."""
         y = self.y(net)
         route.via(kit, "Metal2", "Metal3", x, y, columns=2, rows=2)
         route.strap(kit, "Metal3", (x, y), (x, top), width)
