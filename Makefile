@@ -4,7 +4,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export PDK_ROOT PDK KLAYOUT_PATH
 
 PYTHON := build/venv/bin/python
-CELLS := tia_feedback tia_input_pair tia_load_mirror tia_bias
+CELLS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
 NETLISTS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
 SUBCELLS := $(filter-out tia,$(NETLISTS))
 BENCHES := ac noise step supply offset
@@ -29,7 +29,13 @@ benches: $(BENCHES:%=benches/%.sp)
 
 build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY)
 	@mkdir -p $(@D)
-	klayout -zz -r $< -rd out=$@
+	@# the kit's PCell code writes a fixed file name in the temporary folder, so parallel
+	@# builds each get their own
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r $< -rd out=$@; \
+	  status=$$?; rm -rf $$tmp; exit $$status
+
+# the top cell reads its sub-cells' GDS
+build/gds/tia.gds: $(SUBCELLS:%=build/gds/%.gds)
 
 # schematics typed out from the parameter file
 xschem/tia_feedback.sch: xschem/tia_feedback_sch.py params/tia.toml rhomatch/params.py

@@ -47,8 +47,9 @@ for side, direction in (("top", 1), ("bottom", -1)):
         y = pad_y + direction * TRACK_STEP * (depth + 1)
         route.path(kit, "Metal2", [(res.units[a].x, pad_y), (res.units[a].x, y),
                                    (res.units[b].x, y), (res.units[b].x, pad_y)], STRAP)
+# with two units a half has no bottom link; the port straps still keep one step clear
 res_track_floor = res.units[0].pad_y("bottom") - TRACK_STEP * (
-    1 + max(route.nesting_depths(spans["bottom"])))
+    1 + max(route.nesting_depths(spans["bottom"]), default=0))
 
 # chain ends are the ports: input at the start, output at the end
 ends = {}
@@ -117,9 +118,18 @@ for half in HALVES:
         pad_y = res.units[0].pad_y("bottom")
         route.strap(kit, "Metal2", (x, pad_y), (x, y), STRAP)
         if y > inner_y:
-            # outer track: reach the resistor end on the track's own layer
+            # outer track: reach the resistor end on the track's own layer. A Metal4 stack
+            # passes Metal3 on its way, so where it would land on the half's Metal3 track (a row
+            # of few resistor units over a wider capacitor row) it stands one step higher.
+            via_y = y
+            other = track_y[(half, "in")]
+            spans_x = [u.terminals["in"] for u in caps.of(half)]
+            if layers[kind] == "Metal4" and other == y and \
+                    min(spans_x) - 1.0 < x < max(spans_x) + 1.0:
+                via_y = y + TRACK_STEP
+            route.strap(kit, layers[kind], (x, via_y), (x, y), STRAP)
             route.strap(kit, layers[kind], (x, y), (near, y), STRAP)
-            route.via(kit, "Metal2", layers[kind], x, y, columns=2, rows=2)
+            route.via(kit, "Metal2", layers[kind], x, via_y, columns=2, rows=2)
         else:
             route.strap(kit, "Metal2", (x, y), (near, y), STRAP)
             route.via(kit, "Metal2", layers[kind], near, y, columns=2, rows=2)

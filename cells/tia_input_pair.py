@@ -23,7 +23,9 @@ kit = Kit(CELL)
 sequence = common_centroid_row({half: value["units"] for half in NETS}, dummies=value["dummies"])
 row = MosRow(kit, "nmos", sequence, value["unit_w_um"], value["unit_l_um"], value["unit_ng"], GAP)
 reach = CLEAR + guard.BAR["ptap1"] + OUTSIDE
-tracks = row.wire(NETS, rail="vss", reach=(reach, reach))
+# a unit too short for its three source and drain tracks gets them under the row
+channel = {net for nets in NETS.values() for net in (nets["d"], nets["s"])}
+tracks = row.wire(NETS, rail="vss", reach=(reach, reach), below=not row.fits(len(channel)))
 
 # p+ guard ring on vss
 guard.around_row(kit, "ptap1", row, tracks, "vss", CLEAR)

@@ -87,8 +87,9 @@ def around_row(kit, kind, row, tracks, rail, clear):
     """A ring at clear um around a MOS row and its gate tracks, tied to the rail's track where
     that crosses the side bars."""
     below = WELL_OVERHANG if row.device == "pmos" else POLY_OVERHANG
-    closed = ring(kit, kind, row.left - clear, row.bottom - below - clear, row.right + clear,
-                  tracks.top + clear)
+    # tracks that run under a short row stay inside the ring too
+    bottom = min([row.bottom - below] + [y - tracks.width / 2 for y in tracks.channel.values()])
+    closed = ring(kit, kind, row.left - clear, bottom - clear, row.right + clear, tracks.top + clear)
     for x in (closed.left - closed.bar / 2, closed.right + closed.bar / 2):
         route.via(kit, "Metal1", "Metal2", x, tracks.y(rail), columns=1, rows=1)
     return closed

@@ -139,6 +139,10 @@ class MosRow(UnitRow):
     def right(self):
         return self.units[-1].left + self.unit_width
 
+    def fits(self, count):
+        """True when count source and drain tracks fit across the active area."""
+        return min(TRACK_WIDTH, snap(self.active_height / count - TRACK_GAP)) >= rule("Mn_a")
+
     def wire(self, nets, rail, reach=(0.0, 0.0), below=False, jumpers=True):
         """Tracks and vias for the nets of each group: {group: {'g': net, 'd': net, 's': net}}.
 

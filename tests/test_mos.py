@@ -78,3 +78,26 @@ def test_row_wider_than_its_cell_is_refused(tmp_path):
     assert result.returncode != 0
     assert "wider than" in result.stdout + result.stderr
     assert not out.exists()
+
+
+# source and drain tracks across the active area, or under a row too short for them
+
+def tracks_of(width, tmp_path):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+    env = dict(os.environ, KLAYOUT_PATH=kit)
+    out = tmp_path / "tracks.gds"
+    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / "mos_row_tracks.py"),
+                             "-rd", f"w={width}", "-rd", f"out={out}"],
+                            capture_output=True, text=True, env=env, timeout=300)
+    assert result.returncode == 0 and out.is_file(), result.stdout + result.stderr
+    words = dict(item.split("=") for item in result.stdout.split())
+    return words["fits"] == "True", float(words["track_bottom"]), float(words["ring_inner_bottom"])
+
+
+# three tracks of the least Metal2 width with 0.3 um between them need 1.5 um of active area
+@pytest.mark.parametrize("width, fits", [(1.5, True), (1.49, False)])
+def test_tracks_go_under_a_row_just_too_short(width, fits, tmp_path):
+    across, track_bottom, ring_bottom = tracks_of(width, tmp_path)
+    assert across is fits
+    # the ring keeps every track inside, under the row too
+    assert ring_bottom < track_bottom

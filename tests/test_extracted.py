@@ -1,0 +1,40 @@
+"""The project's own checks on the extracted netlist of the whole TIA layout.
+
+signoff runs the specification's rows on its extraction. The output common mode has no row,
+so the ac bench runs here on the netlist that `signoff extract` writes, at the seven corners.
+"""
+
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from rhomatch import bench
+
+from conftest import ROOT
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on PATH; the extracted netlist can't be made")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["signoff", "extract", "signoff/tia.toml", "tia"], cwd=ROOT, env=env,
+                            capture_output=True, text=True, timeout=600)
+    path = ROOT / "build" / "extracted" / "tia.spice"
+    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+    text = path.read_text()
+    assert ".subckt tia " in text and "Rw" in text, "the extraction holds no wire resistance"
+    return path
+
+
+def test_output_common_mode_after_extraction(extracted, tmp_path):
+    corners = list(bench.corners())
+    with ThreadPoolExecutor(4) as pool:
+        runs = pool.map(lambda corner: bench.run("ac", corner, extracted, tmp_path / corner,
+                                                 need=("vocm_v",)), corners)
+    by_corner = dict(zip(corners, runs))
+    print({corner: round(figures["vocm_v"], 4) for corner, figures in by_corner.items()})
+    bench.common_mode(by_corner)
