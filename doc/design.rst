@@ -7,8 +7,8 @@ and a feedback network of Rf in parallel with Cf runs from its output back to it
 input. At DC no current flows in Rf, so each input sits at its output voltage and the
 NMOS device is biased as a diode through Rf. The whole circuit is drawn as xschem
 schematics and simulated at the seven corners of the lock before layout. Its four
-sub-cells have layouts that pass DRC and LVS on their own, and the top cell that joins
-them is not drawn yet.
+sub-cells and the top cell that joins them pass DRC and LVS, and every row of the
+specification is met after extraction of the whole layout with wire resistance.
 
 Circuit
 -------
@@ -260,9 +260,9 @@ Results before layout
 ---------------------
 
 ``signoff run signoff/tia.toml`` at commit ccbc989 ran every row on the schematic
-(build/signoff/tia/spec/values.csv). Every binding row is met at every corner. The rows
-stay open in signoff/pending because the layout of the whole TIA does not exist yet, so
-nothing has been checked after extraction.
+(build/signoff/tia/spec/values.csv). Every binding row is met at every corner. The
+figures after extraction of the whole layout are in Whole TIA layout, Sign-off after
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -554,7 +554,10 @@ units face the same way.
 The source and drain nets run on Metal2 tracks straight across the active area of
 the whole row, one track per net, and each column gets one via to its own net's
 track. Every unit therefore has the same metal over it, and only the places of the
-vias differ between groups. The gate nets run on Metal2 tracks above the poly
+vias differ between groups. A unit too short for its tracks (three tracks of the least
+Metal2 width with 0.3 um between them need 1.5 um of active area) gets them under the
+row instead, reached by Metal1 drops from its columns, and its guard ring grows down
+around them; ``tests/test_mos.py`` builds rows of 1.5 um and 1.49 um. The gate nets run on Metal2 tracks above the poly
 contacts, reached by a short Metal1 stub from each contact. A dummy has every
 terminal on the rail (vss for NMOS, vdd for PMOS), with its gate contact tied to its
 first source column in Metal1. Where a net has both a gate and a drain track (the
@@ -766,6 +769,263 @@ pin at the row's left end, gave 83 uV and 164 uV, so most of the remainder comes
 from the drain tracks, which leave at opposite ends. The mirror's halves differ by
 0.12 %, which moves one output's current by about 0.9 uA.
 
+Whole TIA layout
+----------------
+
+The top cell ``tia`` (``cells/tia.py``) reads the four sub-cells from their own GDS
+files and places them on the block's axis, x = 0. From the bottom up:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sub-cell
+     - Placed
+     - Why
+   * - ``tia_bias``
+     - bottom, its bounding box centred on the axis
+     - its pins (vss, vdd, pb) sit at the top of its spines, on the right
+   * - ``tia_feedback``
+     - above the bias, its own axis on the block's axis
+     - its port straps lie just under the resistor row, where the columns from
+       the pair land
+   * - ``tia_input_pair``
+     - above the feedback, upside down
+     - its vss riser points down to the vss star, and its gate tracks face the
+       feedback
+   * - ``tia_load_mirror``
+     - top
+     - its vdd riser points up to the vdd star
+
+The block is 57.3 um by 86.7 um, 4967 um2 against the stretch row's 10000 um2. The
+bias cell alone is 2095 um2, so the plan's 60 um by 60 um was not reached.
+
+Columns of the halves
+~~~~~~~~~~~~~~~~~~~~~
+
+Each of the four nets of the halves runs on one straight Metal3 column at the x of
+its port strap in the feedback cell: inp at -10.5 um, inn at -7.5 um, outn at
++7.5 um and outp at +10.5 um. An input column starts on the pair's gate track. An
+output column starts on the mirror's drain track, passes the pair's drain track with
+a via and goes on down to Rf. The load current thus enters the pair's track at the
+one point that Rf senses, and since Rf carries no current at DC, the gate of each
+half sits at the drain voltage of that point. The drops along the Metal2 tracks
+change only VDS, which moves the current by far less than the offset row can see.
+
+The columns are not a mirror image of P onto N. The feedback cell nests the P chain
+of D P N N P P N N P D outside the N chain, so each half has one Rf end on each side
+of the axis, and the columns are mirror images in the pairs inp and outp, inn and
+outn. Each half has one column on each side, all on Metal3. In the extraction of the
+run below (``probes/net_wiring.py``, whose totals per netlist equal signoff's wiring
+figures, 281.60 fF for ``tia``) inp and inn carry 14.9 fF and 13.7 fF of wiring and
+outp and outn 32.6 fF and 31.2 fF. The top cell's own columns add about 3 fF to an output and
+1.7 fF to an input. The rest comes from the sub-cells, the most from the mirror's
+46 um drain tracks (16 fF each).
+
+Supply and ground straps
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+vss has one star point, a Metal4 pad on the axis 1.2 um under the end of the pair's
+riser, and vdd one on Metal5 on the end of the mirror's riser. Each pad is the top
+cell's only pin of its supply. The pair's sources, which both halves share on one
+interleaved track, reach the vss star through the riser at the row's axis. The
+mirror's sources reach the vdd star the same way. The bias has its own Metal4 (vss)
+and Metal5 (vdd) straps from the stars down the right-hand side, so its current
+meets the halves' current only at the star. vdd runs on Metal5 so that the two
+straps can cross whichever of the bias's two pins is higher. In the start-up fault
+the bias cell is shorter and the order of the two pins changes, and on one layer the
+straps shorted vdd to vss. The feedback's substrate tie carries no current and joins
+the bias's vss strap. pb runs from the bias's sink on Metal4 and then up a Metal3
+column on the far right to the right end of the mirror's pb track.
+
+Magic's extraction joins every vss tap (the rings of the pair and the bias and the
+feedback's tie) through one substrate node with no resistance, so besides the strap
+the pair's ring also returns current, from both ends of the source track.
+
+Sign-off after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/tia.toml`` in the clean-clone CI at commit aa8c73b passes drc,
+lvs and pex for ``tia`` (80 devices, 6 ports) and its four sub-cells, and runs every
+row on Magic's extraction of the whole block with wire resistance. Every binding
+row is met at every corner. The schematic figures beside them come from
+``signoff sim signoff/tia.toml BENCH --schematic`` at commit 251da60, which has the
+same netlists. The offset row runs 40 fixed-seed mismatch samples at each of its five
+corners. In each cell of the table the first figure is the schematic's and the
+second the extraction's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - ss_lowr_hot
+     - ff_hot_low
+     - Limit
+   * - Zt (ohm)
+     - 3855 / 3879
+     - 4202 / 4215
+     - 4171 / 4195
+     - 3488 / 3514
+     - 3512 / 3535
+     - 3390 / 3390
+     - 3450 / 3463
+     - 3000 min
+   * - f3db (MHz)
+     - 1204 / 1088
+     - 974 / 884
+     - 1028 / 923
+     - 1397 / 1258
+     - 1301 / 1190
+     - 1114 / 994
+     - 1192 / 1083
+     - 700 min
+   * - peaking (dB)
+     - 0.09 / 0.34
+     - 0.00 / 0.05
+     - 0.25 / 0.55
+     - 0.19 / 0.52
+     - 0.00 / 0.08
+     - 0.00 / 0.00
+     - 0.00 / 0.01
+     - 1.5 max
+   * - noise (nA)
+     - 97.5 / 101.4
+     - 111.9 / 117.1
+     - 90.6 / 95.1
+     - 87.8 / 91.0
+     - 111.8 / 115.7
+     - 117.4 / 122.1
+     - 113.9 / 118.2
+     - 300 max
+   * - supply (mA)
+     - 1.85 / 1.76
+     - 1.92 / 1.83
+     - 1.03 / 0.99
+     - 1.98 / 1.88
+     - 3.27 / 3.10
+     - 2.41 / 2.27
+     - 2.78 / 2.63
+     - 4 max
+   * - offset, 3 sigma (mV)
+     - 12.2 / 9.0
+     - 11.6 / 8.7
+     - 12.3 / 9.0
+     - 12.5 / 9.1
+     - 11.5 / 8.8
+     -
+     -
+     - 30 max
+   * - systematic offset (uV)
+     - 0 / 56
+     - 0 / 42
+     - 1 / 33
+     - 0 / 70
+     - 0 / 105
+     - 0 / 29
+     - 0 / 68
+     - 3000 max
+   * - start-up (ns)
+     - 15.4 / 15.6
+     - 7.1 / 12.5
+     - 23.4 / 22.1
+     - 16.0 / 15.2
+     - 10.3 / 12.8
+     - 9.1 / 4.4
+     - 6.1 / 4.3
+     - 1000 max
+   * - overshoot (%)
+     - 6.6 / 9.4
+     - 4.0 / 5.9
+     - 8.5 / 11.2
+     - 7.8 / 10.9
+     - 3.9 / 6.4
+     - 3.4 / 4.6
+     - 3.3 / 5.1
+     - 10 max (stretch)
+
+PSRR, the other stretch row, is 53.7 dB at worst over 40 samples at tt after
+extraction (55.1 dB on the schematic), against 20 dB.
+
+Extraction cost the most in bandwidth: 9 % to 11 % at every corner, 884 MHz left at
+ss_hot against the 700 MHz row. About 31 fF to 33 fF of wiring lands on each output
+next to the 50 fF load, half of it from the mirror's drain tracks. The same
+capacitance raises the peaking, to 0.55 dB at ss_cold, and the overshoot of the step
+bench, which reaches 11.2 % at ss_cold and 10.9 % at ff_cold and misses the 10 %
+stretch row there. A stretch row gates nothing, so the miss stays printed by every
+run, and we did not resize Cf for it.
+
+The supply current falls by about 5 % with the wiring. The 3 sigma offset falls from
+12.5 mV to 9.1 mV at worst, by a ratio of 1.38. Magic extracts every finger of a unit
+as its own device (a 5 um unit of two fingers becomes two 2.5 um devices), so the
+fixed-seed draws go to twice as many devices, and a part of the kit's mismatch that
+does not shrink with area then averages over two. The ratio is near the square root of
+two that this would give, but we have not separated the parts. The schematic's
+12.5 mV is the figure to budget with, and it also meets the row. The systematic
+offset is 105 uV at worst (ff_hot), a thirtieth of its row, and of the same order as
+the 158 uV that the pair cell alone gave at its DC test point there (Transistor cells).
+
+Faults of the whole TIA
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The same run planted seven faults, each in a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``input_pair_quarter``
+     - input unit width 5 um to 1.25 um in the parameter file
+     - spec:bandwidth, 260 MHz at ss_hot
+   * - ``feedback_half_units``
+     - Rf units 4 to 2 in the parameter file
+     - spec:transimpedance, 1628 ohm at ss_lowr_hot
+   * - ``startup_removed``
+     - start-up devices out of the bias schematic and layout
+     - spec:startup, 2990 ns at ss_cold
+   * - ``ground_strap``
+     - the pair's ground fed from the left end of its source track
+     - not caught, listed in signoff/pending
+   * - ``rf_shorted``
+     - Rf of half P shorted in the feedback cell
+     - lvs
+   * - ``spacing_cut``
+     - one Metal2 spacing cut
+     - drc, M2.b
+   * - ``guard_ring_removed``
+     - the pair's p+ ring left out
+     - drc, LU.b (ten errors, now seen in ``tia``)
+
+Both parameter-file faults build with the whole flow, so the cells had to draw the
+faulted values. A 1.25 um unit in two fingers has 0.625 um of active area, too short
+for its three Metal2 tracks, so the pair's tracks now go under the row when they do
+not fit (``MosRow.fits``), and the ring grows down around them. With two Rf units a
+half has no bottom link, and the feedback cell now allows that. Where a short resistor
+row sits over a wider capacitor row, the Metal4 stack to an outer output track now
+stands one step higher, because its Metal3 landing fell on the half's input track.
+With the nominal parameters the feedback GDS is unchanged (an XOR against the
+previous build is empty).
+
+``ground_strap`` cuts the pair's riser off the vss star and feeds the pair's source
+track from its left end, on half P's side, through a strap about 17 um longer. The
+systematic offset moves from 0.1046 mV to 0.1027 mV at ff_hot (``signoff sim`` of the
+patched copy), far from the 3 mV row. Both halves draw their current from one
+interleaved track, so the top cell has no strap that carries one half's ground
+current alone. The pair cell's DC probe already showed that the feed point hardly
+matters (83 uV fed at one end, 81 uV fed at the axis), and the extraction adds the
+ring's path through the substrate node. The fault stays in the configuration and in
+signoff/pending as a miss. The design review's 3 ohm case put the resistance in one
+half's source alone, which this layout does not have.
+
+The clean-clone CI at commit aa8c73b ran in 3 min 5 s on this machine's eight cores:
+55 s for ``make test`` (set-up, builds and 192 tests) and 130 s for the signoff run, of
+which the rows took 70 s and the seven faults 59 s. The plan allows 60 minutes.
+
 Supply and ground
 -----------------
 
@@ -775,8 +1035,10 @@ series with one half's NMOS source and moved Vod by -2.6 mV at ff_hot (see the
 design review page). The whole layout must therefore bring vdd and vss each to one
 star point on the block's axis, from which the two halves are fed through mirrored
 straps. That shape is the only LEF pin of each supply, and the extraction port sits
-on it, so the offset does not depend on where the user connects. This is open until
-the top cell is drawn.
+on it, so the offset does not depend on where the user connects. The top cell draws
+the two star points (Whole TIA layout, Supply and ground straps), and they are its
+only supply pins. The LEF, where they must also be the only pin shapes, comes with the
+views.
 
 Output common mode
 ------------------
@@ -785,8 +1047,10 @@ The port table promises the next stage an output common mode of 0.55 V to 0.8 V,
 but no row of the specification holds it. The ac bench prints (outp + outn)/2 at the
 operating point as ``vocm_v``, and ``rhomatch.bench.common_mode`` fails when it leaves
 that window at any corner. ``tests/test_sizing.py`` applies it to the schematic at the
-seven corners. The same check on the extracted netlist is still open, because the top
-layout does not exist.
+seven corners, and ``tests/test_extracted.py`` to the netlist that ``signoff extract``
+writes for the whole layout, with wire resistance. At commit 251da60 the extraction
+gives 0.624 V at ff_hot_low and 0.714 V at ss_lowr_hot, against 0.620 V and 0.712 V on
+the schematic.
 
 The half probe of the second review showed why it matters, because a 24 um input
 device already dropped the common mode to 0.54 V at ff_hot and ff_hot_low. The sized

@@ -34,9 +34,10 @@ budgets. Its findings are numbered as in "Design review of the plan".
        16 um and 24 um (gm/ID 7 to 9). The overlap is counted as part of Cf.
      - ``rhomatch.sizing`` picks the width from a sweep at ss_hot (20 um,
        974 MHz before layout). tests/test_sizing.py holds the sized point to
-       0.9 GHz and a quarter of its width to 595 MHz (it gives 292 MHz). The
-       input_pair_quarter fault on spec:bandwidth needs the layout and is
-       listed in signoff/pending (``rhomatch:fault:input_pair_quarter``).
+       0.9 GHz and a quarter of its width to 595 MHz (it gives 292 MHz). After
+       extraction of the whole layout the sized point gives 884 MHz at ss_hot,
+       and the input_pair_quarter fault fails spec:bandwidth with 260 MHz
+       there (signoff run of the clean-clone CI at commit aa8c73b).
    * - 2
      - Spec faults planted in the layout alone
      - high
@@ -47,9 +48,12 @@ budgets. Its findings are numbered as in "Design review of the plan".
      - Both spec faults patch the sizing parameter file that the schematic,
        the layout and the benches read. Their build remakes the netlists, the
        GDS and the extraction.
-     - The input_pair_quarter and feedback_half_units faults, each shown to
-       fail its row. Not built yet, listed in signoff/pending
-       (``rhomatch:fault:input_pair_quarter``, ``rhomatch:fault:feedback_half_units``).
+     - The input_pair_quarter and feedback_half_units faults. In the signoff
+       run of the clean-clone CI at commit aa8c73b the first fails
+       spec:bandwidth (260 MHz at ss_hot) and the second spec:transimpedance
+       (1628 ohm at ss_lowr_hot). To draw the faulted values, the input pair
+       now takes its tracks under a row too short for them, and the feedback
+       cell draws two units a half.
    * - 3
      - Rf of about 4 kohm is too small
      - high
@@ -62,8 +66,8 @@ budgets. Its findings are numbered as in "Design review of the plan".
        The crossing is kept as the lock corner ss_lowr_hot.
      - Corner ss_lowr_hot of the transimpedance row. On the schematic it gives
        3390 ohm there, the least of the seven corners, with 4 units. After
-       extraction the row is open, listed in signoff/pending
-       (``tia:spec:transimpedance``).
+       extraction of the whole layout it also gives 3390 ohm there (signoff
+       run of the clean-clone CI at commit aa8c73b).
    * - 4
      - Extraction with capacitance only
      - medium
@@ -74,11 +78,15 @@ budgets. Its findings are numbered as in "Design review of the plan".
      - Extraction with wire resistance, by klayout-pex in RC mode or by Magic
        with ``parasitics = "rc"``, with a pending row starting with 'tool:'
        where one of them fails.
-     - The feedback cell is already extracted with ``parasitics = "rc"``. The
-       ground_strap fault (spec:offset_systematic) and the source_strap fault
-       (spec:pair_offset) are not built yet, listed in signoff/pending
-       (``rhomatch:fault:ground_strap``, ``rhomatch:fault:source_strap``,
-       ``rhomatch:pex``).
+     - Every cell and the whole TIA are extracted by Magic with
+       ``parasitics = "rc"``; the systematic offset reads 105 uV at worst
+       after extraction. The ground_strap fault is built and not caught: both
+       halves share one interleaved source track, so no strap of the top cell
+       is one half's alone, and the offset moves by 2 uV (design description,
+       Whole TIA layout). It is listed in signoff/pending
+       (``tia:faults:ground_strap``). The source_strap fault (spec:pair_offset)
+       comes with the nmos_pair test cell, and klayout-pex is not set up
+       (``rhomatch:fault:source_strap``, ``rhomatch:pex``).
    * - 5
      - Start-up shown only on a supply ramp
      - medium
@@ -94,7 +102,9 @@ budgets. Its findings are numbered as in "Design review of the plan".
        tests/test_startup.py and the startup_removed fault remove the start-up
        devices from the schematic, and the row then fails with 2990 ns at
        ss_cold. Since commit 5219e68 the fault's patch also takes the sense
-       unit, the kick and the pull-up out of the bias cell's layout.
+       unit, the kick and the pull-up out of the bias cell's layout, and since
+       the whole layout exists the row runs on its extraction, where the fault
+       still fails with 2990 ns at ss_cold.
    * - 6
      - Headroom at 1.08 V
      - medium
@@ -129,8 +139,9 @@ budgets. Its findings are numbered as in "Design review of the plan".
        with area.
      - The budget is restated at 13.4 mV, still inside the 30 mV row.
      - The offset row (40 samples at five corners). On the schematic it gives
-       13.0 mV at 3 sigma at worst (ff_cold). After extraction it is open, listed
-       in signoff/pending (``tia:spec:offset``).
+       12.5 mV at 3 sigma at worst (ff_cold), and 9.1 mV after extraction of
+       the whole layout, where every finger is its own device (design
+       description, Whole TIA layout).
 
 Second review
 -------------
@@ -160,9 +171,10 @@ design starts and not where it ends.
      - One star point for vdd and one for vss, placed on the block's axis.
        Only that shape is the LEF pin, and the extraction port sits on it, so
        both halves return through equal paths wherever the user connects.
-     - Not built yet. The rule is in the design description (Supply and
-       ground), and the case is listed in signoff/pending
-       (``rhomatch:design_review:vss_star_point``).
+     - The top cell draws both star points on the axis, and they are its
+       only supply pins (design description, Whole TIA layout). That they are
+       the LEF's only pin shapes comes with the LEF, and the case stays listed
+       in signoff/pending (``rhomatch:design_review:vss_star_point``).
    * - 2
      - No row holds the output common mode of 0.55 V to 0.8 V that the port
        table promises.
@@ -174,9 +186,9 @@ design starts and not where it ends.
        leaves 0.55 V to 0.8 V at any corner on the extracted netlist.
      - Built on the schematic. The ac bench prints ``vocm_v`` and
        tests/test_sizing.py fails it outside the window at any of the seven
-       corners (0.620 V to 0.712 V with the sized 20 um device). The check on
-       the extracted netlist waits for the top layout and stays listed in
-       signoff/pending (``rhomatch:design_review:output_common_mode``).
+       corners (0.620 V to 0.712 V with the sized 20 um device), and
+       tests/test_extracted.py does the same on the extraction of the whole
+       layout (0.624 V to 0.714 V at commit 251da60).
 
 Runs of the second review
 -------------------------

@@ -46,3 +46,35 @@ def value(output, name):
     if not match:
         raise SpiceError(f"ngspice printed no value for {name}")
     return float(match.group(1))
+
+
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
+
+
+def capacitance_by_net(path):
+    """Wiring capacitance on each net of an extracted netlist, in fF.
+
+    A node NET__piece of a resistive extraction counts as NET. A capacitor between two nets
+    counts on both, so the values of all nets add up to twice the netlist's total; the total
+    comes back under the key None. A capacitor line that can't be read is an error.
+    """
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise SpiceError(f"extracted netlist {path} is missing") from None
+    by_net, total = {}, 0.0
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "Cc":
+            continue
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpna]?)F?", words[3] if len(words) > 3 else "",
+                             re.I) if len(words) == 4 else None
+        if match is None:
+            raise SpiceError(f"capacitor line not read in {path}: {line}")
+        farads = float(match.group(1)) * SCALE[match.group(2).lower()]
+        total += farads
+        for node in words[1:3]:
+            net = node.split("__")[0]
+            by_net[net] = by_net.get(net, 0.0) + farads * 1e15
+    by_net[None] = total * 1e15
+    return by_net
