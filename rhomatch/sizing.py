@@ -40,7 +40,9 @@ BANDWIDTH_CORNER = "ss_hot"
 TRANSIMPEDANCE_CORNER = "ss_lowr_hot"
 TRANSIMPEDANCE_TARGET = 3150.0
 COMMON_MODE_FLOOR = 0.60    # 50 mV above the port's 0.55 V
-PEAKING_TARGET = 0.3        # dB, keeps the step overshoot under about 9 %
+# dB on the schematic. The whole layout's wiring adds about 0.3 dB at ss_cold, and with
+# 0.3 dB here the extracted step overshoot reached 11 % (doc/design.rst, Whole TIA layout)
+PEAKING_TARGET = 0.15
 INPUT_UNITS = (2, 3, 4, 5, 6, 8)
 PAIR_UNITS = (2, 4, 6)
 CF_SIDES = (1.2, 1.3, 1.4, 1.5, 1.6, 1.8, 2.0)   # above the kit's least unit, which is added

@@ -125,15 +125,15 @@ def test_pick_rf_with_nothing_over_target():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_pick_cf_takes_smallest_unit_under_target_at_worst_corner(order):
-    sweep = {1.4: {"tt": ac(peaking_db=0.1), "ss_cold": ac(peaking_db=0.31)},
-             1.5: {"tt": ac(peaking_db=0.3), "ss_cold": ac(peaking_db=0.25)},
-             1.6: {"tt": ac(peaking_db=0.0), "ss_cold": ac(peaking_db=0.2)}}
+    sweep = {1.4: {"tt": ac(peaking_db=0.1), "ss_cold": ac(peaking_db=0.1501)},
+             1.5: {"tt": ac(peaking_db=0.15), "ss_cold": ac(peaking_db=0.12)},
+             1.6: {"tt": ac(peaking_db=0.0), "ss_cold": ac(peaking_db=0.1)}}
     assert sizing.pick_cf(dict(list(sweep.items())[::order])) == 1.5
 
 
 def test_pick_cf_with_nothing_under_target():
     with pytest.raises(sizing.SizingError, match="peaking"):
-        sizing.pick_cf({2.0: {"ss_cold": ac(peaking_db=0.31)}})
+        sizing.pick_cf({2.0: {"ss_cold": ac(peaking_db=0.1501)}})
 
 
 @pytest.mark.parametrize("order", [1, -1])
