@@ -137,31 +137,30 @@ x_vss = max(mirror.box.right, pair.box.right, feedback.box.right) + SIDE
 x_vdd = x_vss + SIDE
 x_pb = x_vdd + SIDE
 
+
+def star(net, layer, y, column, bias_columns):
+    """A supply's star pad and pin on the axis at y, joined to the riser under it on Metal3,
+    and the bias's own strap on layer: out to column, down, and into the bias's spine."""
+    route.via(kit, "Metal3", layer, 0.0, y, columns=2, rows=2)
+    route.pin(kit, layer, net, -PAD / 2, y - PAD / 2, PAD / 2, y + PAD / 2)
+    end = bias.pin(net)
+    route.path(kit, layer, [(0.0, y), (column, y), (column, end.y), (end.x, end.y)], STRAP)
+    route.via(kit, "Metal3", layer, end.x, end.y, columns=bias_columns, rows=2)
+
+
 # vss star: under the pair's riser, on the axis
 riser = pair.pin("vss")
 route.strap(kit, "Metal3", (0.0, riser.y), (0.0, star_y), COLUMN)
-route.via(kit, "Metal3", "Metal4", 0.0, star_y, columns=2, rows=2)
-route.pin(kit, "Metal4", "vss", -PAD / 2, star_y - PAD / 2, PAD / 2, star_y + PAD / 2)
-# the bias's own strap: from the star to the right, down, and into the bias's vss spine
-bias_vss = bias.pin("vss")
-route.path(kit, "Metal4", [(0.0, star_y), (x_vss, star_y), (x_vss, bias_vss.y),
-                           (bias_vss.x, bias_vss.y)], STRAP)
-route.via(kit, "Metal3", "Metal4", bias_vss.x, bias_vss.y, columns=1, rows=2)
+star("vss", "Metal4", star_y, x_vss, bias_columns=1)
 # the feedback's substrate tie carries no current; it joins the bias's strap
 tie = feedback.pin("vss")
 route.via(kit, "Metal1", "Metal4", tie.x, tie.y, columns=4, rows=1)
 route.strap(kit, "Metal4", (tie.x, tie.y), (x_vss, tie.y), STRAP)
 
-# vdd star: on the mirror's riser, on the axis
-riser = mirror.pin("vdd")
-star_vdd = riser.y
-# vdd runs on Metal5, so its strap crosses the vss strap whichever of the bias's two pins is higher
-route.via(kit, "Metal3", "Metal5", 0.0, star_vdd, columns=2, rows=2)
-route.pin(kit, "Metal5", "vdd", -PAD / 2, star_vdd - PAD / 2, PAD / 2, star_vdd + PAD / 2)
-bias_vdd = bias.pin("vdd")
-route.path(kit, "Metal5", [(0.0, star_vdd), (x_vdd, star_vdd), (x_vdd, bias_vdd.y),
-                           (bias_vdd.x, bias_vdd.y)], STRAP)
-route.via(kit, "Metal3", "Metal5", bias_vdd.x, bias_vdd.y, columns=2, rows=2)
+# vdd star: on the end of the mirror's riser. vdd runs on Metal5, so its strap crosses the
+# vss strap whichever of the bias's two pins is higher; its via to the bias needs two columns
+# for the Metal4 area on the way
+star("vdd", "Metal5", mirror.pin("vdd").y, x_vdd, bias_columns=2)
 
 # pb: from the bias's sink up the right-hand side to the right end of the mirror's pb track
 bias_pb = bias.pin("pb")

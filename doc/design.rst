@@ -91,9 +91,10 @@ the whole schematic, built in a scratch folder for each candidate, settle the re
      - fewest units with Zt of 3150 ohm or more at ss_lowr_hot
      - 4 units (3390 ohm)
    * - Cf
-     - smallest unit side (two units per half) with peaking of 0.3 dB or less at every
-       corner, which keeps the step overshoot under about 9 %
-     - 1.5 um (7.2 fF per half)
+     - smallest unit side (two units per half) with peaking of 0.15 dB or less at
+       every corner on the schematic, which leaves room for the 0.2 dB to 0.3 dB that
+       the whole layout's wiring adds
+     - 1.8 um (10.3 fF per half)
 
 The input width and Cf move each other's optimum, so the last three steps run twice.
 The second pass of the run that wrote the committed file gave these sweeps (all on
@@ -106,22 +107,22 @@ the schematic):
      - f3db at ss_hot (MHz)
      - Lowest common mode (V)
    * - 2
-     - 805
+     - 756
      - 0.729
    * - 3
-     - 948
+     - 886
      - 0.665
    * - 4
-     - 974
+     - 907
      - 0.620
    * - 5
-     - 958
+     - 889
      - 0.589
    * - 6
-     - 923
+     - 856
      - 0.565
    * - 8
-     - 833
+     - 773
      - 0.530
 
 Bandwidth peaks at 20 um, as the plan expected, because the gate-drain overlap of a
@@ -129,8 +130,15 @@ wider device sits across Rf. Wider devices also need less gate-source voltage, a
 from 25 um on the output common mode at ff_hot_low drops below the 0.60 V floor. The
 Cf sweep at the sized width ran from 0.47 dB of peaking at ss_cold with the least unit
 (1.145 um, set by the kit's 1.3 um2 least MIM area) down to 0.03 dB at 2 um, while the
-bandwidth at ss_hot fell from 1042 MHz to 859 MHz. ``tests/test_sizing.py`` runs the
-sizing again and requires it to give the committed parameter file.
+bandwidth at ss_hot fell from 1042 MHz to 859 MHz. With 1.8 um units the peaking is
+0.10 dB at ss_cold and the bandwidth 907 MHz at ss_hot. ``tests/test_sizing.py`` runs
+the sizing again and requires it to give the committed parameter file.
+
+Until commit 7d27f9e the target was 0.3 dB, which chose 1.5 um units. After extraction
+of the whole layout that design peaked by 0.55 dB at ss_cold and its step overshoot
+reached 11.2 %, past the 10 % stretch row (Whole TIA layout), so the target came down
+to 0.15 dB. The tables of this description that name an earlier commit were made with
+the 1.5 um units.
 
 Headroom and bias currents
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -190,11 +198,11 @@ The current spans 0.56 to 1.78 times its tt value, more than the 0.63 to 1.39 of
 plan. That is the nature of a constant-gm bias, whose current goes as 1/(mu Rs^2), so
 it rises with temperature as the mobility falls. The bandwidth profits from it at
 ss_hot. The supply current reaches 3.27 mA at ff_hot, 18 % under its row, and ss_cold
-runs the halves at 0.43 mA, where the bandwidth is still 1028 MHz.
+runs the halves at 0.43 mA, where the bandwidth is still 969 MHz.
 
 The same script builds the sized point and a copy with a quarter of the input width
-and runs the ac bench at ss_hot: 974 MHz at 20 um and 292 MHz at 5 um, so the quarter
-width falls 58 % below the 700 MHz row. ``tests/test_sizing.py`` holds the sized point
+and runs the ac bench at ss_hot: 907 MHz at 20 um and 284 MHz at 5 um, so the quarter
+width falls 59 % below the 700 MHz row. ``tests/test_sizing.py`` holds the sized point
 to 0.9 GHz, the quarter width to 595 MHz (15 % below the row), every margin to 50 mV at
 ss_hot, ss_cold and ff_hot_low, the kick current to 1 % of the pair current at every
 corner, and the table's prediction for the sized input device (at its operating gate
@@ -380,15 +388,17 @@ units:
      - 4 in series
      - 4301 ohm
    * - Cf
-     - cap_cmim, 1.5 um x 1.5 um, 3.6 fF
+     - cap_cmim, 1.8 um x 1.8 um, 5.15 fF
      - 2 in parallel
-     - 7.2 fF
+     - 10.3 fF
 
 The unit value of rppd is the sheet resistance times the squares plus one end
 resistance at each head, 260 ohm/sq x l / (w + 0.012 um) + 2 x 35 ohm um / w, with
 the sheet resistance, width offset and end term read from the kit's model files.
 ngspice gives the same 4301 ohm for each half of the schematic netlist at tt
-(``tests/test_rf_value.py``). Rf of about 4.3 kohm at tt is the plan's value, which
+(``tests/test_rf_value.py``). A cap_cmim unit is 1.5 fF/um2 of area and 40 aF/um of
+edge in the kit's model, 5.15 fF for a 1.8 um square, and an ngspice AC run of one unit
+at tt reads 5.148 fF. Rf of about 4.3 kohm at tt is the plan's value, which
 gives the transimpedance row its margin at ss_lowr_hot, and the sizing's sweep
 confirms 4 units. Cf is set by the sizing's peaking sweep, which simulates the input
 device with its gate-drain overlap, so the overlap is counted with it.
@@ -796,7 +806,7 @@ files and places them on the block's axis, x = 0. From the bottom up:
      - top
      - its vdd riser points up to the vdd star
 
-The block is 57.3 um by 86.7 um, 4967 um2 against the stretch row's 10000 um2. The
+The block is 57.3 um by 87.0 um, 4984 um2 against the stretch row's 10000 um2. The
 bias cell alone is 2095 um2, so the plan's 60 um by 60 um was not reached.
 
 Columns of the halves
@@ -816,9 +826,9 @@ of D P N N P P N N P D outside the N chain, so each half has one Rf end on each 
 of the axis, and the columns are mirror images in the pairs inp and outp, inn and
 outn. Each half has one column on each side, all on Metal3. In the extraction of the
 run below (``probes/net_wiring.py``, whose totals per netlist equal signoff's wiring
-figures, 281.60 fF for ``tia``) inp and inn carry 14.9 fF and 13.7 fF of wiring and
-outp and outn 32.6 fF and 31.2 fF. The top cell's own columns add about 3 fF to an output and
-1.7 fF to an input. The rest comes from the sub-cells, the most from the mirror's
+figures, 282.03 fF for ``tia``) inp and inn carry 15.0 fF and 13.8 fF of wiring and
+outp and outn 32.8 fF and 31.4 fF. The top cell's own columns add about 3 fF to an
+output and 1.6 fF to an input. The rest comes from the sub-cells, the most from the mirror's
 46 um drain tracks (16 fF each).
 
 Supply and ground straps
@@ -844,14 +854,14 @@ the pair's ring also returns current, from both ends of the source track.
 Sign-off after extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/tia.toml`` in the clean-clone CI at commit aa8c73b passes drc,
+``signoff run signoff/tia.toml`` in the clean-clone CI at commit 60d61fb passes drc,
 lvs and pex for ``tia`` (80 devices, 6 ports) and its four sub-cells, and runs every
-row on Magic's extraction of the whole block with wire resistance. Every binding
-row is met at every corner. The schematic figures beside them come from
-``signoff sim signoff/tia.toml BENCH --schematic`` at commit 251da60, which has the
-same netlists. The offset row runs 40 fixed-seed mismatch samples at each of its five
-corners. In each cell of the table the first figure is the schematic's and the
-second the extraction's.
+row on Magic's extraction of the whole block with wire resistance. Every row is
+met at every corner, the stretch rows too. The schematic figures beside them come from
+``signoff sim signoff/tia.toml BENCH --schematic`` on the same netlists. The offset row
+runs 40 fixed-seed mismatch samples at each of its five corners, and the table gives
+the larger magnitude of the mean plus or minus 3 sigma. In each cell of the table the
+first figure is the schematic's and the second the extraction's.
 
 .. list-table::
    :header-rows: 1
@@ -875,31 +885,31 @@ second the extraction's.
      - 3450 / 3463
      - 3000 min
    * - f3db (MHz)
-     - 1204 / 1088
-     - 974 / 884
-     - 1028 / 923
-     - 1397 / 1258
-     - 1301 / 1190
-     - 1114 / 994
-     - 1192 / 1083
+     - 1130 / 1033
+     - 907 / 833
+     - 969 / 879
+     - 1321 / 1202
+     - 1219 / 1128
+     - 1053 / 947
+     - 1120 / 1028
      - 700 min
    * - peaking (dB)
-     - 0.09 / 0.34
-     - 0.00 / 0.05
-     - 0.25 / 0.55
-     - 0.19 / 0.52
-     - 0.00 / 0.08
+     - 0.01 / 0.18
      - 0.00 / 0.00
+     - 0.10 / 0.34
+     - 0.06 / 0.33
      - 0.00 / 0.01
+     - 0.00 / 0.00
+     - 0.00 / 0.00
      - 1.5 max
    * - noise (nA)
-     - 97.5 / 101.4
-     - 111.9 / 117.1
-     - 90.6 / 95.1
-     - 87.8 / 91.0
-     - 111.8 / 115.7
-     - 117.4 / 122.1
-     - 113.9 / 118.2
+     - 97.9 / 102.0
+     - 112.6 / 117.9
+     - 91.2 / 95.8
+     - 88.2 / 91.4
+     - 112.2 / 116.2
+     - 117.9 / 122.7
+     - 114.4 / 118.7
      - 300 max
    * - supply (mA)
      - 1.85 / 1.76
@@ -911,11 +921,11 @@ second the extraction's.
      - 2.78 / 2.63
      - 4 max
    * - offset, 3 sigma (mV)
-     - 12.2 / 9.0
-     - 11.6 / 8.7
-     - 12.3 / 9.0
-     - 12.5 / 9.1
-     - 11.5 / 8.8
+     - 12.2 / 11.3
+     - 11.6 / 10.9
+     - 12.3 / 11.2
+     - 12.5 / 11.5
+     - 11.5 / 11.0
      -
      -
      - 30 max
@@ -932,41 +942,44 @@ second the extraction's.
      - 15.4 / 15.6
      - 7.1 / 12.5
      - 23.4 / 22.1
-     - 16.0 / 15.2
+     - 16.0 / 15.3
      - 10.3 / 12.8
      - 9.1 / 4.4
      - 6.1 / 4.3
      - 1000 max
    * - overshoot (%)
-     - 6.6 / 9.4
-     - 4.0 / 5.9
-     - 8.5 / 11.2
-     - 7.8 / 10.9
-     - 3.9 / 6.4
-     - 3.4 / 4.6
-     - 3.3 / 5.1
+     - 5.0 / 7.7
+     - 2.8 / 4.5
+     - 6.8 / 9.4
+     - 6.2 / 9.2
+     - 2.8 / 5.1
+     - 2.5 / 3.7
+     - 2.3 / 4.0
      - 10 max (stretch)
 
-PSRR, the other stretch row, is 53.7 dB at worst over 40 samples at tt after
+PSRR, the other stretch row, is 53.6 dB at worst over 40 samples at tt after
 extraction (55.1 dB on the schematic), against 20 dB.
 
-Extraction cost the most in bandwidth: 9 % to 11 % at every corner, 884 MHz left at
+Extraction cost the most in bandwidth: 7.5 % to 10 % at every corner, 833 MHz left at
 ss_hot against the 700 MHz row. About 31 fF to 33 fF of wiring lands on each output
 next to the 50 fF load, half of it from the mirror's drain tracks. The same
-capacitance raises the peaking, to 0.55 dB at ss_cold, and the overshoot of the step
-bench, which reaches 11.2 % at ss_cold and 10.9 % at ff_cold and misses the 10 %
-stretch row there. A stretch row gates nothing, so the miss stays printed by every
-run, and we did not resize Cf for it.
+capacitance raises the peaking, to 0.34 dB at ss_cold, and the overshoot of the step
+bench, to 9.4 % at ss_cold against the 10 % stretch row. The first whole layout, with
+the 1.5 um Cf units of the earlier sizing (clean-clone CI at commit aa8c73b), left
+884 MHz at ss_hot but peaked by 0.55 dB and overshot by 11.2 % at ss_cold, which
+missed that stretch row. The sizing's peaking target then came down from 0.3 dB to
+0.15 dB (Sizing), and ``signoff sim`` of Cf units of 1.7 um and 1.9 um in a copy of the
+project gave 9.97 % and 8.75 % of overshoot with 851 MHz and 815 MHz at ss_hot.
 
-The supply current falls by about 5 % with the wiring. The 3 sigma offset falls from
-12.5 mV to 9.1 mV at worst, by a ratio of 1.38. Magic extracts every finger of a unit
-as its own device (a 5 um unit of two fingers becomes two 2.5 um devices), so the
-fixed-seed draws go to twice as many devices, and a part of the kit's mismatch that
-does not shrink with area then averages over two. The ratio is near the square root of
-two that this would give, but we have not separated the parts. The schematic's
-12.5 mV is the figure to budget with, and it also meets the row. The systematic
-offset is 105 uV at worst (ff_hot), a thirtieth of its row, and of the same order as
-the 158 uV that the pair cell alone gave at its DC test point there (Transistor cells).
+The supply current falls by about 5 % with the wiring. The offset at 3 sigma reads
+11.5 mV at worst after extraction, against 12.5 mV on the schematic, and the first
+whole layout gave 9.1 mV, although Cf carries no current at DC. Magic extracts every
+finger of a unit as its own device (a 5 um unit of two fingers becomes two 2.5 um
+devices), and the fixed-seed draws follow the devices of the netlist, so two
+extractions draw different samples, and 40 samples estimate sigma to about 11 %. All
+three figures meet the 30 mV row by far. The systematic offset is 105 uV at worst
+(ff_hot), a thirtieth of its row, and of the same order as the 158 uV that the pair
+cell alone gave at its DC test point there (Transistor cells).
 
 Faults of the whole TIA
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -981,7 +994,7 @@ The same run planted seven faults, each in a copy of the project:
      - Caught by
    * - ``input_pair_quarter``
      - input unit width 5 um to 1.25 um in the parameter file
-     - spec:bandwidth, 260 MHz at ss_hot
+     - spec:bandwidth, 254 MHz at ss_hot
    * - ``feedback_half_units``
      - Rf units 4 to 2 in the parameter file
      - spec:transimpedance, 1628 ohm at ss_lowr_hot
@@ -1008,8 +1021,8 @@ not fit (``MosRow.fits``), and the ring grows down around them. With two Rf unit
 half has no bottom link, and the feedback cell now allows that. Where a short resistor
 row sits over a wider capacitor row, the Metal4 stack to an outer output track now
 stands one step higher, because its Metal3 landing fell on the half's input track.
-With the nominal parameters the feedback GDS is unchanged (an XOR against the
-previous build is empty).
+With the parameters of that time (1.5 um Cf units) these changes left the feedback GDS
+as it was: a KLayout XOR against the build before them was empty (commit 251da60).
 
 ``ground_strap`` cuts the pair's riser off the vss star and feeds the pair's source
 track from its left end, on half P's side, through a strap about 17 um longer. The
@@ -1022,9 +1035,9 @@ ring's path through the substrate node. The fault stays in the configuration and
 signoff/pending as a miss. The design review's 3 ohm case put the resistance in one
 half's source alone, which this layout does not have.
 
-The clean-clone CI at commit aa8c73b ran in 3 min 5 s on this machine's eight cores:
-55 s for ``make test`` (set-up, builds and 192 tests) and 130 s for the signoff run, of
-which the rows took 70 s and the seven faults 59 s. The plan allows 60 minutes.
+The clean-clone CI at commit 60d61fb ran in 3 min 14 s on this machine's eight cores:
+51 s for ``make test`` (set-up, builds and 197 tests) and 143 s for the signoff run, of
+which the rows took 86 s and the seven faults 57 s. The plan allows 60 minutes.
 
 Supply and ground
 -----------------
@@ -1048,7 +1061,7 @@ but no row of the specification holds it. The ac bench prints (outp + outn)/2 at
 operating point as ``vocm_v``, and ``rhomatch.bench.common_mode`` fails when it leaves
 that window at any corner. ``tests/test_sizing.py`` applies it to the schematic at the
 seven corners, and ``tests/test_extracted.py`` to the netlist that ``signoff extract``
-writes for the whole layout, with wire resistance. At commit 251da60 the extraction
+writes for the whole layout, with wire resistance. At commit 60d61fb the extraction
 gives 0.624 V at ff_hot_low and 0.714 V at ss_lowr_hot, against 0.620 V and 0.712 V on
 the schematic.
 

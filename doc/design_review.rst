@@ -33,11 +33,11 @@ budgets. Its findings are numbered as in "Design review of the plan".
      - The width comes from a bandwidth sweep at ss_hot, which peaks between
        16 um and 24 um (gm/ID 7 to 9). The overlap is counted as part of Cf.
      - ``rhomatch.sizing`` picks the width from a sweep at ss_hot (20 um,
-       974 MHz before layout). tests/test_sizing.py holds the sized point to
-       0.9 GHz and a quarter of its width to 595 MHz (it gives 292 MHz). After
-       extraction of the whole layout the sized point gives 884 MHz at ss_hot,
-       and the input_pair_quarter fault fails spec:bandwidth with 260 MHz
-       there (signoff run of the clean-clone CI at commit aa8c73b).
+       907 MHz before layout). tests/test_sizing.py holds the sized point to
+       0.9 GHz and a quarter of its width to 595 MHz (it gives 284 MHz). After
+       extraction of the whole layout the sized point gives 833 MHz at ss_hot,
+       and the input_pair_quarter fault fails spec:bandwidth with 254 MHz
+       there (signoff run of the clean-clone CI at commit 60d61fb).
    * - 2
      - Spec faults planted in the layout alone
      - high
@@ -49,8 +49,8 @@ budgets. Its findings are numbered as in "Design review of the plan".
        the layout and the benches read. Their build remakes the netlists, the
        GDS and the extraction.
      - The input_pair_quarter and feedback_half_units faults. In the signoff
-       run of the clean-clone CI at commit aa8c73b the first fails
-       spec:bandwidth (260 MHz at ss_hot) and the second spec:transimpedance
+       run of the clean-clone CI at commit 60d61fb the first fails
+       spec:bandwidth (254 MHz at ss_hot) and the second spec:transimpedance
        (1628 ohm at ss_lowr_hot). To draw the faulted values, the input pair
        now takes its tracks under a row too short for them, and the feedback
        cell draws two units a half.
@@ -67,7 +67,7 @@ budgets. Its findings are numbered as in "Design review of the plan".
      - Corner ss_lowr_hot of the transimpedance row. On the schematic it gives
        3390 ohm there, the least of the seven corners, with 4 units. After
        extraction of the whole layout it also gives 3390 ohm there (signoff
-       run of the clean-clone CI at commit aa8c73b).
+       run of the clean-clone CI at commit 60d61fb).
    * - 4
      - Extraction with capacitance only
      - medium
@@ -139,7 +139,7 @@ budgets. Its findings are numbered as in "Design review of the plan".
        with area.
      - The budget is restated at 13.4 mV, still inside the 30 mV row.
      - The offset row (40 samples at five corners). On the schematic it gives
-       12.5 mV at 3 sigma at worst (ff_cold), and 9.1 mV after extraction of
+       12.5 mV at 3 sigma at worst (ff_cold), and 11.5 mV after extraction of
        the whole layout, where every finger is its own device (design
        description, Whole TIA layout).
 
@@ -188,7 +188,7 @@ design starts and not where it ends.
        tests/test_sizing.py fails it outside the window at any of the seven
        corners (0.620 V to 0.712 V with the sized 20 um device), and
        tests/test_extracted.py does the same on the extraction of the whole
-       layout (0.624 V to 0.714 V at commit 251da60).
+       layout (0.624 V to 0.714 V at commit 60d61fb).
 
 Runs of the second review
 -------------------------

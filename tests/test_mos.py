@@ -57,14 +57,19 @@ def test_ring_the_library_cannot_draw_is_refused(kind, box, message):
         guard.ring(None, kind, *box)
 
 
-def row_in(most, tmp_path):
+def run_case(script, out, **values):
+    """A case script of tests/cases under klayout -zz, with its -rd values and out."""
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
     env = dict(os.environ, KLAYOUT_PATH=kit)
+    command = ["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / script), "-rd", f"out={out}"]
+    for name, value in values.items():
+        command += ["-rd", f"{name}={value}"]
+    return subprocess.run(command, capture_output=True, text=True, env=env, timeout=300)
+
+
+def row_in(most, tmp_path):
     out = tmp_path / "row.gds"
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / "mos_row_width.py"),
-                             "-rd", f"most={most}", "-rd", f"out={out}"],
-                            capture_output=True, text=True, env=env, timeout=300)
-    return result, out
+    return run_case("mos_row_width.py", out, most=most), out
 
 
 def test_row_that_just_fits_is_drawn(tmp_path):
@@ -83,12 +88,8 @@ def test_row_wider_than_its_cell_is_refused(tmp_path):
 # source and drain tracks across the active area, or under a row too short for them
 
 def tracks_of(width, tmp_path):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-    env = dict(os.environ, KLAYOUT_PATH=kit)
     out = tmp_path / "tracks.gds"
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / "mos_row_tracks.py"),
-                             "-rd", f"w={width}", "-rd", f"out={out}"],
-                            capture_output=True, text=True, env=env, timeout=300)
+    result = run_case("mos_row_tracks.py", out, w=width)
     assert result.returncode == 0 and out.is_file(), result.stdout + result.stderr
     words = dict(item.split("=") for item in result.stdout.split())
     return words["fits"] == "True", float(words["track_bottom"]), float(words["ring_inner_bottom"])
