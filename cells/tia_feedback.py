@@ -124,7 +124,7 @@ for half in HALVES:
             via_y = y
             other = track_y[(half, "in")]
             spans_x = [u.terminals["in"] for u in caps.of(half)]
-            if layers[kind] == "Metal4" and other == y and \
+            if layers[kind] == "Metal4" and abs(other - y) < 1e-6 and \
                     min(spans_x) - 1.0 < x < max(spans_x) + 1.0:
                 via_y = y + TRACK_STEP
             route.strap(kit, layers[kind], (x, via_y), (x, y), STRAP)

@@ -1024,6 +1024,13 @@ stands one step higher, because its Metal3 landing fell on the half's input trac
 With the parameters of that time (1.5 um Cf units) these changes left the feedback GDS
 as it was: a KLayout XOR against the build before them was empty (commit 251da60).
 
+signoff applies a patch with fuzz, so a patch whose context has drifted still lands. In
+the CI run at commit 60d61fb the feedback_half_units patch went in "with fuzz 2", because
+its context still held the 1.5 um Cf line, and four of the seven patches no longer applied
+exactly after the changes of this section. They were written again against the current
+files, and ``tests/test_faults.py`` now requires every patch to open with "Deliberate
+test bug" and to apply with no fuzz and no offset.
+
 ``ground_strap`` cuts the pair's riser off the vss star and feeds the pair's source
 track from its left end, on half P's side, through a strap about 17 um longer. The
 systematic offset moves from 0.1046 mV to 0.1027 mV at ff_hot (``signoff sim`` of the

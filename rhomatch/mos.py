@@ -139,9 +139,13 @@ class MosRow(UnitRow):
     def right(self):
         return self.units[-1].left + self.unit_width
 
+    def channel_width(self, count):
+        """Width of each of count source and drain tracks spread across the active area."""
+        return min(TRACK_WIDTH, snap(self.active_height / count - TRACK_GAP))
+
     def fits(self, count):
         """True when count source and drain tracks fit across the active area."""
-        return min(TRACK_WIDTH, snap(self.active_height / count - TRACK_GAP)) >= rule("Mn_a")
+        return self.channel_width(count) >= rule("Mn_a")
 
     def wire(self, nets, rail, reach=(0.0, 0.0), below=False, jumpers=True):
         """Tracks and vias for the nets of each group: {group: {'g': net, 'd': net, 's': net}}.
@@ -182,7 +186,7 @@ class MosRow(UnitRow):
                     self.kit.box("Metal1", x - 0.08, lowest, x + 0.08, self.bottom + 0.2)
         else:
             step = self.active_height / len(channel)
-            width = min(TRACK_WIDTH, snap(step - TRACK_GAP))
+            width = self.channel_width(len(channel))
             first = self.bottom
         if width < rule("Mn_a"):
             raise MosError(f"{len(channel)} tracks do not fit on {self.active_height} um of active area")

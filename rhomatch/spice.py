@@ -67,8 +67,7 @@ def capacitance_by_net(path):
         words = line.split()
         if not words or words[0][0] not in "Cc":
             continue
-        match = re.fullmatch(r"([-+0-9.eE]+)([fpna]?)F?", words[3] if len(words) > 3 else "",
-                             re.I) if len(words) == 4 else None
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpna]?)F?", words[3], re.I) if len(words) == 4 else None
         if match is None:
             raise SpiceError(f"capacitor line not read in {path}: {line}")
         farads = float(match.group(1)) * SCALE[match.group(2).lower()]
