@@ -23,85 +23,69 @@ from rhomatch import route  # noqa: E402
 from rhomatch.kit import CellError, Kit  # noqa: E402
 
 CELL = "tia"
-SUBCELLS = ("tia_bias", "tia_feedback", "tia_input_pair", "tia_load_mirror")
 GAP = 1.0            # between sub-cells stacked on the axis
 STAR_DROP = 1.2      # pair riser end to the vss star
 COLUMN = 0.5         # Metal3 columns of the halves' nets
-STRAP = 1.0          # Metal4 supply straps
+STRAP = 1.0          # supply straps, vss on Metal4 and vdd on Metal5
 SIDE = 1.5           # right-hand supply and pb columns, their pitch and distance
-PAD = 1.6            # star pads on Metal4
+PAD = 1.6            # star pads, vss on Metal4 and vdd on Metal5
 
 folder = Path(globals().get("gds", "build/gds"))
 kit = Kit(CELL)
 
 
-class Placed:
-    """A sub-cell read from its own GDS, with its labels in the top cell's coordinates."""
+class Sub:
+    """A sub-cell read once from its own GDS: its box and labels in its own coordinates, and,
+    once placed, in the top cell's."""
 
-    def __init__(self, name, dx, dy, flip_y=False):
+    def __init__(self, name):
         source = db.Layout()
         path = folder / f"{name}.gds"
         if not path.is_file():
             raise CellError(f"{CELL}: {path} is not built")
         source.read(str(path))
-        cell = kit.layout.create_cell(name)
-        cell.copy_tree(source.top_cell())
-        self.trans = db.DCplxTrans(1.0, 0, flip_y, dx, dy)
-        kit.top.insert(db.DCellInstArray(cell.cell_index(), self.trans))
-        self.box = self.trans * cell.dbbox()
-        self.pins = {}
+        self.cell = kit.layout.create_cell(name)
+        self.cell.copy_tree(source.top_cell())
+        self.local_box = self.cell.dbbox()
+        self.labels = {}
         for layer_index in kit.layout.layer_indexes():
-            info = kit.layout.get_info(layer_index)
-            for shape in cell.shapes(layer_index).each():
+            for shape in self.cell.shapes(layer_index).each():
                 if shape.is_text():
-                    point = self.trans * shape.dtext.trans.disp.to_p()
-                    self.pins.setdefault(shape.text_string, []).append((info.layer, point))
+                    self.labels.setdefault(shape.text_string, []).append(shape.dtext.trans.disp.to_p())
+        self.trans = None
 
-    def pin(self, net):
-        places = self.pins.get(net)
+    def local(self, net):
+        places = self.labels.get(net)
         if not places or len(places) != 1:
             raise CellError(f"{CELL}: expected one {net} pin in a sub-cell, found {places}")
-        return places[0][1]
+        return places[0]
 
+    def place(self, dx, dy, flip_y=False):
+        self.trans = db.DCplxTrans(1.0, 0, flip_y, dx, dy)
+        kit.top.insert(db.DCellInstArray(self.cell.cell_index(), self.trans))
+        self.box = self.trans * self.local_box
+        return self
 
-def local(name):
-    """Bounding box and labels of a sub-cell's own GDS, before placing."""
-    source = db.Layout()
-    path = folder / f"{name}.gds"
-    if not path.is_file():
-        raise CellError(f"{CELL}: {path} is not built")
-    source.read(str(path))
-    top = source.top_cell()
-    labels = {}
-    for layer_index in source.layer_indexes():
-        for shape in top.shapes(layer_index).each():
-            if shape.is_text():
-                labels[shape.text_string] = shape.dtext.trans.disp.to_p()
-    return top.dbbox(), labels
+    def pin(self, net):
+        return self.trans * self.local(net)
 
 
 # --- placement -----------------------------------------------------------------------------
-boxes = {name: local(name) for name in SUBCELLS}
+bias = Sub("tia_bias")
+bias.place(-bias.local_box.center().x, -bias.local_box.bottom)
 
-bias_box, _ = boxes["tia_bias"]
-bias = Placed("tia_bias", -bias_box.center().x, -bias_box.bottom)
-
-feedback_box, feedback_labels = boxes["tia_feedback"]
-feedback_axis = feedback_labels["vss"].x
-feedback = Placed("tia_feedback", -feedback_axis, bias.box.top + GAP - feedback_box.bottom)
+feedback = Sub("tia_feedback")
+feedback.place(-feedback.local("vss").x, bias.box.top + GAP - feedback.local_box.bottom)
 
 # the pair upside down: local y becomes -y, so its bottom edge is -top
-pair_box, pair_labels = boxes["tia_input_pair"]
-pair_axis = pair_labels["vss"].x
-riser_end = pair_box.top              # the vss riser reaches the pair's top edge
+pair = Sub("tia_input_pair")
+riser_end = pair.local_box.top        # the vss riser reaches the pair's top edge
 # room under the pair: the riser's end, the star and its strap, then the feedback
 star_y = feedback.box.top + GAP + STRAP / 2 + PAD / 2
-pair_y = star_y + STAR_DROP + riser_end
-pair = Placed("tia_input_pair", -pair_axis, pair_y, flip_y=True)
+pair.place(-pair.local("vss").x, star_y + STAR_DROP + riser_end, flip_y=True)
 
-mirror_box, mirror_labels = boxes["tia_load_mirror"]
-mirror_axis = mirror_labels["vdd"].x
-mirror = Placed("tia_load_mirror", -mirror_axis, pair.box.top + GAP - mirror_box.bottom)
+mirror = Sub("tia_load_mirror")
+mirror.place(-mirror.local("vdd").x, pair.box.top + GAP - mirror.local_box.bottom)
 
 # --- the halves' columns -------------------------------------------------------------------
 # Each net runs straight down at the x of its port strap in the feedback cell. Every column
