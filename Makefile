@@ -10,6 +10,7 @@ SUBCELLS := $(filter-out tia,$(NETLISTS))
 BENCHES := ac noise step supply offset
 CONFIGS := tia
 LIBRARY := $(wildcard rhomatch/*.py)
+DESIGN := $(wildcard tia/*.py)
 
 .PHONY: all gds netlist benches signoff test setup clean sizing tables
 .DELETE_ON_ERROR:
@@ -27,7 +28,7 @@ netlist: $(NETLISTS:%=build/netlist/%.spice)
 
 benches: $(BENCHES:%=benches/%.sp)
 
-build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY)
+build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY) $(DESIGN)
 	@mkdir -p $(@D)
 	@# the kit's PCell code writes a fixed file name in the temporary folder, so parallel
 	@# builds each get their own
@@ -38,11 +39,11 @@ build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY)
 build/gds/tia.gds: $(SUBCELLS:%=build/gds/%.gds)
 
 # schematics typed out from the parameter file
-xschem/tia_feedback.sch: xschem/tia_feedback_sch.py params/tia.toml rhomatch/params.py
+xschem/tia_feedback.sch: xschem/tia_feedback_sch.py params/tia.toml tia/params.py
 	python3 $< $@
 
 xschem/tia_input_pair.sch xschem/tia_load_mirror.sch xschem/tia_bias.sch xschem/tia.sch &: \
-  xschem/tia_sch.py params/tia.toml rhomatch/params.py \
+  xschem/tia_sch.py params/tia.toml tia/params.py \
   $(SUBCELLS:%=xschem/%.sym)
 	python3 $< xschem
 
@@ -67,7 +68,7 @@ tables: setup
 	$(PYTHON) scripts/gmid_tables.py
 
 sizing: setup
-	$(PYTHON) -m rhomatch.sizing params/tia.toml
+	$(PYTHON) -m tia.sizing params/tia.toml
 
 signoff: setup all
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status

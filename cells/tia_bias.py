@@ -5,11 +5,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rhomatch import guard, params, route  # noqa: E402
+from rhomatch import guard, route  # noqa: E402
 from rhomatch.kit import CellError, Kit  # noqa: E402
 from rhomatch.mos import POLY_OVERHANG, MosRow  # noqa: E402
 from rhomatch.patterns import common_centroid_row, series_chain  # noqa: E402
 from rhomatch.resistor import ResistorRow  # noqa: E402
+from tia import params  # noqa: E402
 
 CELL = "tia_bias"
 GAP = 0.7            # active to active between units

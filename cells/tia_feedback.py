@@ -4,11 +4,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rhomatch import params, route  # noqa: E402
+from rhomatch import route  # noqa: E402
 from rhomatch.capacitor import CapacitorRow  # noqa: E402
 from rhomatch.kit import CellError, Kit, rule  # noqa: E402
 from rhomatch.patterns import common_centroid_row, series_chain  # noqa: E402
 from rhomatch.resistor import ResistorRow  # noqa: E402
+from tia import params  # noqa: E402
 
 CELL = "tia_feedback"
 HALVES = ("P", "N")

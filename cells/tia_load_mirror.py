@@ -4,10 +4,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rhomatch import guard, params  # noqa: E402
+from rhomatch import guard  # noqa: E402
 from rhomatch.kit import Kit  # noqa: E402
 from rhomatch.mos import MosRow  # noqa: E402
 from rhomatch.patterns import common_centroid_row  # noqa: E402
+from tia import params  # noqa: E402
 
 CELL = "tia_load_mirror"
 GAP = 0.7

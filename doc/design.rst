@@ -61,7 +61,15 @@ corner (``scripts/sizing_report.py``, below).
 Sizing
 ------
 
-``python3 -m rhomatch.sizing`` writes the parameter file in two steps. A first cut
+The TIA's own design code is the package ``tia`` beside the library. ``tia.params``
+reads the parameter file, ``tia.sizing`` writes it, ``tia.schematic`` types out the
+schematics for a candidate and ``tia.bench`` runs the benches at the lock corners. The
+library ``rhomatch`` never imports it, so the next blocks can be built on the library
+alone (``tests/test_layering.py`` reads every import of the library). Only ``rhomatch``
+is installed into the venv, and the cell scripts, generators, scripts and tests reach
+``tia`` from the project's root.
+
+``python3 -m tia.sizing`` writes the parameter file in two steps. A first cut
 comes from the gm/ID tables in ``rhomatch/tables``, which ``scripts/gmid_tables.py``
 writes from ngspice sweeps of ``sg13_lv_nmos`` and ``sg13_lv_pmos`` (W = 10 um, L of
 0.13 um, 0.3 um and 1 um, at tt and the four extreme corners). Then ngspice sweeps of
@@ -213,8 +221,9 @@ Benches
 
 The benches are xschem testbenches (``xschem/tb_*.sch``) netlisted by make into plain
 ngspice decks in ``benches/``. signoff supplies the models, the temperature and
-``vdd`` for each corner, and ``rhomatch.bench`` does the same for the project's own
-runs on any netlist of the TIA. Each input carries a 200 fF photodiode model and each
+``vdd`` for each corner, and ``tia.bench`` does the same for the project's own
+runs on any netlist of the TIA, with the model lines that ``rhomatch.spice`` writes for
+a corner of the lock. Each input carries a 200 fF photodiode model and each
 output 50 fF.
 
 Zt is defined as Vod/(Iinp - Iinn). The ac, step and offset benches drive +i/2 into inp
@@ -1065,7 +1074,7 @@ Output common mode
 
 The port table promises the next stage an output common mode of 0.55 V to 0.8 V,
 but no row of the specification holds it. The ac bench prints (outp + outn)/2 at the
-operating point as ``vocm_v``, and ``rhomatch.bench.common_mode`` fails when it leaves
+operating point as ``vocm_v``, and ``tia.bench.common_mode`` fails when it leaves
 that window at any corner. ``tests/test_sizing.py`` applies it to the schematic at the
 seven corners, and ``tests/test_extracted.py`` to the netlist that ``signoff extract``
 writes for the whole layout, with wire resistance. At commit 60d61fb the extraction

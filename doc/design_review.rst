@@ -3,7 +3,8 @@ Design review
 
 Two reviews of the plan came before any of the TIA was drawn. The findings of the
 first one changed the plan, and none of them eased a limit. This page keeps the
-findings of both together with the test or run that covers each one. A finding
+findings of both together with the test or run that covers each one, and those of a
+later review of the move of the TIA's design code out of the library. A finding
 stays open until its test exists and passes.
 
 First review
@@ -32,7 +33,7 @@ budgets. Its findings are numbered as in "Design review of the plan".
        quarter-width fault would pass.
      - The width comes from a bandwidth sweep at ss_hot, which peaks between
        16 um and 24 um (gm/ID 7 to 9). The overlap is counted as part of Cf.
-     - ``rhomatch.sizing`` picks the width from a sweep at ss_hot (20 um,
+     - ``tia.sizing`` picks the width from a sweep at ss_hot (20 um,
        907 MHz before layout). tests/test_sizing.py holds the sized point to
        0.9 GHz and a quarter of its width to 595 MHz (it gives 284 MHz). After
        extraction of the whole layout the sized point gives 833 MHz at ss_hot,
@@ -269,3 +270,76 @@ gate-source voltage for the same current, and the common mode drops by 49 mV to
 60 mV from 16 um to 24 um. With this probe 24 um misses the 0.55 V floor at
 both hot ff corners while 16 um clears it by 45 mV or more. The sizing has to
 settle the width against this with the real bias current.
+
+Review of the split of the design code
+--------------------------------------
+
+Before the TIA's sizing, bench, params and schematic modules moved out of the library
+into the package ``tia``, the move was tried in a scratch copy with ``make -n`` and
+``patch --dry-run``. Its findings are numbered as in "Design review of the plan"
+(section Review of the split of the TIA's design code from the library).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 14
+     - Makefile rules name ``rhomatch/params.py``
+     - high
+     - The typed-out schematics list it as a prerequisite. After the move
+       ``make -n netlist`` stops with "No rule to make target", so
+       ``make test`` and every fault build that makes netlists fail.
+     - The rules name ``tia/params.py``.
+     - test_parameter_reader_remakes_every_gds_and_schematic in
+       tests/test_makefile.py, and ``make test`` in the clean-clone CI, which
+       builds every netlist through these rules.
+   * - 15
+     - Four fault patches land one line lower
+     - high
+     - The move splits the library import from ``params`` in the cell scripts,
+       so guard_ring_removed, rf_shorted, spacing_cut and startup_removed
+       apply with an offset, and tests/test_faults.py fails.
+     - The four patches are written again in the commit of the move.
+     - tests/test_faults.py (every patch applies with no fuzz and no offset),
+       and the faults check of the signoff run in the clean-clone CI.
+   * - 16
+     - GDS no longer depend on the parameter reader
+     - medium
+     - The GDS rule's prerequisites were ``rhomatch/*.py``. After touching
+       ``tia/params.py``, ``make -n gds`` had nothing to do, so a stale GDS
+       could reach sign-off.
+     - The GDS rule depends on ``tia/*.py`` as well.
+     - test_every_module_of_either_package_remakes_every_gds in
+       tests/test_makefile.py, for modules of both packages.
+   * - 17
+     - The library's gm/ID tables written through ``tia``
+     - medium
+     - ``scripts/gmid_tables.py`` read the corners through ``bench.corners()``
+       and ``bench.LIMITS``, so after the move the library's own package data
+       could only be written again through the TIA's package.
+     - ``rhomatch.spice`` reads the corners of a limits file given as an
+       argument and writes the model lines for a corner. ``tia.bench`` keeps
+       the TIA's limits and decks.
+     - tests/test_spice.py (the lock's corners in order, a missing, garbled
+       or empty limits file, and the model sections of ss_lowr_hot, where a
+       swapped key shows), and tests/test_layering.py, which reads every
+       import of the library and finds none of ``tia``.
+   * - 18
+     - The sizing entry point and relative imports
+     - medium
+     - The Makefile ran ``-m rhomatch.sizing``. The moved modules imported
+       gmid, capacitor, resistor, spice, kit and netlist relatively, which
+       fails inside ``tia``, and sizing wrote its old module name into the
+       head of ``params/tia.toml``.
+     - ``make sizing`` runs ``-m tia.sizing``, the moved modules import the
+       library by its name, and the parameter file's head names the new
+       module.
+     - test_sizing_runs_a_module_that_exists in tests/test_makefile.py, and
+       tests/test_sizing.py, which builds and runs the sized point through
+       ``tia.sizing`` and ``tia.schematic``.

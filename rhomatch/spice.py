@@ -4,11 +4,17 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .kit import KIT_NAME, kit_root
 
 MODELS = "libs.tech/ngspice/models"
+
+# kit libraries: (file, section prefix, corner key)
+LIBRARIES = [("cornerMOSlv.lib", "mos", "process"),
+             ("cornerRES.lib", "res", "res"),
+             ("cornerCAP.lib", "cap", "cap")]
 
 
 class SpiceError(RuntimeError):
@@ -17,6 +23,30 @@ class SpiceError(RuntimeError):
 
 def models():
     return kit_root() / MODELS
+
+
+def corners(limits):
+    """The [[corner]] tables of a limits file, by name."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except FileNotFoundError:
+        raise SpiceError(f"limits file {limits} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"limits file {limits} can't be read: {error}") from None
+    table = {corner["name"]: corner for corner in data.get("corner", [])}
+    if not table:
+        raise SpiceError(f"limits file {limits} names no corner")
+    return table
+
+
+def header(corner):
+    """Model sections, temperature and supply of one corner."""
+    lines = [f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C"]
+    for file, prefix, key in LIBRARIES:
+        lines.append(f".lib {models() / file} {prefix}_{corner[key]}")
+    lines.append(f".temp {corner['temp']}")
+    lines.append(f".param vdd={corner['vdd']}")
+    return "\n".join(lines)
 
 
 def run(deck, folder, timeout=300):

@@ -16,9 +16,10 @@ os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["OMP_NUM_THREADS"] = "1"
 
-from rhomatch import bench, spice  # noqa: E402
+from rhomatch import spice  # noqa: E402
 from rhomatch.gmid import COLUMNS, DEVICES, FOLDER, STAMP  # noqa: E402
 
+LIMITS = ROOT / "signoff" / "tia.limits.toml"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 LENGTHS_UM = (0.13, 0.3, 1.0)
 WIDTH_UM = 10.0
@@ -36,10 +37,10 @@ class TableError(RuntimeError):
 
 
 def corners():
-    entries = bench.corners()
+    entries = spice.corners(LIMITS)
     missing = [name for name in CORNERS if name not in entries]
     if missing:
-        raise TableError(f"{bench.LIMITS} has no corner {', '.join(missing)}")
+        raise TableError(f"{LIMITS} has no corner {', '.join(missing)}")
     return [entries[name] for name in CORNERS]
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rhomatch import params  # noqa: E402
+from tia import params  # noqa: E402
 from rhomatch.kit import KitError, kit_root  # noqa: E402
 from rhomatch.resistor import ResistorError, rppd_model, rppd_ohms  # noqa: E402
 

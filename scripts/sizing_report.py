@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rhomatch import bench, params, schematic, sizing  # noqa: E402
+from tia import bench, params, schematic, sizing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "netlist" / "tia.spice"

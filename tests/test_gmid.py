@@ -1,5 +1,3 @@
-import tomllib
-
 import pytest
 
 from rhomatch import gmid, spice
@@ -128,8 +126,7 @@ def test_lookup_just_past_each_end_fails():
 
 
 def test_table_against_operating_point(root, tmp_path):
-    limits = tomllib.loads((root / "signoff" / "tia.limits.toml").read_text())
-    corner = next(entry for entry in limits["corner"] if entry["name"] == "tt")
+    corner = spice.corners(root / "signoff" / "tia.limits.toml")["tt"]
     point = gmid.load("nmos", "tt").at(0.13, gm_id=8)
     width = 20.0
     deck = "\n".join([

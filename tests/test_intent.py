@@ -1,6 +1,6 @@
 import tomllib
 
-from rhomatch import params
+from tia import params
 from rhomatch.patterns import check_row, common_centroid_row
 
 

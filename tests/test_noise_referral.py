@@ -1,6 +1,6 @@
 import pytest
 
-from rhomatch import bench
+from tia import bench
 
 from conftest import ROOT
 

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from rhomatch import params
-from rhomatch.params import ParamError
+from tia import params
+from tia.params import ParamError
 
 GOOD = (Path(__file__).resolve().parent.parent / "params" / "tia.toml").read_text()
 

@@ -3,7 +3,7 @@ import random
 import klayout.db as db
 import pytest
 
-from rhomatch import params
+from tia import params
 from rhomatch.kit import layer_number, snap
 from rhomatch.readback import (ReadbackError, centroid_spread, check_array, read_arrays,
                                read_units)

@@ -1,7 +1,8 @@
 import pytest
 
-from rhomatch import params, spice
+from rhomatch import spice
 from rhomatch.resistor import ResistorError, rppd_model, rppd_ohms
+from tia import params
 
 def test_hand_value_of_one_unit():
     model = rppd_model()

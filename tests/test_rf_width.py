@@ -36,7 +36,7 @@ def test_wider_units_match_better(rf_width):
 
 
 def test_project_width_meets_one_percent(rf_width, root):
-    from rhomatch import params
+    from tia import params
 
     value = params.load()["feedback"]
     model = rf_width.rppd_mismatch_model()

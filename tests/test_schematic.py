@@ -5,9 +5,9 @@ from collections import Counter
 
 import pytest
 
-from rhomatch import params
-from rhomatch.params import ParamError
-from rhomatch.schematic import SchematicError, build
+from tia import params
+from tia.params import ParamError
+from tia.schematic import SchematicError, build
 
 PORTS = {
     "tia_input_pair": ["inp", "inn", "outp", "outn", "vss"],

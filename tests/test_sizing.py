@@ -3,7 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from rhomatch import bench, gmid, params, schematic, sizing
+from rhomatch import gmid
+from tia import bench, params, schematic, sizing
 
 from conftest import ROOT
 

@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from rhomatch import bench
+from tia import bench
 
 from conftest import ROOT
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rhomatch import params  # noqa: E402
+from tia import params  # noqa: E402
 
 HALVES = {"P": ("inp", "outp"), "N": ("inn", "outn")}
 PINS = [("inp", "ipin"), ("inn", "ipin"), ("outp", "opin"), ("outn", "opin"), ("vss", "iopin")]

@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 
-from rhomatch import params  # noqa: E402
+from tia import params  # noqa: E402
 
 # pin end points of the kit's MOS symbols (the PMOS has D and S swapped)
 MOS_PINS = {

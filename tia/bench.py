@@ -1,19 +1,13 @@
 """The TIA's benches at the lock corners, on any netlist of the TIA, outside signoff."""
 
 import re
-import tomllib
 from pathlib import Path
 
-from . import spice
+from rhomatch import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tia.limits.toml"
 BENCHES = ROOT / "benches"
-
-# kit libraries: (file, section prefix, corner key)
-LIBRARIES = [("cornerMOSlv.lib", "mos", "process"),
-             ("cornerRES.lib", "res", "res"),
-             ("cornerCAP.lib", "cap", "cap")]
 
 
 class BenchError(RuntimeError):
@@ -21,27 +15,11 @@ class BenchError(RuntimeError):
 
 
 def corners(limits=LIMITS):
-    """The [[corner]] tables of the locked limits, by name."""
+    """The TIA's lock corners, by name."""
     try:
-        data = tomllib.loads(Path(limits).read_text())
-    except FileNotFoundError:
-        raise BenchError(f"limits file {limits} is missing") from None
-    except tomllib.TOMLDecodeError as error:
-        raise BenchError(f"limits file {limits} can't be read: {error}") from None
-    table = {corner["name"]: corner for corner in data.get("corner", [])}
-    if not table:
-        raise BenchError(f"limits file {limits} names no corner")
-    return table
-
-
-def header(corner):
-    """Model sections, temperature and supply of one corner."""
-    lines = [f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C"]
-    for file, prefix, key in LIBRARIES:
-        lines.append(f".lib {spice.models() / file} {prefix}_{corner[key]}")
-    lines.append(f".temp {corner['temp']}")
-    lines.append(f".param vdd={corner['vdd']}")
-    return "\n".join(lines)
+        return spice.corners(limits)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def body(text):
@@ -73,7 +51,7 @@ def deck(bench, corner, netlist):
         raise BenchError(f"bench deck {source} is missing; run make") from None
     if not Path(netlist).exists():
         raise BenchError(f"netlist {netlist} is missing")
-    return "\n".join([header(table[corner]), f".include {Path(netlist).resolve()}", body(text), ".end", ""])
+    return "\n".join([spice.header(table[corner]), f".include {Path(netlist).resolve()}", body(text), ".end", ""])
 
 
 def figures(output):

@@ -6,9 +6,10 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from rhomatch.kit import KIT_NAME, kit_root
+from rhomatch.netlist import NetlistError, check_subckt
+
 from . import params
-from .kit import KIT_NAME, kit_root
-from .netlist import NetlistError, check_subckt
 
 XSCHEM_DIR = Path(__file__).resolve().parent.parent / "xschem"
 CELLS = ["tia_feedback", "tia_input_pair", "tia_load_mirror", "tia_bias", "tia"]
@@ -21,7 +22,7 @@ class SchematicError(RuntimeError):
 def _generator(name):
     # the generators are scripts beside the schematics, not part of the package
     path = XSCHEM_DIR / name
-    spec = importlib.util.spec_from_file_location(f"_rhomatch_{path.stem}", path)
+    spec = importlib.util.spec_from_file_location(f"_tia_{path.stem}", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -1,6 +1,6 @@
 """TIA sizing: a first cut from the gm/ID tables, then ngspice sweeps of the schematic.
 
-Run as `python3 -m rhomatch.sizing [PARAMS]` to write the parameter file.
+Run as `python3 -m tia.sizing [PARAMS]` to write the parameter file.
 """
 
 import math
@@ -10,9 +10,11 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import bench, gmid, params, schematic
-from .capacitor import least_side
-from .resistor import rppd_ohms
+from rhomatch import gmid
+from rhomatch.capacitor import least_side
+from rhomatch.resistor import rppd_ohms
+
+from . import bench, params, schematic
 
 # currents at tt
 HALF_CURRENT = 0.75e-3
@@ -151,7 +153,7 @@ NOTES = {
 
 def write(value, file):
     """The parameter file, with a line naming its writer."""
-    lines = ["# TIA sizing, written by python3 -m rhomatch.sizing from the gm/ID tables and",
+    lines = ["# TIA sizing, written by python3 -m tia.sizing from the gm/ID tables and",
              "# ngspice sweeps of the schematic. Values are per half unless named otherwise.", ""]
     for section, keys in params.SCHEMA.items():
         lines.append(f"[{section}]")

@@ -35,7 +35,8 @@ These come with the machine and are not installed by the project.
 
 | Folder | Contents |
 | --- | --- |
-| `rhomatch/` | the library: kit access, patterns, resistor, capacitor and MOS rows, guard rings, routing, parameters |
+| `rhomatch/` | the library: kit access, patterns, resistor, capacitor and MOS rows, guard rings, routing, gm/ID tables, ngspice runs and the corners of a limits file |
+| `tia/` | the TIA's design code (the parameter file's reader, sizing, benches and typed-out schematics), which the library never imports |
 | `params/tia.toml` | the one parameter file that schematics, layouts and benches read, written by `make sizing` |
 | `cells/` | one script per cell, with its matching intent (`CELL.toml`) beside it |
 | `xschem/` | schematics, most typed out from the parameter file by the scripts beside them, and the testbenches (`tb_*.sch`) |
