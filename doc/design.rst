@@ -514,6 +514,38 @@ whole cell ties the substrate to vss.
      - Metal1
      - substrate strip and all dummies
 
+Sizes the rows refuse
+~~~~~~~~~~~~~~~~~~~~~
+
+The kit's rppd PCell does not refuse a length under its least: it prints "Length <
+0.5" and draws 0.5 um, so a row would silently differ from what was asked for.
+``ResistorRow`` therefore refuses, before it places anything, a length under the kit's
+``rppd_minL`` (0.5 um) or over ``rppd_maxL``, a width under 1 um (the library's floor
+for matched units, above the kit's 0.5 um) or over ``rppd_maxW``, and a gap under the
+kit's spacing. The limits are read from the kit's technology parameters.
+
+Along its body the PCell draws pSD 0.18 um (``Rppd_b``) past the poly, and SalBlock
+and EXTBlock 0.2 um (``Sal_c``). Two units side by side therefore need
+2 x 0.18 + 0.31 = 0.67 um for pSD.b, 2 x 0.2 + 0.31 = 0.71 um for EXTB.b and
+2 x 0.2 + 0.42 = 0.82 um for Sal.b, so the least gap is 0.82 um. ``tests/test_sizes.py``
+draws a row of 1 um x 0.5 um units at 0.82 um and measures 0.42 um of SalBlock,
+0.46 um of pSD and 0.42 um of EXTBlock between neighbours, and a PolyRes body of
+0.5 um. In a one-off run of the kit's DRC deck on rows drawn with the library at
+ee9faec (before it refused such gaps; 1 um x 2 um units, D A B B A D), 0.82 um and
+1.0 um were clean and 0.81 um gave five Sal.b errors. Gaps of 0.18 um and 0.3 um were
+clean too, because the three layers of neighbours overlap there and merge. The
+library does not offer them: there each unit's implant and blocking layers depend on
+its neighbours, and the end dummies have a neighbour on one side only.
+
+``CapacitorRow`` refuses a unit whose area passes the kit's largest MIM area of
+5625 um2 (Mim.g), a side of 75 um. The kit's DRC deck has no check of Mim.g, so
+this refusal is the only guard. Every row class, and the guard ring, also refuses a
+size, gap or place that is not a finite number (NaN, infinity, a string), naming the
+argument; before, a NaN width reached the grid snap and stopped with "cannot convert
+float NaN to integer". The TIA's cells keep their sizes (gap 1.0 um, units of
+8.05 um and 1.8 um), and their GDS did not change (KLayout XOR of all five cells
+before and after, empty).
+
 Sign-off and extraction
 ~~~~~~~~~~~~~~~~~~~~~~~
 

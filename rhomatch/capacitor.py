@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import math
 
-from .kit import grid, rule, snap, um
+from .kit import check_finite, grid, rule, snap, um
 from .patterns import UnitRow, check_row
 
 
@@ -17,6 +17,21 @@ def least_side():
     step = grid()
     side = max(rule("Mim_a"), math.sqrt(rule("Mim_f")))
     return round(math.ceil(round(side / step, 6)) * step, 6)
+
+
+def check_units(side, pitch, left=0.0, bottom=0.0):
+    """Refuse a cap_cmim unit or a pitch that the kit's rules don't allow."""
+    check_finite(CapacitorError, side=side, pitch=pitch, left=left, bottom=bottom)
+    if snap(side) * snap(side) > rule("Mim_g") + 1e-9:
+        raise CapacitorError(f"cap_cmim of {side} um square is over the kit's largest MIM area "
+                             f"{rule('Mim_g'):g} um2 (Mim.g)")
+    if side < rule("Mim_a"):
+        raise CapacitorError(f"cap_cmim side {side} is below the kit's minimum {rule('Mim_a')}")
+    if side * side < rule("Mim_f"):
+        raise CapacitorError(f"cap_cmim of {side} um square is below the kit's least area {rule('Mim_f')} um2")
+    plate = side + 2 * rule("Mim_c")
+    if pitch < plate + rule("Mn_b"):
+        raise CapacitorError(f"pitch {pitch} leaves the Metal5 plates closer than the kit allows")
 
 
 @dataclass
@@ -45,13 +60,7 @@ class CapacitorRow(UnitRow):
 
     def __init__(self, kit, sequence, side, pitch, left=0.0, bottom=0.0):
         check_row(sequence)
-        if side < rule("Mim_a"):
-            raise CapacitorError(f"cap_cmim side {side} is below the kit's minimum {rule('Mim_a')}")
-        if side * side < rule("Mim_f"):
-            raise CapacitorError(f"cap_cmim of {side} um square is below the kit's least area {rule('Mim_f')} um2")
-        plate = side + 2 * rule("Mim_c")
-        if pitch < plate + rule("Mn_b"):
-            raise CapacitorError(f"pitch {pitch} leaves the Metal5 plates closer than the kit allows")
+        check_units(side, pitch, left, bottom)
         self.kit = kit
         self.sequence = list(sequence)
         self.side = snap(side)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from . import route
-from .kit import grid, rule, snap, um
+from .kit import check_finite, grid, rule, snap, um
 from .mos import POLY_OVERHANG, WELL_OVERHANG
 
 # bar width of each kind; an ntap1 narrower than 1 um fails NBL.a with its buried layer
@@ -37,6 +37,7 @@ def ring(kit, kind, left, bottom, right, top, well=True):
     """
     if kind not in BAR:
         raise GuardError(f"no guard ring of {kind!r}; rings are {', '.join(BAR)}")
+    check_finite(GuardError, left=left, bottom=bottom, right=right, top=top)
     if right - left <= 0 or top - bottom <= 0:
         raise GuardError(f"guard ring around an empty region ({left}, {bottom}, {right}, {top})")
     bar = BAR[kind]

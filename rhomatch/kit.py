@@ -1,6 +1,8 @@
 """Access to the IHP SG13G2 kit: PCell library, layer names and rule values."""
 
 import json
+import math
+import numbers
 import os
 import re
 from functools import lru_cache
@@ -66,6 +68,41 @@ def rule(name):
         return float(tech_params()[name])
     except KeyError:
         raise KitError(f"the kit has no rule {name}") from None
+
+
+# SI prefixes that the kit's length parameters carry, as powers of ten of a metre in um
+LENGTH_PREFIXES = {"p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
+
+
+def parse_length(text):
+    """A kit length such as '0.50u' or '1m' (metres with an SI prefix) in um."""
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)\s*([pnum]?)\s*", str(text))
+    if not match:
+        raise KitError(f"{text!r} is not a length in the kit's form, such as '0.50u'")
+    return float(match.group(1)) * LENGTH_PREFIXES[match.group(2)]
+
+
+def length_param(name):
+    """A PCell length limit in um from the kit's technology parameters, such as 'rppd_minL'."""
+    try:
+        text = tech_params()[name]
+    except KeyError:
+        raise KitError(f"the kit has no parameter {name}") from None
+    try:
+        return parse_length(text)
+    except KitError as error:
+        raise KitError(f"the kit's {name}: {error}") from None
+
+
+def check_finite(error, **values):
+    """Refuse, with the error class given, any size or place that is not a finite number.
+
+    Values are checked in the order given, and the message names the first bad one.
+    """
+    for name, value in values.items():
+        if (isinstance(value, bool) or not isinstance(value, numbers.Real)
+                or not math.isfinite(value)):
+            raise error(f"{name} must be a finite number of um, got {value!r}")
 
 
 def grid():

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import grid, rule, snap, um
+from .kit import check_finite, grid, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -56,6 +56,7 @@ def check_unit(device, width, length, fingers):
         raise MosError(f"no MOS device {device!r}; the rows take {', '.join(DEVICES)}")
     if not isinstance(fingers, int) or fingers < 1:
         raise MosError(f"a unit needs a whole number of fingers, got {fingers!r}")
+    check_finite(MosError, width=width, length=length)
     finger = width / fingers
     if finger < rule("Act_a") - 1e-9:
         raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, under the kit's {rule('Act_a')} um")
@@ -80,6 +81,10 @@ class MosRow(UnitRow):
         elif not sequence:
             raise MosError("a row needs at least one unit")
         check_unit(device, width, length, fingers)
+        places = {"gap": gap, "left": left, "bottom": bottom}
+        places.update({name: value for name, value in (("most_width", most_width), ("centre", centre))
+                       if value is not None})
+        check_finite(MosError, **places)
         if gap < rule("Act_b") + 0.4:
             raise MosError(f"gap {gap} um between units leaves too little room for the gate bars")
         self.kit = kit

@@ -3,12 +3,14 @@
 import re
 from dataclasses import dataclass, field
 
-from .kit import kit_root, snap, um
+from .kit import check_finite, kit_root, length_param, rule, snap, um
 from .patterns import UnitRow, check_row
 
 # head pads of the rppd PCell, measured from the body's ends
 PAD_INSET = 0.13
 PAD_HEIGHT = 0.30
+# matched units are wider than the kit's least rppd width, for their width offset's sake
+LEAST_WIDTH = 1.0
 
 
 class ResistorError(ValueError):
@@ -71,13 +73,44 @@ class Unit:
         raise ResistorError(f"a resistor unit has no side {side!r}")
 
 
+def least_gap():
+    """Least poly-to-poly gap between two rppd units side by side, from the kit's rules.
+
+    Along its body the PCell draws pSD at Rppd_b past the poly and SalBlock and EXTBlock at
+    Sal_c, so the gap must leave each layer its own spacing (pSD.b, Sal.b, EXTB.b) between
+    neighbours. Closer units, whose layers overlap up to a gap of 0.36 um, are not offered.
+    """
+    return snap(max(2 * rule("Rppd_b") + rule("pSD_b"),
+                    2 * rule("Sal_c") + rule("Sal_b"),
+                    2 * rule("Sal_c") + rule("EXTB_b")))
+
+
+def check_units(width, length, gap, left=0.0, bottom=0.0):
+    """Refuse rppd units or a gap that the kit's PCell or rules don't allow, as drawn on the grid."""
+    check_finite(ResistorError, width=width, length=length, gap=gap, left=left, bottom=bottom)
+    width_least = max(LEAST_WIDTH, length_param("rppd_minW"))
+    if snap(width) < width_least - 1e-9:
+        raise ResistorError(f"matched rppd units need a width of at least {width_least:g} um, got {width} "
+                            f"(the kit's rppd_minW is {length_param('rppd_minW'):g} um)")
+    if snap(length) < length_param("rppd_minL") - 1e-9:
+        raise ResistorError(f"rppd length {length} um is under the kit's least {length_param('rppd_minL'):g} um "
+                            f"(rppd_minL)")
+    for name, value in (("width", width), ("length", length)):
+        most = length_param(f"rppd_max{name[0].upper()}")
+        if snap(value) > most + 1e-9:
+            raise ResistorError(f"rppd {name} {value} um is over the kit's largest {most:g} um "
+                                f"(rppd_max{name[0].upper()})")
+    if snap(gap) < least_gap() - 1e-9:
+        raise ResistorError(f"gap {gap} um between rppd units is under the kit's least {least_gap():g} um "
+                            f"(Sal.b, pSD.b and EXTB.b between neighbouring units)")
+
+
 class ResistorRow(UnitRow):
     """Equal vertical rppd units side by side, in the order of a checked sequence."""
 
     def __init__(self, kit, sequence, width, length, gap, left=0.0, bottom=0.0):
         check_row(sequence)
-        if width < 1.0:
-            raise ResistorError(f"matched rppd units need a width of at least 1 um, got {width}")
+        check_units(width, length, gap, left, bottom)
         self.kit = kit
         self.sequence = list(sequence)
         self.width = snap(width)
