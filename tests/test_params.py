@@ -44,6 +44,9 @@ def test_missing_table(tmp_path):
     ("rf_unit_w_um = \"2u\"", "must be a number"),
     ("rf_unit_w_um = 0.99", "below 1.0"),
     ("rf_dummies = 0", "below 1"),
+    ("rf_unit_l_um = nan", r"feedback.rf_unit_l_um in .* must be a finite number"),
+    ("cf_unit_um = inf", r"feedback.cf_unit_um in .* must be a finite number"),
+    ("rf_unit_w_um = -inf", r"feedback.rf_unit_w_um in .* must be a finite number"),
 ])
 def test_bad_values(tmp_path, line, message):
     key = line.split()[0]

@@ -4,6 +4,8 @@ import os
 import tomllib
 from pathlib import Path
 
+from rhomatch.kit import check_finite
+
 DEFAULT = Path(__file__).resolve().parent.parent / "params" / "tia.toml"
 
 # key: (kind, least value)
@@ -87,6 +89,9 @@ def load(file=None):
                 raise ParamError(f"{section}.{key} in {file} must be a whole number, got {value!r}")
             if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float))):
                 raise ParamError(f"{section}.{key} in {file} must be a number, got {value!r}")
+            if kind is float:
+                # TOML has nan and inf, which pass the least value's comparison
+                check_finite(ParamError, **{f"{section}.{key} in {file}": value})
             if value < least:
                 raise ParamError(f"{section}.{key} in {file} is {value}, below {least}")
     return data
