@@ -4,6 +4,7 @@ KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export PDK_ROOT PDK KLAYOUT_PATH
 
 PYTHON := build/venv/bin/python
+RUN ?= from the last signoff run
 CELLS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
 NETLISTS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
 SUBCELLS := $(filter-out tia,$(NETLISTS))
@@ -12,14 +13,14 @@ CONFIGS := tia
 LIBRARY := $(wildcard rhomatch/*.py)
 DESIGN := $(wildcard tia/*.py)
 
-.PHONY: all gds netlist benches signoff test setup clean sizing tables
+.PHONY: all gds netlist benches pex signoff test setup clean sizing tables report
 .DELETE_ON_ERROR:
 
-all: gds netlist benches
+all: gds netlist benches pex
 
 setup: build/venv/.done
 
-build/venv/.done: scripts/setup.sh pyproject.toml
+build/venv/.done: scripts/setup.sh scripts/packages.sh pyproject.toml
 	bash scripts/setup.sh
 
 gds: $(CELLS:%=build/gds/%.gds)
@@ -63,6 +64,22 @@ benches/%.sp: xschem/tb_%.sch xschem/xschemrc xschem/xschemrc_tb \
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc_tb --tcl 'set undo_type memory' \
 	  -o ../benches -N $*.sp tb_$*.sch
 
+# extraction with wire resistance by klayout-pex (2.5D engine, RC), one run folder a cell.
+# cap_cmim stays a device only with --blackbox. TICER drops the nodes faster than 0.1 ps,
+# which takes the whole TIA from 8457 wire resistors to 794 and its transient benches
+# from about 260 s to 21 s, with the same ac figures.
+pex: $(CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice rhomatch/kpex.py | build/venv/.done
+	@rm -rf build/pex/$*.run && mkdir -p build/pex/$*.run
+	build/kpex/bin/kpex extract --pdk ihp_sg13g2 --gds build/gds/$*.gds --cell $* \
+	  --schematic build/netlist/$*.spice --2.5D --mode RC --blackbox y --threads 1 \
+	  --reduce ticer --reduce-tau 0.1p \
+	  --out-dir build/pex/$*.run --out-netlist build/pex/$*.run/$*.spice \
+	  > build/pex/$*.log 2>&1 \
+	  || { tail -20 build/pex/$*.log; echo "klayout-pex failed on $*" >&2; exit 1; }
+	$(PYTHON) -m rhomatch.kpex build/pex/$*.run/$*.spice build/netlist/$*.spice $* $@
+
 # sizing by hand: the gm/ID tables, then the parameter file from them and the sweeps
 tables: setup
 	$(PYTHON) scripts/gmid_tables.py
@@ -73,9 +90,14 @@ sizing: setup
 signoff: setup all
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
+# the extraction of each cell in the last signoff run, for doc/design.rst; RUN names the run
+report: setup
+	$(PYTHON) scripts/extraction_report.py build/signoff/tia/report.json --run "$(RUN)" > build/extraction.rst
+	mv build/extraction.rst doc/extraction.rst
+
 test: setup all
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/gds build/netlist build/signoff
+	rm -rf build/gds build/netlist build/pex build/signoff
 	rm -f $(BENCHES:%=benches/%.sp)

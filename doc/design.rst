@@ -553,7 +553,8 @@ Sign-off and extraction
 catches both of its faults, a short across Rf of the P half (lvs) and a Metal2
 spacing cut to 0.1 um (drc). With the 1.5 um Cf units of the sizing, the run at
 commit ccbc989 reports 703.70 um2 of area and 47.09 fF of wiring. Magic extracts the
-cell with wire resistance (``parasitics = "rc"``).
+cell with wire resistance (``parasitics = "rc"``). The cell is now signed off on
+klayout-pex's extraction instead, and the comparison of the two is in Extraction.
 
 ``probes/feedback_ac.sh`` runs the schematic netlist and signoff's extraction side
 by side at tt, here on the extraction of that run. The capacitances are the imaginary
@@ -897,7 +898,9 @@ Sign-off after extraction
 
 ``signoff run signoff/tia.toml`` in the clean-clone CI at commit 60d61fb passes drc,
 lvs and pex for ``tia`` (80 devices, 6 ports) and its four sub-cells, and runs every
-row on Magic's extraction of the whole block with wire resistance. Every row is
+row on Magic's extraction of the whole block with wire resistance. The table and the
+figures of this section come from that run. Sign-off now runs on klayout-pex's
+extraction, and its worst figures are in Extraction. Every row is
 met at every corner, the stretch rows too. The schematic figures beside them come from
 ``signoff sim signoff/tia.toml BENCH --schematic`` on the same netlists. The offset row
 runs 40 fixed-seed mismatch samples at each of its five corners, and the table gives
@@ -1087,6 +1090,82 @@ The clean-clone CI at commit 60d61fb ran in 3 min 14 s on this machine's eight c
 51 s for ``make test`` (set-up, builds and 197 tests) and 143 s for the signoff run, of
 which the rows took 86 s and the seven faults 57 s. The plan allows 60 minutes.
 
+Extraction
+----------
+
+Every cell is signed off on klayout-pex's extraction with wire resistance. ``make pex``
+runs klayout-pex 0.11.1 on each GDS with its 2.5D engine in RC mode and writes
+``build/pex/CELL.spice``, and ``signoff/tia.toml`` hands that netlist over as
+``extracted``. signoff then requires it to match the schematic and to hold at least
+half of the capacitance of Magic's own extraction. klayout-pex needs Python 3.12 or
+later, so ``scripts/setup.sh`` installs the pinned version in a venv of its own,
+``build/kpex``. Setting ``-D pex=`` on a signoff command takes the hand-over away, and
+the cells fall back to Magic's extraction with wire resistance (``parasitics = "rc"``).
+That is also how the comparison below gets Magic's netlist.
+
+``--blackbox y`` keeps each cap_cmim as a device. Without it, klayout-pex takes the MIM
+devices out and leaves their plate capacitances in their place. The full network of
+the whole TIA has 8457 wire resistors and 18376 capacitors, and the supply bench took
+257 s on it at tt against 8 s on Magic's netlist. The netlist is therefore reduced by
+TICER (``--reduce ticer``), which removes the nodes whose time constant is under
+0.1 ps. The reduced TIA keeps 794 resistors and 7032 capacitors and runs the same
+bench in 21 s. Its Zt, f3db, peaking and common mode at tt equal those of the full
+network to within 3 ppm (``tests/test_extraction.py``). klayout-pex's own check of a
+reduction gives up on the whole TIA at its limit of coupling updates, so we don't use it.
+
+``rhomatch.kpex`` reconciles klayout-pex's netlist with the schematic in three ways.
+
+* The substrate port sub! is dropped. We treat the tie devices (ptap1, ntap1) as
+  wires, as the kit's LVS does. Their model carries a fixed 262.8 ohm that the
+  schematic tool is meant to work out, and klayout-pex gives them no size. The
+  substrate thus joins the diffusion nodes of the taps on the vss wiring, and each
+  NWell joins its tap on vdd. ``tia_load_mirror`` has no substrate tie and no vss
+  port, so its substrate goes to the bench's ground.
+* Every rppd gets ``postsim=1``. klayout-pex draws the heads and contacts of each
+  resistor as wiring (1.29 ohm of contacts and 0.28 fF from head to substrate at each
+  end of a 2 um unit). ``postsim=1`` takes the same parts out of the kit's model, which
+  are 2.25 ohm of contact and about 0.44 fF at each end, as Magic's netlist does in
+  signoff. As a check by hand, the model gives each Rf 4301.0 ohm - 8 x 2.25 ohm =
+  4283.0 ohm, so the 4318.4 ohm below carries 35 ohm of wiring, against 44 ohm in
+  Magic's netlist.
+* The nets inside the sub-cells carry no label, so klayout-pex numbers them
+  (``$I24``). They are given the names that signoff uses for the schematic's nets
+  (``xbias_nb`` for ``xbias/nb``), found by matching the device graph outward from the
+  ports. Two nets that can't be told apart stop the build. The supply bench holds
+  ``xdut.xbias.nb`` at zero until the ramp ends, and on the numbered netlist that
+  hold went to a node of its own. The start-up row then read 0 ns at every corner,
+  and the startup_removed fault was not caught (a signoff run in the working tree
+  before the names were added). ``tests/test_extraction.py`` compares the operating
+  point of each named net with the schematic's. At tt the bias cell's inner nets agree
+within 6.3 mV and pb within 10 mV. The
+  feedback's inner nets carry no current at DC, so a swap among them would not show
+  there.
+
+``tests/test_extraction.py`` also puts the two extractions of ``tia_feedback`` side by
+side at tt, with the deck ``tia/feedback_ac.sp``. Each Rf must agree within 1 % and each
+capacitance within 15 %, and a copy of klayout-pex's netlist with every capacitance
+halved fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - klayout-pex, P / N
+     - Magic, P / N
+   * - Rf (ohm)
+     - 4301.0
+     - 4318.4 / 4316.9
+     - 4327.0 / 4325.5
+   * - in to out at 1 GHz (fF)
+     - 8.95
+     - 10.22 / 10.28
+     - 10.42 / 10.50
+   * - all that loads the input at 1 GHz (fF)
+     - 13.24
+     - 18.73 / 16.97
+     - 18.34 / 16.61
+
 Supply and ground
 -----------------
 
@@ -1109,8 +1188,8 @@ but no row of the specification holds it. The ac bench prints (outp + outn)/2 at
 operating point as ``vocm_v``, and ``tia.bench.common_mode`` fails when it leaves
 that window at any corner. ``tests/test_sizing.py`` applies it to the schematic at the
 seven corners, and ``tests/test_extracted.py`` to the netlist that ``signoff extract``
-writes for the whole layout, with wire resistance. At commit 60d61fb the extraction
-gives 0.624 V at ff_hot_low and 0.714 V at ss_lowr_hot, against 0.620 V and 0.712 V on
+hands to sign-off for the whole layout, with wire resistance. At commit 60d61fb Magic's
+extraction gave 0.624 V at ff_hot_low and 0.714 V at ss_lowr_hot, against 0.620 V and 0.712 V on
 the schematic.
 
 The half probe of the second review showed why it matters, because a 24 um input

@@ -84,7 +84,8 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}
 def capacitance_by_net(path):
     """Wiring capacitance on each net of an extracted netlist, in fF.
 
-    A node NET__piece of a resistive extraction counts as NET. A capacitor between two nets
+    A node NET__piece (Magic) or NET.piece (klayout-pex) of a resistive extraction counts as
+    NET. A capacitor between two nets
     counts on both, so the values of all nets add up to twice the netlist's total; the total
     comes back under the key None. A capacitor line that can't be read is an error.
     """
@@ -103,7 +104,7 @@ def capacitance_by_net(path):
         farads = float(match.group(1)) * SCALE[match.group(2).lower()]
         total += farads
         for node in words[1:3]:
-            net = node.split("__")[0]
+            net = node.split("__")[0].split(".")[0]
             by_net[net] = by_net.get(net, 0.0) + farads * 1e15
     by_net[None] = total * 1e15
     return by_net

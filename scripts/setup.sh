@@ -3,14 +3,9 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-missing=()
-for tool in make patch rsync; do
-  command -v "$tool" >/dev/null || missing+=("$tool")
-done
-if [ ${#missing[@]} -gt 0 ]; then
-  apt-get update -qq
-  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
-fi
+KPEX_VERSION=0.11.1
+
+bash scripts/packages.sh
 
 for tool in klayout xschem ngspice magic netgen signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
@@ -19,5 +14,21 @@ done
 
 python3 -m venv build/venv
 build/venv/bin/python -m pip install -q -e ".[test]"
+
+# klayout-pex in a venv of its own, as it needs Python 3.12 or later
+kpex_python=""
+for candidate in /usr/bin/python3 /usr/bin/python3.13 /usr/bin/python3.12; do
+  if [ -x "$candidate" ] && "$candidate" -c 'import sys; sys.exit(sys.version_info < (3, 12))'; then
+    kpex_python=$candidate
+    break
+  fi
+done
+[ -n "$kpex_python" ] || { echo "setup: no Python 3.12 or later for klayout-pex" >&2; exit 1; }
+rm -rf build/kpex
+"$kpex_python" -m venv build/kpex
+build/kpex/bin/python -m pip install -q "klayout-pex==$KPEX_VERSION"
+build/kpex/bin/kpex --version | grep -q "$KPEX_VERSION" \
+  || { echo "setup: build/kpex/bin/kpex is not klayout-pex $KPEX_VERSION" >&2; exit 1; }
+
 mkdir -p "${HOME}/.xschem"
 touch build/venv/.done

@@ -41,3 +41,24 @@ def test_sizing_runs_a_module_that_exists():
     modules = re.findall(r"-m ([\w.]+) params/tia.toml", dry_run("-W", "build/venv/.done", "sizing"))
     assert modules == ["tia.sizing"]
     assert importlib.util.find_spec(modules[0]) is not None
+
+
+def cells_extracted(output):
+    return set(re.findall(r"kpex extract .*--cell (\w+)", output))
+
+
+def test_reconciler_change_extracts_every_cell_again():
+    assert cells_extracted(dry_run("-W", "rhomatch/kpex.py", "pex")) == set(CELLS)
+
+
+def test_new_schematic_netlist_extracts_its_cell_alone():
+    assert cells_extracted(dry_run("-W", "build/netlist/tia_bias.spice", "pex")) == {"tia_bias"}
+
+
+def test_every_fault_that_changes_the_design_extracts_the_top_again():
+    config = (ROOT / "signoff" / "tia.toml").read_text()
+    builds = re.findall(r'name = "(\w+)"\npatch = "[^"]+"\nbuild = "([^"]+)"', config)
+    assert len(builds) == 7
+    for name, build in builds:
+        if "netlist" in build or name == "ground_strap":
+            assert "build/pex/tia.spice" in build.split(), name

@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+"""Which extraction each cell was signed off on, from a signoff run's report.
+
+    scripts/extraction_report.py REPORT [--run TEXT]
+
+Prints an reStructuredText table. Exits 1 when the report can't be read.
+"""
+
+import argparse
+import hashlib
+import json
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def tool(cell, copy, inputs, root=ROOT):
+    """The extraction named by the head of signoff's copy of the cell's netlist."""
+    try:
+        head = (root / copy).read_text().splitlines()[0]
+    except (FileNotFoundError, IndexError):
+        raise ReportError(f"{cell}: netlist {copy} is missing or empty") from None
+    if head == f"* {cell}, extracted by Magic":
+        return "Magic, in signoff (RC)"
+    if head != f"* {cell}, extracted by the project":
+        raise ReportError(f"{cell}: {copy} names no extraction: {head!r}")
+
+    # the project's netlist is the run's one input of this name besides the schematic
+    given = [path for path in inputs if Path(path).name == f"{cell}.spice" and not path.startswith("build/netlist/")]
+    if len(given) != 1:
+        raise ReportError(f"{cell}: the run names {len(given)} extracted netlists of its own")
+    path = root / given[0]
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ReportError(f"{cell}: {given[0]} is missing") from None
+    if hashlib.sha256(text.encode()).hexdigest() != inputs[given[0]]:
+        raise ReportError(f"{cell}: {given[0]} changed after the run")
+    match = re.match(rf"\* {re.escape(cell)}: (klayout-pex \S+), (.*), reconciled by rhomatch\.kpex$",
+                     text.splitlines()[0])
+    if match is None:
+        raise ReportError(f"{cell}: {given[0]} names no klayout-pex run")
+    return f"{match.group(1)} ({match.group(2)})"
+
+
+def rows(report, root=ROOT):
+    checks = report.get("checks")
+    if not isinstance(checks, dict) or "pex" not in checks:
+        raise ReportError("the report holds no pex check")
+    inputs = report.get("inputs") or {}
+    found = []
+    for item in checks["pex"].get("items", []):
+        cell, text = item.get("name"), item.get("text", "")
+        match = re.fullmatch(r"([0-9.]+) fF and (\d+) resistors of wiring in (\S+)", text)
+        if match is None:
+            raise ReportError(f"{cell}: pex item not read: {text!r}")
+        found.append((cell, tool(cell, match.group(3), inputs, root), match.group(1), match.group(2),
+                      item.get("status", "?")))
+    if not found:
+        raise ReportError("the pex check lists no cell")
+    return found
+
+
+def table(found, run):
+    lines = [f"Extraction signed off per cell, {run}.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Cell", "     - Extraction", "     - Wiring (fF)", "     - Wire resistors", "     - pex"]
+    for cell, name, wiring, resistors, status in found:
+        lines += [f"   * - {cell}", f"     - {name}", f"     - {wiring}", f"     - {resistors}", f"     - {status}"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Which extraction each cell was signed off on.")
+    parser.add_argument("report", type=Path)
+    parser.add_argument("--run", default="from the last signoff run")
+    arguments = parser.parse_args(argv)
+    try:
+        try:
+            report = json.loads(arguments.report.read_text())
+        except FileNotFoundError:
+            raise ReportError(f"{arguments.report} is missing; run signoff first") from None
+        except json.JSONDecodeError as error:
+            raise ReportError(f"{arguments.report} can't be read: {error}") from None
+        sys.stdout.write(table(rows(report), arguments.run))
+    except ReportError as error:
+        print(f"extraction_report: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

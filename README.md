@@ -15,8 +15,10 @@ Two commands set up a fresh machine and run everything:
     make test       # builds the same, then runs the project's tests (pytest)
 
 Both install what they use on the first run (`scripts/setup.sh`: Debian packages if
-missing and a Python venv in `build/venv`). CI runs `.ci/run`, which calls `make test`,
-runs `signoff run signoff/tia.toml` whole and prints `signoff/pending`.
+missing, a Python venv in `build/venv` and klayout-pex in `build/kpex`). CI runs `.ci/run`,
+which installs the Debian packages that make needs, calls `make test`, runs
+`signoff run signoff/tia.toml` whole, prints `signoff/pending` and the extraction that
+each cell was signed off on.
 
 ## Tools the project needs
 
@@ -26,10 +28,11 @@ runs `signoff run signoff/tia.toml` whole and prints `signoff/pending`.
 | KLayout | the cell scripts in `cells/`, run as `klayout -zz -r` with the kit's PCells |
 | xschem | schematics in `xschem/`, netlisted for LVS with the project's `xschemrc` |
 | ngspice | benches and the project's own checks |
-| Magic, Netgen | used by `signoff` for extraction and LVS |
+| klayout-pex | `make pex`: every cell's extraction with wire resistance (2.5D engine, RC mode), reconciled by `rhomatch.kpex`; sign-off runs on it. Pinned in `scripts/setup.sh` and installed in its own venv, as it needs Python 3.12 or later. |
+| Magic, Netgen | used by `signoff` for LVS, and for the extraction that klayout-pex's is compared with and that a cell falls back to |
 | ihp-sg13g2 | the process kit, under `$PDK_ROOT` (default `/opt/pdk`) |
 
-These come with the machine and are not installed by the project.
+These come with the machine and are not installed by the project, except klayout-pex.
 
 ## Layout of the repository
 
