@@ -232,7 +232,7 @@ pushes 1 A into inp and pulls 1 A out of inn, so Iinp - Iinn is 2 A and ngspice'
 input-referred noise against that source is half the figure referred to
 Iinp - Iinn. The bench prints twice ngspice's value. ``tests/test_noise_referral.py``
 checks that at 1 MHz the bench's referred density equals the differential output
-noise over |Zt| from the ac bench within 2 %.
+noise over the magnitude of Zt from the ac bench within 2 %.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ noise over |Zt| from the ac bench within 2 %.
      - Definition
    * - ac
      - zt_ohm, f3db_mhz, peaking_db, idd_ma, vocm_v
-     - |Vod| at 1 MHz, the last fall through 3 dB below it, the largest rise above it,
+     - magnitude of Vod at 1 MHz, the last fall through 3 dB below it, the largest rise above it,
        supply current and (outp + outn)/2 at the operating point
    * - noise
      - in_rms_na, onoise_1meg_nv, in_1meg_pa
@@ -1078,7 +1078,9 @@ test bug" and to apply with no fuzz and no offset.
 ``ground_strap`` cuts the pair's riser off the vss star and feeds the pair's source
 track from its left end, on half P's side, through a strap about 17 um longer. The
 systematic offset moves from 0.1046 mV to 0.1027 mV at ff_hot (``signoff sim`` of the
-patched copy), far from the 3 mV row. Both halves draw their current from one
+patched copy on Magic's extraction), far from the 3 mV row. On klayout-pex's extraction
+it moves from 0.1049 mV to 0.1028 mV (the fault run of the clean-clone CI at commit
+7435e83). Both halves draw their current from one
 interleaved track, so the top cell has no strap that carries one half's ground
 current alone. The pair cell's DC probe already showed that the feed point hardly
 matters (83 uV fed at one end, 81 uV fed at the axis), and the extraction adds the
@@ -1137,9 +1139,8 @@ reduction gives up on the whole TIA at its limit of coupling updates, so we don'
   and the startup_removed fault was not caught (a signoff run in the working tree
   before the names were added). ``tests/test_extraction.py`` compares the operating
   point of each named net with the schematic's. At tt the bias cell's inner nets agree
-within 6.3 mV and pb within 10 mV. The
-  feedback's inner nets carry no current at DC, so a swap among them would not show
-  there.
+  within 6.3 mV and pb within 10 mV. The feedback's inner nets carry no current at DC,
+  so a swap among them would not show there.
 
 ``tests/test_extraction.py`` also puts the two extractions of ``tia_feedback`` side by
 side at tt, with the deck ``tia/feedback_ac.sp``. Each Rf must agree within 1 % and each
@@ -1165,6 +1166,86 @@ halved fails.
      - 13.24
      - 18.73 / 16.97
      - 18.34 / 16.61
+
+In the clean-clone CI at commit 7435e83, on klayout-pex's extraction, every row is met
+at every corner, and six of the seven faults are caught as before (ground_strap is
+not, see Faults of the whole TIA). Beside it are the worst figures on Magic's
+extraction of the same layout, from the clean-clone CI at commit 3e9b132.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Magic
+     - klayout-pex
+     - Where (klayout-pex)
+     - Limit
+   * - Zt (ohm)
+     - 3390
+     - 3379
+     - ss_lowr_hot
+     - 3000 min
+   * - f3db (MHz)
+     - 833
+     - 788
+     - ss_hot
+     - 700 min
+   * - peaking (dB)
+     - 0.34
+     - 0.33
+     - ss_cold
+     - 1.5 max
+   * - noise (nA)
+     - 122.7
+     - 124.8
+     - ss_lowr_hot
+     - 300 max
+   * - supply (mA)
+     - 3.10
+     - 3.12
+     - ff_hot
+     - 4 max
+   * - offset, 3 sigma (mV)
+     - 10.9
+     - 10.0
+     - ff_cold
+     - 30 max
+   * - systematic offset (uV)
+     - 105
+     - 105
+     - ff_hot
+     - 3000 max
+   * - start-up (ns)
+     - 22.1
+     - 20.8
+     - ss_cold
+     - 1000 max
+   * - PSRR (dB)
+     - 53.6
+     - 51.2
+     - tt, sample 10
+     - 20 min (stretch)
+   * - overshoot (%)
+     - 9.36
+     - 9.24
+     - ss_cold
+     - 10 max (stretch)
+
+Bandwidth moved the most, 46 MHz lower at ss_hot, although klayout-pex counts less
+wiring capacitance on each of inp, inn, outp and outn (``probes/net_wiring.py`` on both
+runs, 30.3 fF against 32.8 fF on outp) and 264 fF against 282 fF on the whole block.
+With every wire resistor of klayout-pex's netlist set to 1 mohm the same bench gives
+815 MHz at ss_hot, so about 27 MHz of the difference is wire resistance that Magic's
+netlist leaves out, and the rest is where the capacitance sits. The row keeps 88 MHz
+of margin.
+
+The table below is written by ``make report`` from the report of the run
+(``scripts/extraction_report.py``). It takes the extraction of each cell from signoff's
+copy of the netlist it signed off and, for the project's own netlist, from its title
+line, which must be the file that the run read. ``.ci/run`` prints the same table for
+every run.
+
+.. include:: extraction.rst
 
 Supply and ground
 -----------------

@@ -68,7 +68,8 @@ def rows(report, root=ROOT):
 
 
 def table(found, run):
-    lines = [f"Extraction signed off per cell, {run}.", "",
+    lines = [".. written by scripts/extraction_report.py from a signoff run's report.json", "",
+             f"Extraction signed off per cell, {run}.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Cell", "     - Extraction", "     - Wiring (fF)", "     - Wire resistors", "     - pex"]
     for cell, name, wiring, resistors, status in found:

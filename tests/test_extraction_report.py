@@ -40,6 +40,8 @@ def test_each_cell_names_its_own_extraction(report_script, tmp_path):
     assert found == [("tia_feedback", "klayout-pex 0.11.1 (2.5D engine, RC)", "37.62", "47", "pass"),
                      ("tia_bias", "Magic, in signoff (RC)", "134.5", "432", "pass")]
     text = report_script.table(found, "run X")
+    assert text.startswith(".. written by scripts/extraction_report.py")
+    assert "Extraction signed off per cell, run X." in text
     assert "   * - tia_bias\n     - Magic, in signoff (RC)\n" in text
 
 

@@ -39,7 +39,7 @@ These come with the machine and are not installed by the project, except klayout
 | Folder | Contents |
 | --- | --- |
 | `rhomatch/` | the library: kit access, patterns, resistor, capacitor and MOS rows, guard rings, routing, gm/ID tables, ngspice runs and the corners of a limits file |
-| `tia/` | the TIA's design code (the parameter file's reader, sizing, benches and typed-out schematics), which the library never imports |
+| `tia/` | the TIA's design code (the parameter file's reader, sizing, benches, typed-out schematics and the comparison of two extractions of the feedback network), which the library never imports |
 | `params/tia.toml` | the one parameter file that schematics, layouts and benches read, written by `make sizing` |
 | `cells/` | one script per cell, with its matching intent (`CELL.toml`) beside it |
 | `xschem/` | schematics, most typed out from the parameter file by the scripts beside them, and the testbenches (`tb_*.sch`) |
@@ -47,7 +47,7 @@ These come with the machine and are not installed by the project, except klayout
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, cases written by the project (`cases/`) and the fault patches (`faults/`) |
 | `rhomatch/tables/` | gm/ID tables of the kit's lv devices, written by `make tables` |
-| `scripts/`, `probes/` | sizing calculations and short ngspice runs behind figures in the docs |
+| `scripts/`, `probes/` | set-up, sizing calculations, the extraction table from a signoff run, and short ngspice runs behind figures in the docs |
 
 `signoff/pending` lists everything that is not built or not met yet, each with its
 reason. A release needs it empty.
