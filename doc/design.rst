@@ -1080,7 +1080,10 @@ track from its left end, on half P's side, through a strap about 17 um longer. T
 systematic offset moves from 0.1046 mV to 0.1027 mV at ff_hot (``signoff sim`` of the
 patched copy on Magic's extraction), far from the 3 mV row. On klayout-pex's extraction
 it moves from 0.1049 mV to 0.1028 mV (the fault run of the clean-clone CI at commit
-7435e83). Both halves draw their current from one
+7435e83). The substrate node is not what hides it. With the substrate ties kept as the
+kit's 262.8 ohm resistors instead of wires, the same patch moves the offset from
+0.1044 mV to 0.1003 mV (``probes/substrate_ties.py`` on the netlists of commit e3c1b01
+and of a patched copy). Both halves draw their current from one
 interleaved track, so the top cell has no strap that carries one half's ground
 current alone. The pair cell's DC probe already showed that the feed point hardly
 matters (83 uV fed at one end, 81 uV fed at the axis), and the extraction adds the

@@ -79,15 +79,16 @@ budgets. Its findings are numbered as in "Design review of the plan".
      - Extraction with wire resistance, by klayout-pex in RC mode or by Magic
        with ``parasitics = "rc"``, with a pending row starting with 'tool:'
        where one of them fails.
-     - Every cell and the whole TIA are extracted by Magic with
-       ``parasitics = "rc"``; the systematic offset reads 105 uV at worst
-       after extraction. The ground_strap fault is built and not caught: both
-       halves share one interleaved source track, so no strap of the top cell
-       is one half's alone, and the offset moves by 2 uV (design description,
-       Whole TIA layout). It is listed in signoff/pending
-       (``tia:faults:ground_strap``). The source_strap fault (spec:pair_offset)
-       comes with the nmos_pair test cell, and klayout-pex is not set up
-       (``rhomatch:fault:source_strap``, ``rhomatch:pex``).
+     - Every cell and the whole TIA are signed off on klayout-pex's
+       extraction in RC mode, with Magic's (``parasitics = "rc"``) as the
+       comparison and the fallback; the systematic offset reads 105 uV at
+       worst after extraction on either (design description, Extraction). The
+       ground_strap fault is built and not caught: both halves share one
+       interleaved source track, so no strap of the top cell is one half's
+       alone, and the offset moves by 2 uV (design description, Whole TIA
+       layout). It is listed in signoff/pending (``tia:faults:ground_strap``).
+       The source_strap fault (spec:pair_offset) comes with the nmos_pair
+       test cell (``rhomatch:fault:source_strap``).
    * - 5
      - Start-up shown only on a supply ramp
      - medium
