@@ -73,12 +73,7 @@ class Nodes:
         return (node not in self.ports, node == SUBSTRATE, unnamed, node)
 
 
-def check_value(number, word):
-    if NUMBER.fullmatch(word) is None:
-        raise KpexError(f"line {number}: value {word!r} is not a number")
-
-
-def number(word):
+def number_of(word):
     match = NUMBER.fullmatch(word)
     if match is None:
         raise KpexError(f"value {word!r} is not a number")
@@ -92,13 +87,13 @@ def device(model, nodes, parameters):
     for word in parameters:
         key, _, value = word.partition("=")
         values[key.lower()] = value
-    fingers = int(number(values.get("ng", "1")))
-    size = tuple(round(number(values[key]) / (fingers if key == "w" else 1) * 1e9)
+    fingers = int(number_of(values.get("ng", "1")))
+    size = tuple(round(number_of(values[key]) / (fingers if key == "w" else 1) * 1e9)
                  for key in ("w", "l") if key in values)
     roles = ROLES.get(model, tuple(str(index) for index in range(len(nodes))))
     if len(roles) != len(nodes):
         raise KpexError(f"{model} with {len(nodes)} terminals")
-    return (model, size), roles, tuple(nodes), fingers * int(number(values.get("m", "1")))
+    return (model, size), roles, tuple(nodes), fingers * int(number_of(values.get("m", "1")))
 
 
 def flatten(text, cell):
@@ -211,6 +206,8 @@ def reconcile(text, cell, schematic):
         raise KpexError(f"ports {' '.join(words[2:])} are not the schematic's ({' '.join(ports)}) "
                         f"followed by {SUBSTRATE}")
 
+    # each element as (line, name, terminals, model, parameters); an R or C has no model
+    # and its value as its one parameter
     elements = []
     for number, line in body:
         if line.lower().startswith((".subckt", ".ends")):
@@ -220,19 +217,23 @@ def reconcile(text, cell, schematic):
         if kind in "RC":
             if len(words) != 4:
                 raise KpexError(f"line {number}: {kind} element without two nodes and a value")
-            check_value(number, words[3])
+            parsed = (words[1:3], None, words[3:])
         elif kind == "X":
             positional = [word for word in words if "=" not in word]
             if len(positional) < 3 or any("=" in word for word in words[:len(positional)]):
                 raise KpexError(f"line {number}: device line not read: {line}")
-            for word in words[len(positional):]:
-                key, _, value = word.partition("=")
-                if not key or not value:
+            parsed = (positional[1:-1], positional[-1], words[len(positional):])
+            for word in parsed[2]:
+                if not all(word.partition("=")[::2]):
                     raise KpexError(f"line {number}: parameter {word!r} not read")
-                check_value(number, value)
         else:
             raise KpexError(f"line {number}: not a device, resistor or capacitor: {line}")
-        elements.append((number, kind, words))
+        for word in parsed[2]:
+            try:
+                number_of(word.rpartition("=")[2])
+            except KpexError as error:
+                raise KpexError(f"line {number}: {error}") from None
+        elements.append((number, words[0], *parsed))
 
     # Tie devices are wires. The kit's LVS reads ptap1 and ntap1 as ties, and its
     # model gives them a fixed 262.8 ohm that the schematic tool is meant to work
@@ -240,26 +241,23 @@ def reconcile(text, cell, schematic):
     # substrate tie joins sub! to its tap's diffusion node, which lies on the
     # cell's vss wiring, and each well joins its own tap's node.
     nodes = Nodes(ports)
-    for number, kind, words in elements:
-        model = words[-1] if kind == "X" and "=" not in words[-1] else None
-        if kind == "X" and model in TIES:
-            if len(words) != 4:
+    for number, name, terminals, model, parameters in elements:
+        if model in TIES:
+            if len(terminals) != 2 or parameters:
                 raise KpexError(f"line {number}: {model} with other than two nodes")
-            nodes.join(words[1], words[2])
+            nodes.join(*terminals)
+    devices = [element for element in elements if element[3] is not None and element[3] not in TIES]
+    wires = [element for element in elements if element[3] is None]
 
     # Nets inside the sub-cells have no label, so klayout-pex numbers them ($I24); they take
     # the schematic's names, which the benches' probes use (xdut.xbias.nb).
     found = []
-    for number, kind, words in elements:
-        positional = [word for word in words if "=" not in word]
-        if kind == "X" and positional[-1] not in TIES:
-            nets = [net_of(rename(nodes, node)) for node in positional[1:-1]]
-            kind_, roles, nets, copies = device(positional[-1], nets, words[len(positional):])
-            found.extend([(kind_, roles, nets)] * copies)
+    for number, name, terminals, model, parameters in devices:
+        kind, roles, nets, copies = device(model, [net_of(rename(nodes, node)) for node in terminals], parameters)
+        found.extend([(kind, roles, nets)] * copies)
     names = match_nets(found, wanted, ports)
     owners = {}
-    for number, kind, words in elements:
-        terminals = words[1:3] if kind in "RC" else [word for word in words if "=" not in word][1:-1]
+    for number, name, terminals, model, parameters in devices + wires:
         for node in terminals:
             net = net_of(rename(nodes, node))
             if owners.setdefault(names.get(net, net), net) != net:
@@ -270,27 +268,22 @@ def reconcile(text, cell, schematic):
         return names.get(net, net) + dot + piece
 
     lines = []
-    for number, kind, words in elements:
-        if kind == "X":
-            positional = [word for word in words if "=" not in word]
-            model = positional[-1]
-            if model in TIES:
-                continue
-            terminals = [final(node) for node in positional[1:-1]]
-            parameters = words[len(positional):]
-            # klayout-pex draws each poly resistor's heads and contacts as wiring, so the
-            # model's own head capacitance and contact resistance are taken out (postsim=1),
-            # as the kit's model provides for a layout extraction.
-            if model in POLY_RESISTORS:
-                if any(word.lower().startswith("postsim=") for word in parameters):
-                    raise KpexError(f"line {number}: {model} already sets postsim")
-                parameters = parameters + ["postsim=1"]
-            lines.append(" ".join([positional[0], *terminals, model, *parameters]))
-        else:
-            first, second = (final(node) for node in words[1:3])
-            if first == second:
-                continue
-            lines.append(" ".join([words[0], first, second, words[3]]))
+    for number, name, terminals, model, parameters in elements:
+        if model in TIES:
+            continue
+        terminals = [final(node) for node in terminals]
+        if model is None:
+            if terminals[0] != terminals[1]:
+                lines.append(" ".join([name, *terminals, *parameters]))
+            continue
+        # klayout-pex draws each poly resistor's heads and contacts as wiring, so the
+        # model's own head capacitance and contact resistance are taken out (postsim=1),
+        # as the kit's model provides for a layout extraction.
+        if model in POLY_RESISTORS:
+            if any(word.lower().startswith("postsim=") for word in parameters):
+                raise KpexError(f"line {number}: {model} already sets postsim")
+            parameters = parameters + ["postsim=1"]
+        lines.append(" ".join([name, *terminals, model, *parameters]))
 
     head = [f"* {cell}: klayout-pex {tool}, 2.5D engine, RC, reconciled by rhomatch.kpex",
             f".subckt {cell} {' '.join(ports)}"]

@@ -4,29 +4,19 @@ signoff runs the specification's rows on its extraction. The output common mode 
 so the ac bench runs here on the netlist that `signoff extract` hands to sign-off, at the seven corners.
 """
 
-import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from tia import bench
 
-from conftest import ROOT
+from conftest import signoff_extract
 
 
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH; the extracted netlist can't be made")
-    folder = tmp_path_factory.mktemp("extracted")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    command = ["signoff", "extract", "signoff/tia.toml", "tia", "--to", str(folder), "--out", str(folder / "logs")]
-    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
-    path = folder / "tia.spice"
-    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+    path = signoff_extract("tia", tmp_path_factory.mktemp("extracted"))
     text = path.read_text()
     assert ".subckt tia " in text, text[:200]
     assert re.search(r"^R\S* \S+ \S+ [0-9.eE+-]+$", text, re.M), "the extraction holds no wire resistance"

@@ -1,17 +1,14 @@
 """klayout-pex against signoff's Magic extraction of the feedback network, at tt."""
 
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
 from rhomatch import kpex, spice
 from tia import bench, extraction
 
-from conftest import ROOT
+from conftest import ROOT, signoff_extract
 
 KPEX = ROOT / "build" / "pex" / "tia_feedback.spice"
 AGREED = {"rfp": 4300.0, "rfn": 4300.0, "cfp_ff": 10.0, "cfn_ff": 10.0, "cinp_ff": 18.0, "cinn_ff": 16.0}
@@ -19,15 +16,7 @@ AGREED = {"rfp": 4300.0, "rfn": 4300.0, "cfp_ff": 10.0, "cfn_ff": 10.0, "cinp_ff
 
 @pytest.fixture(scope="module")
 def magic(tmp_path_factory):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH; Magic's extraction can't be made")
-    folder = tmp_path_factory.mktemp("magic")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    command = ["signoff", "extract", "-D", "pex=", "signoff/tia.toml", "tia_feedback",
-               "--to", str(folder), "--out", str(folder / "logs")]
-    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
-    path = folder / "tia_feedback.spice"
-    assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
+    path = signoff_extract("tia_feedback", tmp_path_factory.mktemp("magic"), "-D", "pex=")
     assert "extracted by Magic" in path.read_text().splitlines()[0]
     return path
 

@@ -1,18 +1,14 @@
 import hashlib
-import importlib.util
 import json
 
 import pytest
 
-from conftest import ROOT
+from conftest import load_script
 
 
 @pytest.fixture(scope="module")
 def report_script():
-    spec = importlib.util.spec_from_file_location("extraction_report", ROOT / "scripts" / "extraction_report.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("extraction_report")
 
 
 def write_run(root, kpex_head="* tia_feedback: klayout-pex 0.11.1, 2.5D engine, RC, reconciled by rhomatch.kpex"):

@@ -1,18 +1,13 @@
-import importlib.util
-
 import pytest
 
 from rhomatch import spice
 
-from conftest import ROOT
+from conftest import load_script
 
 
 @pytest.fixture(scope="module")
 def rf_width():
-    spec = importlib.util.spec_from_file_location("rf_width", ROOT / "scripts" / "rf_width.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("rf_width")
 
 
 def test_formula_against_monte_carlo(root, tmp_path, rf_width):
