@@ -9,6 +9,8 @@ from collections import defaultdict
 from pathlib import Path
 
 SUBSTRATE = "sub!"
+ENGINE = "KPEX/2.5D"
+TECHNOLOGY = "ihp_sg13g2"
 TIES = ("ptap1", "ntap1")
 POLY_RESISTORS = ("rsil", "rppd", "rhigh")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(a|f|p|n|u|m|k|meg|g)?", re.I)
@@ -24,12 +26,23 @@ class KpexError(ValueError):
     pass
 
 
-def version(text):
-    """The klayout-pex version named in the netlist's title block."""
-    match = re.search(r"^\*+\s*NGSPICE file created by KLayout-PEX\s+(\S+)", text, re.M)
-    if match is None:
-        raise KpexError("no klayout-pex title line; is this a klayout-pex netlist?")
-    return match.group(1)
+def title(text):
+    """The klayout-pex version and extraction engine named in the netlist's title block."""
+    fields = {}
+    for key, pattern in (("version", r"NGSPICE file created by KLayout-PEX\s+(\S+)"),
+                         ("engine", r"Extraction Engine:\s*(\S+)"),
+                         ("technology", r"Technology:\s*(\S+)")):
+        match = re.search(rf"^\*+\s*{pattern}\s*$", text, re.M)
+        if match is None:
+            raise KpexError(f"no {key} in the title block; is this a klayout-pex netlist?")
+        fields[key] = match.group(1)
+
+    # only the 2.5D engine draws the wire resistance that sign-off counts on
+    if fields["engine"] != ENGINE:
+        raise KpexError(f"extraction engine {fields['engine']}; only {ENGINE} is read")
+    if fields["technology"] != TECHNOLOGY:
+        raise KpexError(f"technology {fields['technology']}; only {TECHNOLOGY} is read")
+    return fields["version"], fields["engine"]
 
 
 def statements(text):
@@ -191,7 +204,7 @@ def match_nets(layout, schematic, ports):
 
 def reconcile(text, cell, schematic):
     """The netlist text with the substrate port, the tie devices, postsim and the net names settled."""
-    tool = version(text)
+    tool, engine = title(text)
     body = statements(text)
     ports, wanted = flatten(schematic, cell)
 
@@ -205,6 +218,7 @@ def reconcile(text, cell, schematic):
     if words[2:] != list(ports) + [SUBSTRATE]:
         raise KpexError(f"ports {' '.join(words[2:])} are not the schematic's ({' '.join(ports)}) "
                         f"followed by {SUBSTRATE}")
+    first, last = heads[0][0], ends[0][0]
 
     # each element as (line, name, terminals, model, parameters); an R or C has no model
     # and its value as its one parameter
@@ -212,6 +226,8 @@ def reconcile(text, cell, schematic):
     for number, line in body:
         if line.lower().startswith((".subckt", ".ends")):
             continue
+        if not first < number < last:
+            raise KpexError(f"line {number}: {line.split()[0]} stands outside .SUBCKT {cell}")
         kind = line[0].upper()
         words = line.split()
         if kind in "RC":
@@ -230,9 +246,13 @@ def reconcile(text, cell, schematic):
             raise KpexError(f"line {number}: not a device, resistor or capacitor: {line}")
         for word in parsed[2]:
             try:
-                number_of(word.rpartition("=")[2])
+                value = number_of(word.rpartition("=")[2])
             except KpexError as error:
                 raise KpexError(f"line {number}: {error}") from None
+        if kind == "R" and value <= 0:
+            raise KpexError(f"line {number}: {words[0]} of {words[3]} ohm; a wire resistor must be above 0")
+        if kind == "C" and value < 0:
+            raise KpexError(f"line {number}: {words[0]} of {words[3]}F; a capacitance must be 0 or more")
         elements.append((number, words[0], *parsed))
 
     # Tie devices are wires. The kit's LVS reads ptap1 and ntap1 as ties, and its
@@ -248,6 +268,12 @@ def reconcile(text, cell, schematic):
             nodes.join(*terminals)
     devices = [element for element in elements if element[3] is not None and element[3] not in TIES]
     wires = [element for element in elements if element[3] is None]
+
+    # A CC run (no wire resistance) keeps the schematic's DC point, so every row that
+    # rests on wire resistance would read zero whatever the layout.
+    resistors = [element for element in wires if element[1][0].upper() == "R"]
+    if not resistors:
+        raise KpexError("no wire resistor in the netlist; klayout-pex must run with --mode RC")
 
     # Nets inside the sub-cells have no label, so klayout-pex numbers them ($I24); they take
     # the schematic's names, which the benches' probes use (xdut.xbias.nb).
@@ -267,25 +293,31 @@ def reconcile(text, cell, schematic):
         net, dot, piece = rename(nodes, node).partition(".")
         return names.get(net, net) + dot + piece
 
+    resistive = {final(node) for element in resistors for node in element[2]}
     lines = []
     for number, name, terminals, model, parameters in elements:
         if model in TIES:
             continue
         terminals = [final(node) for node in terminals]
         if model is None:
+            if name[0].upper() == "R" and net_of(terminals[0]) != net_of(terminals[1]):
+                raise KpexError(f"line {number}: {name} joins the nets {net_of(terminals[0])} "
+                                f"and {net_of(terminals[1])}")
             if terminals[0] != terminals[1]:
                 lines.append(" ".join([name, *terminals, *parameters]))
             continue
         # klayout-pex draws each poly resistor's heads and contacts as wiring, so the
         # model's own head capacitance and contact resistance are taken out (postsim=1),
-        # as the kit's model provides for a layout extraction.
+        # as the kit's model provides for a layout extraction. A resistor whose ends
+        # carry no wire resistor keeps them.
         if model in POLY_RESISTORS:
             if any(word.lower().startswith("postsim=") for word in parameters):
                 raise KpexError(f"line {number}: {model} already sets postsim")
-            parameters = parameters + ["postsim=1"]
+            if all(node in resistive for node in terminals[:2]):
+                parameters = parameters + ["postsim=1"]
         lines.append(" ".join([name, *terminals, model, *parameters]))
 
-    head = [f"* {cell}: klayout-pex {tool}, 2.5D engine, RC, reconciled by rhomatch.kpex",
+    head = [f"* {cell}: klayout-pex {tool}, {engine} engine, RC, reconciled by rhomatch.kpex",
             f".subckt {cell} {' '.join(ports)}"]
     return "\n".join(head + lines + [f".ends {cell}", ""])
 

@@ -36,19 +36,26 @@ def rppd_model(corner="typ"):
     weff = re.search(r"weff\s*=\s*w\s*\+\s*([0-9.eE+-]+)", text)
     xw = re.search(r"^\+xw\s*=\s*([0-9.eE+-]+)", text, re.M)
     rzspec = re.search(r"rzspec\s*=\s*([0-9.eE+-]+)", text)
-    if not (weff and xw and rzspec):
+    rqrc = re.search(r"rqrc\s*=\s*([0-9.eE+-]+)", text)
+    if not (weff and xw and rzspec and rqrc):
         raise ResistorError("rppd's width offset or end resistance not found in the kit")
     return {
         "rsh": float(rsh.group(1)),
         "dw_um": float(weff.group(1)) * 1e6 + float(xw.group(1)),
         "end_ohm_um": float(rzspec.group(1)) * 1e6,
+        "contact_ohm_um": float(rqrc.group(1)) * 1e6,
     }
 
 
-def rppd_ohms(w_um, l_um, corner="typ"):
-    """Hand value of one straight rppd: sheet resistance times squares plus both ends."""
+def rppd_ohms(w_um, l_um, corner="typ", postsim=False):
+    """Hand value of one straight rppd: sheet resistance times squares plus both ends.
+
+    With postsim the model leaves out the contact part of each end, which an
+    extraction with wire resistance draws as wiring.
+    """
     model = rppd_model(corner)
-    return model["rsh"] * l_um / (w_um + model["dw_um"]) + 2 * model["end_ohm_um"] / w_um
+    end = model["end_ohm_um"] - (model["contact_ohm_um"] if postsim else 0.0)
+    return model["rsh"] * l_um / (w_um + model["dw_um"]) + 2 * end / w_um
 
 
 @dataclass

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Which extraction each cell was signed off on, from a signoff run's report.
 
-    scripts/extraction_report.py REPORT [--run TEXT]
+    scripts/extraction_report.py REPORT [--config FILE] [--run TEXT]
 
-Prints an reStructuredText table. Exits 1 when the report can't be read.
+Prints an reStructuredText table. Exits 1 when the report can't be read, or when a
+cell that the configuration extracts did not pass its pex item. The configuration
+defaults to signoff/NAME.toml, with NAME the run's name.
 """
 
 import argparse
@@ -11,6 +13,7 @@ import hashlib
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,7 +52,33 @@ def tool(cell, copy, inputs, root=ROOT):
     return f"{match.group(1)} ({match.group(2)})"
 
 
-def rows(report, root=ROOT):
+def extracted_cells(config, root=ROOT):
+    """Name of the configuration and its cells that are extracted, in their order."""
+    name, cells, library, pending = None, [], {}, [Path(config)]
+    while pending:
+        path = pending.pop(0)
+        try:
+            table = tomllib.loads((root / path).read_text())
+        except FileNotFoundError:
+            raise ReportError(f"configuration {path} is missing") from None
+        except tomllib.TOMLDecodeError as error:
+            raise ReportError(f"configuration {path} can't be read: {error}") from None
+        name = name or table.get("name") or Path(config).stem
+        included = table.get("include", [])
+        pending += [Path(item) for item in ([included] if isinstance(included, str) else included)]
+        library.update(table.get("library", {}))
+        cells += table.get("cell", [])
+
+    def extracted(cell):
+        return any(key in table for table in (cell, library) for key in ("parasitics", "extracted"))
+
+    return name, [cell["name"] for cell in cells if extracted(cell)]
+
+
+def rows(report, config, root=ROOT):
+    name, expected = extracted_cells(config, root)
+    if report.get("name") != name:
+        raise ReportError(f"the report is of the run {report.get('name')!r}, not of {config} ({name})")
     checks = report.get("checks")
     if not isinstance(checks, dict) or "pex" not in checks:
         raise ReportError("the report holds no pex check")
@@ -57,13 +86,23 @@ def rows(report, root=ROOT):
     found = []
     for item in checks["pex"].get("items", []):
         cell, text = item.get("name"), item.get("text", "")
+        if "status" not in item:
+            raise ReportError(f"{cell}: pex item has no status")
+        if item["status"] != "pass":
+            raise ReportError(f"{cell}: pex item has status {item['status']!r}, not 'pass'")
         match = re.fullmatch(r"([0-9.]+) fF and (\d+) resistors of wiring in (\S+)", text)
         if match is None:
             raise ReportError(f"{cell}: pex item not read: {text!r}")
         found.append((cell, tool(cell, match.group(3), inputs, root), match.group(1), match.group(2),
-                      item.get("status", "?")))
+                      item["status"]))
     if not found:
         raise ReportError("the pex check lists no cell")
+
+    listed = [row[0] for row in found]
+    missing = [cell for cell in expected if cell not in listed]
+    unknown = [cell for cell in listed if cell not in expected]
+    if missing or unknown or len(set(listed)) != len(listed):
+        raise ReportError(f"the pex check lists {', '.join(listed)}; {config} extracts {', '.join(expected)}")
     return found
 
 
@@ -80,6 +119,7 @@ def table(found, run):
 def main(argv):
     parser = argparse.ArgumentParser(description="Which extraction each cell was signed off on.")
     parser.add_argument("report", type=Path)
+    parser.add_argument("--config", type=Path)
     parser.add_argument("--run", default="from the last signoff run")
     arguments = parser.parse_args(argv)
     try:
@@ -89,7 +129,10 @@ def main(argv):
             raise ReportError(f"{arguments.report} is missing; run signoff first") from None
         except json.JSONDecodeError as error:
             raise ReportError(f"{arguments.report} can't be read: {error}") from None
-        sys.stdout.write(table(rows(report), arguments.run))
+        if not isinstance(report, dict):
+            raise ReportError(f"{arguments.report} holds no report")
+        config = arguments.config or Path("signoff") / f"{report.get('name')}.toml"
+        sys.stdout.write(table(rows(report, config), arguments.run))
     except ReportError as error:
         print(f"extraction_report: {error}", file=sys.stderr)
         return 1

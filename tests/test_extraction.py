@@ -48,6 +48,21 @@ def test_halved_capacitance_is_caught(magic_figures, tmp_path):
     assert any(line.startswith("cinp_ff") for line in found), found
 
 
+def test_figures_against_a_hand_network(tmp_path):
+    # Cf of 10 fF a half, 1 fF from inp to inn, 0.5 fF from inp to outn, 5 fF and 3 fF to vss.
+    # In opposite phase the inp-inn coupling loads each input twice and the cross term
+    # takes from Cf of the N half; in phase the input figures would read 15.5 and 13.
+    netlist = tmp_path / "tia_feedback.spice"
+    netlist.write_text("\n".join([
+        ".subckt tia_feedback inp inn outp outn vss",
+        "R1 inp outp 4k", "R2 inn outn 4.1k", "C1 inp outp 10f", "C2 inn outn 10f",
+        "C3 inp inn 1f", "C4 inp outn 0.5f", "C5 inp vss 5f", "C6 inn vss 3f", ".ends", ""]))
+    found = extraction.figures(netlist, tmp_path / "run")
+    hand = {"rfp": 4000.0, "rfn": 4100.0, "cfp_ff": 10.0, "cfn_ff": 9.5, "cinp_ff": 17.5, "cinn_ff": 15.0}
+    for name, value in hand.items():
+        assert found[name] == pytest.approx(value, rel=1e-3), name
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(extraction.ExtractionError, match="missing"):
         extraction.figures(tmp_path / "tia_feedback.spice", tmp_path / "run")

@@ -1,6 +1,7 @@
 import pytest
 
 from rhomatch import kpex, spice
+from rhomatch.resistor import rppd_ohms
 
 from conftest import ROOT
 
@@ -95,7 +96,103 @@ def test_schematic_name_that_is_another_layout_net_fails(raw, schematic):
 
 
 def test_title_names_the_tool_and_its_version(raw, schematic):
-    assert kpex.reconcile(raw, "pair", schematic).splitlines()[0].startswith("* pair: klayout-pex 0.11.1,")
+    assert kpex.reconcile(raw, "pair", schematic).splitlines()[0] == (
+        "* pair: klayout-pex 0.11.1, KPEX/2.5D engine, RC, reconciled by rhomatch.kpex")
+
+
+@pytest.mark.parametrize("engine", ["KPEX/FasterCap", "KPEX/FastCap2", "KPEX/Magic", "KPEX/2.5Dx", ""])
+def test_engine_other_than_2_5d_fails(raw, schematic, engine):
+    other = raw.replace("Extraction Engine: KPEX/2.5D", f"Extraction Engine: {engine}")
+    with pytest.raises(kpex.KpexError, match="engine"):
+        kpex.reconcile(other, "pair", schematic)
+
+
+def test_title_block_without_engine_or_technology_fails(raw, schematic):
+    for line in ("***     Extraction Engine: KPEX/2.5D\n", "***     Technology: ihp_sg13g2\n"):
+        assert line in raw
+        with pytest.raises(kpex.KpexError, match="title block"):
+            kpex.reconcile(raw.replace(line, ""), "pair", schematic)
+
+
+def test_other_technology_fails(raw, schematic):
+    with pytest.raises(kpex.KpexError, match="technology nokit"):
+        kpex.reconcile(raw.replace("Technology: ihp_sg13g2", "Technology: nokit"), "pair", schematic)
+
+
+def without(text, *names):
+    return "\n".join(line for line in text.splitlines() if line.split()[:1] not in [[name] for name in names])
+
+
+def test_netlist_without_wire_resistors_fails(raw, schematic):
+    # what klayout-pex writes with --mode CC: the same title block, and no R element
+    capacitive = without(raw, *[f"Rext_{index}" for index in range(1, 8)])
+    assert "\nR" not in capacitive
+    with pytest.raises(kpex.KpexError, match="no wire resistor"):
+        kpex.reconcile(capacitive, "pair", schematic)
+    one = without(raw, *[f"Rext_{index}" for index in range(2, 8)])
+    assert "Rext_1 vss vss.P0.pSD 12.5" in kpex.reconcile(one, "pair", schematic)
+
+
+def test_postsim_only_on_a_resistor_whose_ends_carry_wire_resistance(raw, schematic):
+    # without Rext_5 the head of X$4 at a.P1.GatPoly has no wiring drawn
+    text = kpex.reconcile(without(raw, "Rext_5"), "pair", schematic)
+    assert "postsim" not in element(text, "X$4")
+    assert element(text, "X$5").endswith(" postsim=1")
+
+
+RESISTOR = ("Rext_6 \\$7 \\$7.P1.GatPoly ", "Rext_6 mid mid.P1.GatPoly ")
+CAPACITOR = ("Cext_2 a out ", "Cext_2 a out ")
+
+
+# a wire resistor must be above 0 ohm, and a capacitance 0 or more
+@pytest.mark.parametrize("element_, value, message", [
+    (RESISTOR, "1e-9", None), (RESISTOR, "0", "must be above 0"), (RESISTOR, "0.0", "must be above 0"),
+    (RESISTOR, "-1e-9", "must be above 0"), (RESISTOR, "-3827", "must be above 0"),
+    (CAPACITOR, "0", None), (CAPACITOR, "1e-21", None), (CAPACITOR, "-1e-21", "0 or more"),
+    (CAPACITOR, "-0.5f", "0 or more")])
+def test_wire_values_at_their_bounds(raw, schematic, element_, value, message):
+    (before, after), name = element_, element_[0].split()[0]
+    line = element(raw, name)
+    changed = raw.replace(line, before + value)
+    assert changed != raw
+    if message is None:
+        assert element(kpex.reconcile(changed, "pair", schematic), name) == after + value
+    else:
+        with pytest.raises(kpex.KpexError, match=message):
+            kpex.reconcile(changed, "pair", schematic)
+
+
+@pytest.mark.parametrize("end", ["b", "a.P1.GatPoly", "out"])
+def test_resistor_across_two_nets_fails(raw, schematic, end):
+    # Rext_6 moved from the inner net onto a neighbour: the devices still match, the wires don't
+    changed = raw.replace("Rext_6 \\$7 \\$7.P1.GatPoly 2.58", f"Rext_6 {end} \\$7.P1.GatPoly 2.58")
+    assert changed != raw
+    with pytest.raises(kpex.KpexError, match="Rext_6 joins the nets"):
+        kpex.reconcile(changed, "pair", schematic)
+
+
+def test_resistor_between_pieces_of_one_net_passes(raw, schematic):
+    changed = raw.replace("Rext_6 \\$7 \\$7.P1.GatPoly 2.58", "Rext_6 \\$7.P0.Metal1 \\$7.P1.GatPoly 2.58")
+    assert element(kpex.reconcile(changed, "pair", schematic), "Rext_6") == "Rext_6 mid.P0.Metal1 mid.P1.GatPoly 2.58"
+
+
+@pytest.mark.parametrize("where", ["after", "before"])
+@pytest.mark.parametrize("line", ["Cext_5 \\$7 sub! 0.0625f", "Rext_7 b b.P0.GatPoly 1.29",
+                                  "X$5 \\$7.P1.GatPoly b.P0.GatPoly sub! rppd w=1e-06 l=2e-06 ps=0 b=0 m=1"])
+def test_element_outside_the_subcircuit_fails(raw, schematic, where, line):
+    assert line in raw
+    moved = raw.replace(line + "\n", "")
+    if where == "after":
+        moved = moved.replace(".ENDS pair", f".ENDS pair\n{line}")
+    else:
+        moved = moved.replace(".SUBCKT pair", f"{line}\n.SUBCKT pair")
+    with pytest.raises(kpex.KpexError, match="outside .SUBCKT pair"):
+        kpex.reconcile(moved, "pair", schematic)
+
+
+def test_last_element_just_inside_the_subcircuit_passes(raw, schematic):
+    assert raw.splitlines()[-2] == "Cext_5 \\$7 sub! 0.0625f"
+    assert element(kpex.reconcile(raw, "pair", schematic), "Cext_5") == "Cext_5 mid vss.P0.pSD 0.0625f"
 
 
 def test_poly_resistor_gets_postsim_and_the_transistor_does_not(raw, schematic):
@@ -142,8 +239,9 @@ def test_well_tie_joins_the_well_to_its_tap(raw, schematic):
     assert element(text, "X$10").split()[4] == "vdd.P0.nSD"
 
 
-def test_reconciled_case_runs_in_ngspice(raw, schematic, tmp_path):
-    netlist = tmp_path / "pair.spice"
+def resistance_a_to_b(raw, schematic, folder):
+    netlist = folder / "pair.spice"
+    folder.mkdir(exist_ok=True)
     netlist.write_text(kpex.reconcile(raw, "pair", schematic))
     deck = "\n".join([
         "* reconciled case",
@@ -155,9 +253,21 @@ def test_reconciled_case_runs_in_ngspice(raw, schematic, tmp_path):
         "vb b 0 dc 0",
         "vo out 0 dc 0.6",
         ".control", "op", "let rab = 0.6 / i(vb)", "print rab", ".endc", ".end", ""])
-    output = spice.run(deck, tmp_path / "run")
-    # two 1 um by 2 um rppd units in series, each about 0.9 kohm with its heads
-    assert 1000 < spice.value(output, "rab") < 3000
+    return spice.value(spice.run(deck, folder / "run"), "rab")
+
+
+# two 1 um by 2 um rppd units in series, about 575 ohm each with postsim, and the
+# wiring on the path from a to b (Rext_5, Rext_6, Rext_7)
+HAND_OHMS = 2 * rppd_ohms(1.0, 2.0, postsim=True) + 1.29 + 2.58 + 1.29
+
+
+def test_reconciled_case_runs_in_ngspice(raw, schematic, tmp_path):
+    assert resistance_a_to_b(raw, schematic, tmp_path) == pytest.approx(HAND_OHMS, rel=0.01)
+
+
+def test_doubled_lengths_miss_the_hand_value(raw, schematic, tmp_path):
+    longer = resistance_a_to_b(raw.replace("l=2e-06", "l=4e-06"), schematic.replace("l=2e-6", "l=4e-6"), tmp_path)
+    assert longer != pytest.approx(HAND_OHMS, rel=0.01)
 
 
 @pytest.mark.parametrize("change, message", [
