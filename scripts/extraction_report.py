@@ -72,7 +72,7 @@ def extracted_cells(config, root=ROOT):
     def extracted(cell):
         return any(key in table for table in (cell, library) for key in ("parasitics", "extracted"))
 
-    return name, [cell["name"] for cell in cells if extracted(cell)]
+    return name, [cell.get("name") for cell in cells if extracted(cell)]
 
 
 def rows(report, config, root=ROOT):
@@ -80,7 +80,7 @@ def rows(report, config, root=ROOT):
     if report.get("name") != name:
         raise ReportError(f"the report is of the run {report.get('name')!r}, not of {config} ({name})")
     checks = report.get("checks")
-    if not isinstance(checks, dict) or "pex" not in checks:
+    if not isinstance(checks, dict) or not isinstance(checks.get("pex"), dict):
         raise ReportError("the report holds no pex check")
     inputs = report.get("inputs") or {}
     found = []

@@ -128,6 +128,18 @@ def test_reduction_keeps_the_ac_response(tmp_path):
     assert figures["reduced"]["peaking_db"] == pytest.approx(figures["full"]["peaking_db"], abs=0.01)
 
 
+def test_wire_moved_to_the_other_feedback_chain_is_refused():
+    # the review's case on the real netlist: Rred_1 taken from one Rf chain's inner net to the other's
+    raw = (ROOT / "build" / "pex" / "tia_feedback.run" / "tia_feedback.spice").read_text()
+    schematic = (ROOT / "build" / "netlist" / "tia_feedback.spice").read_text()
+    line = "Rred_1 \\$24 \\$24.P1.GatPoly 9.72901299876"
+    assert line in raw, "run make pex; the case follows klayout-pex's numbering"
+    kpex.reconcile(raw, "tia_feedback", schematic)
+    moved = raw.replace(line, "Rred_1 \\$25 \\$24.P1.GatPoly 9.72901299876")
+    with pytest.raises(kpex.KpexError, match="Rred_1 joins the nets rf"):
+        kpex.reconcile(moved, "tia_feedback", schematic)
+
+
 INNER = ["pb", "xbias_nb", "xbias_nx", "xbias_ns", "xbias_rs1", "xbias_su",
          "xfeedback_rfp1", "xfeedback_rfp2", "xfeedback_rfp3", "xfeedback_rfn1", "xfeedback_rfn2", "xfeedback_rfn3"]
 
