@@ -556,10 +556,13 @@ commit ccbc989 reports 703.70 um2 of area and 47.09 fF of wiring. Magic extracts
 cell with wire resistance (``parasitics = "rc"``). The cell is now signed off on
 klayout-pex's extraction instead, and the comparison of the two is in Extraction.
 
-``probes/feedback_ac.sh`` runs the schematic netlist and signoff's extraction side
-by side at tt, here on the extraction of that run. The capacitances are the imaginary
-parts of the currents at 1 GHz, so the in-to-out figure includes the distributed
-capacitance of Rf and reads below the 7.2 fF of the two Cf units.
+``probes/feedback_ac.py`` runs the schematic netlist and klayout-pex's extraction side
+by side at tt, with the deck of the comparison in Extraction. The inputs are driven in
+opposite phase, as the TIA drives them, so the coupling between inp and inn loads each
+input twice and the coupling from one half's input to the other half's output takes
+away from Cf. The capacitances are the imaginary parts of the currents at 1 GHz, so
+the in-to-out figure includes the distributed capacitance of Rf. The figures below
+come from the probe on the build of commit a149159.
 
 .. list-table::
    :header-rows: 1
@@ -570,20 +573,21 @@ capacitance of Rf and reads below the 7.2 fF of the two Cf units.
      - Extracted, N
    * - Rf (ohm)
      - 4301.0
-     - 4327.0
-     - 4325.5
+     - 4318.4
+     - 4316.9
    * - in to out at 1 GHz (fF)
-     - 5.88
-     - 7.32
-     - 7.40
+     - 8.95
+     - 9.27
+     - 9.17
    * - all that loads the input at 1 GHz (fF)
-     - 10.18
-     - 15.22
-     - 13.51
+     - 13.24
+     - 22.02
+     - 20.25
 
-The wiring adds 26 ohm to each Rf, and the two halves differ by 1.5 ohm (0.03 %).
-The P input carries 1.7 fF more than the N input because its Metal3 track is the
-outer one. Against the 200 fF photodiode model this is under 1 %, so we left it.
+Each extracted Rf is 17 ohm above the schematic's. ``postsim=1`` takes 18 ohm of
+contact resistance out of the model at the eight unit ends, so the wiring carries
+about 35 ohm (see Extraction). The two halves differ by 1.5 ohm (0.03 %). The P input carries 1.8 fF more than the N input because its Metal3 track is
+the outer one. Against the 200 fF photodiode model this is under 1 %, so we left it.
 
 Transistor cells
 ----------------
@@ -1145,10 +1149,24 @@ reduction gives up on the whole TIA at its limit of coupling updates, so we don'
   within 6.3 mV and pb within 10 mV. The feedback's inner nets carry no current at DC,
   so a swap among them would not show there.
 
+The reconciler takes only what it can vouch for. The title block must name the
+KPEX/2.5D engine and the ihp_sg13g2 technology, and the netlist must hold at least one
+wire resistor. A run with ``--mode CC`` writes the same title block without any, and
+its DC point would be the schematic's, so every row that rests on wire resistance
+would read zero whatever the layout. A wire resistor must be above 0 ohm and must
+join two pieces of one net after renaming, a capacitance must not be negative, and
+every element must stand inside the subcircuit. An rppd gets ``postsim=1`` only where
+both its ends carry a wire resistor (every unit of the five cells does). The title of
+the reconciled netlist names the version and engine read from klayout-pex's title
+block.
+
 ``tests/test_extraction.py`` also puts the two extractions of ``tia_feedback`` side by
-side at tt, with the deck ``tia/feedback_ac.sp``. Each Rf must agree within 1 % and each
+side at tt, with the deck ``tia/feedback_ac.sp``. The inputs are driven in opposite
+phase, as in the table of Feedback network. Each Rf must agree within 1 % and each
 capacitance within 15 %, and a copy of klayout-pex's netlist with every capacitance
-halved fails.
+halved fails. A network of plain capacitors checks the deck's signs against a hand
+calculation. The figures below come from ``probes/feedback_ac.py`` on the build of
+commit a149159, with Magic's netlist from ``signoff extract -D pex=``.
 
 .. list-table::
    :header-rows: 1
@@ -1163,12 +1181,17 @@ halved fails.
      - 4327.0 / 4325.5
    * - in to out at 1 GHz (fF)
      - 8.95
-     - 10.22 / 10.28
-     - 10.42 / 10.50
+     - 9.27 / 9.17
+     - 9.49 / 9.38
    * - all that loads the input at 1 GHz (fF)
      - 13.24
-     - 18.73 / 16.97
-     - 18.34 / 16.61
+     - 22.02 / 20.25
+     - 21.39 / 19.65
+
+With the inputs in phase, as before commit a149159, klayout-pex's input figures read
+18.73 fF and 16.97 fF. Of the 3.29 fF added at inp, 2.64 fF is the 1.32 fF of wiring
+between inp and inn in klayout-pex's netlist, counted twice. The two extractions stay
+within 3.1 % of each other on every capacitance.
 
 In the clean-clone CI at commit 7435e83, on klayout-pex's extraction, every row is met
 at every corner, and six of the seven faults are caught as before (ground_strap is
@@ -1241,6 +1264,12 @@ With every wire resistor of klayout-pex's netlist set to 1 mohm the same bench g
 815 MHz at ss_hot, so about 27 MHz of the difference is wire resistance that Magic's
 netlist leaves out, and the rest is where the capacitance sits. The row keeps 88 MHz
 of margin.
+
+The repair of the hand-over that followed a review (design review page, findings 19
+to 23) changed only the title line of the reconciled netlists. The clean-clone CI runs
+before it, at commit 1ccd591, and after it, at commit a149159, printed the same 21
+figures of report.json to the last digit, and the same seven fault results (ground_strap
+at 0.1028 mV in both).
 
 The table below is written by ``make report`` from the report of the run
 (``scripts/extraction_report.py``). It takes the extraction of each cell from signoff's

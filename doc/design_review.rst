@@ -3,9 +3,9 @@ Design review
 
 Two reviews of the plan came before any of the TIA was drawn. The findings of the
 first one changed the plan, and none of them eased a limit. This page keeps the
-findings of both together with the test or run that covers each one, and those of a
-later review of the move of the TIA's design code out of the library. A finding
-stays open until its test exists and passes.
+findings of both together with the test or run that covers each one, and those of the
+later reviews of the move of the TIA's design code out of the library and of the
+extraction hand-over. A finding stays open until its test exists and passes.
 
 First review
 ------------
@@ -344,3 +344,109 @@ into the package ``tia``, the move was tried in a scratch copy with ``make -n`` 
      - test_sizing_runs_a_module_that_exists in tests/test_makefile.py, and
        tests/test_sizing.py, which builds and runs the sized point through
        ``tia.sizing`` and ``tia.schematic``.
+
+Review of the extraction hand-over
+----------------------------------
+
+After the cells were signed off on klayout-pex's extraction, one review read the
+reconciler, the extraction report and the comparison of the two extractions with
+their tests, and ran each failing case in a scratch copy. Its findings are numbered
+as in "Design review of the plan" (section Review of the extraction hand-over). The
+repair changed no figure of the reconciled netlists other than their title line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 19
+     - The reconciler does not check which extraction it was given
+     - high
+     - klayout-pex run with ``--mode CC`` on tia_feedback writes the same title
+       block with no wire resistor. ``rhomatch.kpex`` reconciled it with rc 0,
+       titled it "2.5D engine, RC", put postsim=1 on all ten rppd units, and
+       signoff's pex check passed with 0 resistors of wiring.
+     - The engine and technology lines of the title block are read, and only
+       KPEX/2.5D on ihp_sg13g2 passes. A netlist with no wire resistor is
+       refused. A poly resistor gets postsim=1 only where both its ends carry
+       a wire resistor. The title names the engine that was read.
+     - tests/test_kpex.py: test_engine_other_than_2_5d_fails (FasterCap,
+       FastCap2, Magic and a garbled name),
+       test_title_block_without_engine_or_technology_fails,
+       test_other_technology_fails, test_netlist_without_wire_resistors_fails
+       (none refused, one passes),
+       test_postsim_only_on_a_resistor_whose_ends_carry_wire_resistance and
+       test_title_names_the_tool_and_its_version.
+   * - 20
+     - The extraction table passes a failed or missing cell
+     - high
+     - A report.json with one pex status removed, one set to "error" and one
+       cell deleted gave rc 0. The table printed "?" and "error" and left the
+       cell out.
+     - An item without a status, or with any status but "pass", fails. The
+       cells of the pex check must be exactly those that the configuration of
+       the run extracts (every ``[[cell]]`` with ``parasitics`` or
+       ``extracted``, its own or the library's, includes followed), and the
+       report must be of that configuration.
+     - tests/test_extraction_report.py:
+       test_cell_whose_pex_item_did_not_pass_fails (no status, "error",
+       "fail", empty, "PASS"), test_cell_missing_from_the_report_fails (either
+       cell), test_cell_that_the_configuration_does_not_extract_fails,
+       test_cell_listed_twice_fails, test_cell_without_extraction_is_not_expected,
+       test_cells_of_an_included_file_count, test_report_of_another_run_fails
+       and test_missing_or_garbled_configuration_fails.
+   * - 21
+     - Wire elements checked only for being numbers
+     - medium
+     - A resistor of -3827 ohm, a resistor moved from one feedback chain to
+       the other (caught only by signoff as an unmatched net) and an element
+       after ``.ENDS`` all reconciled with rc 0.
+     - A wire resistor must be above 0 ohm and a capacitance 0 or more. A
+       resistor whose ends land on two nets after renaming, and any element
+       outside the subcircuit, are refused.
+     - tests/test_kpex.py: test_wire_values_at_their_bounds (a resistor of
+       1e-9 ohm passes and 0, -1e-9 and -3827 ohm fail, a capacitor of 0 and
+       1e-21 F passes and -1e-21 F fails), test_resistor_across_two_nets_fails,
+       test_resistor_between_pieces_of_one_net_passes,
+       test_element_outside_the_subcircuit_fails (a C, an R and a device,
+       before ``.SUBCKT`` and after ``.ENDS``) and
+       test_last_element_just_inside_the_subcircuit_passes;
+       test_wire_moved_to_the_other_feedback_chain_is_refused in
+       tests/test_extraction.py, on klayout-pex's netlist of tia_feedback
+       (Rred_1 moved so that it joins rfp2 and rfn2). The five reconciled
+       netlists of the TIA have none of these.
+   * - 22
+     - A hand check that misses a factor of 2
+     - medium
+     - Two 1 um by 2 um rppd units read 1154.85 ohm in series, and the test
+       accepted 1000 ohm to 3000 ohm, so doubled lengths (2182.5 ohm) passed.
+     - The test holds the value within 1 % of the hand value, which
+       ``rhomatch.resistor.rppd_ohms`` now gives with postsim (the kit's
+       sheet resistance, width offset, and end resistance less its contact
+       part, 30.5 ohm per end at 1 um) plus the case's 5.16 ohm of wiring.
+     - test_reconciled_case_runs_in_ngspice (1154.85 ohm against
+       1154.83 ohm by hand) and test_doubled_lengths_miss_the_hand_value
+       (2182.51 ohm) in tests/test_kpex.py. Without postsim the value would
+       be 1172.85 ohm, 1.6 % off, which also fails.
+   * - 23
+     - Inputs driven in phase in the extraction comparison
+     - medium
+     - With both inputs driven in phase, the 1.32 fF of wiring between inp
+       and inn in klayout-pex's netlist never shows, and each in-to-out figure
+       adds the coupling from the other half's input, which the TIA's drive in
+       opposite phase takes away. Driven in opposite phase, the input figure
+       of tia_feedback goes from 18.73 fF to 22.02 fF.
+     - ``tia/feedback_ac.sp`` drives inn at 180 degrees, and the signs of the
+       N figures follow. ``probes/feedback_ac.py`` uses the same deck, so
+       both tables of the design description come from one bench.
+     - test_figures_against_a_hand_network in tests/test_extraction.py: a
+       network with 1 fF from inp to inn and 0.5 fF from inp to outn must
+       read 17.5 fF and 15.0 fF at the inputs and 9.5 fF into outn, and the
+       in-phase deck reads 10.5 fF there and fails. The comparison
+       of the two extractions passes in opposite phase (22.02 fF against
+       21.39 fF at inp, 2.9 % apart), see the design description, Extraction.
