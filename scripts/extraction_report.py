@@ -54,9 +54,12 @@ def tool(cell, copy, inputs, root=ROOT):
 
 def extracted_cells(config, root=ROOT):
     """Name of the configuration and its cells that are extracted, in their order."""
-    name, cells, library, pending = None, [], {}, [Path(config)]
+    name, cells, library, pending, read = None, [], {}, [Path(config)], set()
     while pending:
         path = pending.pop(0)
+        if path in read:
+            raise ReportError(f"configuration {path} is included twice")
+        read.add(path)
         try:
             table = tomllib.loads((root / path).read_text())
         except FileNotFoundError:

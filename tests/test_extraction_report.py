@@ -191,3 +191,10 @@ def test_missing_or_garbled_configuration_fails(report_script, tmp_path, text):
         (tmp_path / CONFIG).write_text(text)
     with pytest.raises(report_script.ReportError, match="configuration signoff/tia.toml"):
         report_script.rows(report, CONFIG, tmp_path)
+
+
+def test_configuration_that_includes_itself_fails(report_script, tmp_path):
+    report = write_run(tmp_path)
+    (tmp_path / "signoff" / "tia.limits.toml").write_text('include = "signoff/tia.toml"\n')
+    with pytest.raises(report_script.ReportError, match="signoff/tia.toml is included twice"):
+        report_script.rows(report, CONFIG, tmp_path)
