@@ -129,9 +129,7 @@ route.via(kit, "Metal3", "Metal4", spine_x["vss"], rail_y, columns=1, rows=1)
 attach["vss"].append(rail_y)
 end = res.units[last]
 kit.box("Metal1", end.x - 0.4, rail_bottom + 0.15, end.x + 0.4, end.pad_y("bottom"))
-for dummy in res.dummies:
-    kit.box("Metal1", dummy.left + 0.02, rail_bottom + 0.15, dummy.left + dummy.width - 0.02,
-            dummy.bottom + dummy.length + 0.43)
+res.tie_dummies(rail_bottom + 0.15)
 
 # spines, with the cell's pins at their top ends
 for net, ys in attach.items():

@@ -32,9 +32,9 @@ tracks = row.wire(NETS, rail="vss", reach=(reach, reach), below=not row.fits(len
 guard.around_row(kit, "ptap1", row, tracks, "vss", CLEAR)
 
 # pins: half P on the left, half N on the right
-tracks.pins(kit, left=("inp", "outp"), right=("inn", "outn"))
+tracks.pins(left=("inp", "outp"), right=("inn", "outn"))
 
 # vss taken out at the row's axis, above the ring
-tracks.riser(kit, "vss", (row.left + row.right) / 2, tracks.top + reach)
+tracks.riser("vss", (row.left + row.right) / 2, tracks.top + reach)
 
 kit.write(globals().get("out", f"build/gds/{CELL}.gds"))

@@ -30,9 +30,9 @@ tracks = row.wire(NETS, rail="vdd", reach=(reach, reach))
 
 # n+ guard ring on vdd, with one NWell over the ring and the row
 guard.around_row(kit, "ntap1", row, tracks, "vdd", CLEAR)
-tracks.pins(kit, left=("outp", "pb"), right=("outn",))
+tracks.pins(left=("outp", "pb"), right=("outn",))
 
 # vdd taken out at the row's axis, above the ring
-tracks.riser(kit, "vdd", (row.left + row.right) / 2, tracks.top + reach)
+tracks.riser("vdd", (row.left + row.right) / 2, tracks.top + reach)
 
 kit.write(globals().get("out", f"build/gds/{CELL}.gds"))

@@ -4,8 +4,17 @@ from dataclasses import dataclass, field
 
 import math
 
+from . import route
 from .kit import check_finite, grid, rule, snap, um
-from .patterns import UnitRow, check_row
+from .patterns import DUMMY, UnitRow, check_row, groups_of
+
+PLATES = ("top", "bottom")
+PLATE_LAYERS = {"top": "Metal3", "bottom": "Metal4"}   # the tracks of each plate
+TERMINAL_OFFSET = 0.9    # unit centre to its stacks, top plate left and bottom plate right
+STACK_RISE = 1.12        # row top to the centre of the stacks
+TRACK_RISE = 1.4         # stacks to the first track
+TRACK_STEP = 1.2
+STRAP = 0.5
 
 
 class CapacitorError(ValueError):
@@ -19,19 +28,48 @@ def least_side():
     return round(math.ceil(round(side / step, 6)) * step, 6)
 
 
-def check_units(side, pitch, left=0.0, bottom=0.0):
-    """Refuse a cap_cmim unit or a pitch that the kit's rules don't allow."""
-    check_finite(CapacitorError, side=side, pitch=pitch, left=left, bottom=bottom)
+def least_gap(side=None, plate=None):
+    """Least gap between the MIM edges of neighbouring units.
+
+    Both Metal5 plates reach Mim.c past the MIM and need Mn.b between them. The PCell's
+    TopMetal1 plate, plate um wide when that is given, grows past the MIM on large units
+    (5.04 um on a 5 um unit) and needs TM1.b.
+    """
+    least = 2 * rule("Mim_c") + rule("Mn_b")
+    if plate is not None:
+        least = max(least, plate + rule("TM1_b") - side)
+    return snap(least)
+
+
+def plate_width(kit, side):
+    """Width in um of the TopMetal1 plate that the kit's PCell draws on a unit of side um."""
+    cell = kit.pcell("cmim", w=um(side), l=um(side))
+    return kit.shapes_of(cell, "TopMetal1").bbox().width() * kit.layout.dbu
+
+
+def check_side(side):
+    check_finite(CapacitorError, side=side)
     if snap(side) * snap(side) > rule("Mim_g") + 1e-9:
         raise CapacitorError(f"cap_cmim of {side} um square is over the kit's largest MIM area "
-                             f"{rule('Mim_g'):g} um2 (Mim.g)")
+                             f"{rule('Mim_g'):g} um2 (Mim.g); the largest side is "
+                             f"{math.floor(round(math.sqrt(rule('Mim_g')) / grid(), 6)) * grid():g} um")
     if side < rule("Mim_a"):
-        raise CapacitorError(f"cap_cmim side {side} is below the kit's minimum {rule('Mim_a')}")
+        raise CapacitorError(f"cap_cmim side {side} is below the kit's minimum {rule('Mim_a')}; "
+                             f"the least side is {least_side():g} um")
     if side * side < rule("Mim_f"):
-        raise CapacitorError(f"cap_cmim of {side} um square is below the kit's least area {rule('Mim_f')} um2")
-    plate = side + 2 * rule("Mim_c")
-    if pitch < plate + rule("Mn_b"):
-        raise CapacitorError(f"pitch {pitch} leaves the Metal5 plates closer than the kit allows")
+        raise CapacitorError(f"cap_cmim of {side} um square is below the kit's least area {rule('Mim_f')} um2; "
+                             f"the least side is {least_side():g} um")
+
+
+def check_units(side, gap, left=0.0, bottom=0.0, plate=None):
+    """Refuse a cap_cmim unit or a gap that the kit's rules don't allow."""
+    check_finite(CapacitorError, side=side, gap=gap, left=left, bottom=bottom)
+    check_side(side)
+    least = least_gap(side, plate)
+    if gap < least - 1e-9:
+        raise CapacitorError(f"gap {gap} um leaves the plates closer than the kit allows (Mn.b on Metal5, "
+                             f"TM1.b on TopMetal1); the least gap is {least:g} um, a pitch of "
+                             f"{snap(side + least):g} um for {side:g} um units")
 
 
 @dataclass
@@ -42,6 +80,7 @@ class CapUnit:
     bottom: float
     side: float
     instance: object = field(repr=False, default=None)
+    terminals: dict = field(default_factory=dict)   # plate -> x of its stack, once routed
 
     @property
     def x(self):
@@ -52,26 +91,171 @@ class CapUnit:
         return self.bottom + self.side / 2
 
 
+@dataclass
+class Track:
+    layer: str
+    y: float
+    left: float
+    right: float
+
+
+@dataclass
+class Routing:
+    """What route drew: the stacks' y, and each (group, plate)'s track."""
+    stack_y: float
+    tracks: dict = field(default_factory=dict)
+    direct: bool = False
+
+    @property
+    def top(self):
+        return max(track.y for track in self.tracks.values())
+
+
 class CapacitorRow(UnitRow):
-    """Square cap_cmim units side by side in the order of a checked sequence.
+    """Square cap_cmim units side by side in the order of a checked sequence, gap um apart
+    (MIM edge to MIM edge), drawn into cell (the kit's top cell by default).
 
     The bottom plate is Metal5 and the top plate TopMetal1, as the PCell draws them.
     """
 
-    def __init__(self, kit, sequence, side, pitch, left=0.0, bottom=0.0):
+    def __init__(self, kit, sequence, side, gap, left=0.0, bottom=0.0, cell=None):
         check_row(sequence)
-        check_units(side, pitch, left, bottom)
+        check_finite(CapacitorError, side=side, gap=gap, left=left, bottom=bottom)
+        check_side(side)
+        plate = None if kit is None else plate_width(kit, side)
+        check_units(side, gap, left, bottom, plate)
         self.kit = kit
         self.sequence = list(sequence)
         self.side = snap(side)
-        self.pitch = snap(pitch)
-        cell = kit.pcell("cmim", w=um(side), l=um(side))
+        self.pitch = snap(side + gap)
+        self.bottom = snap(bottom)
+        self.draw = route.Drawing(kit, cell)
+        self.routing = None
+        unit_cell = kit.pcell("cmim", w=um(side), l=um(side))
         self.units = []
         for index, group in enumerate(sequence):
             x = snap(left + index * self.pitch)
-            instance = kit.place(cell, x, bottom)
+            instance = self.draw.place(unit_cell, x, bottom)
             self.units.append(CapUnit(index, group, x, bottom, self.side, instance))
 
     @property
     def plate_margin(self):
         return rule("Mim_c")
+
+    @property
+    def right(self):
+        return self.units[-1].left + self.side
+
+    @property
+    def top(self):
+        return self.bottom + self.side
+
+    @property
+    def cell(self):
+        return self.draw.cell
+
+    @property
+    def bbox(self):
+        """Box around the units and everything the row has drawn so far, in um."""
+        return self.draw.bbox
+
+    def route(self, step=TRACK_STEP, width=STRAP):
+        """Tabs, via stacks and one track per group and plate above the row.
+
+        Each unit's top plate has a TopMetal1 tab to a Metal3 stack on its left and its bottom
+        plate a Metal5 tab to a Metal4 stack on its right, STACK_RISE um over the row. A group's
+        top plates are joined on Metal3 and its bottom plates on Metal4, on tracks from
+        TRACK_RISE um over the stacks, a group whose span holds another's one track further
+        out. Where a unit's strap up to its track would cross another group's track (a group
+        with units inside another's span, as in D B A B B A B D), every unit's tab runs
+        straight up to a track of its own level instead, and the stack sits on the track.
+        Dummies keep their stacks for tie_dummies. Returns a Routing.
+        """
+        check_finite(CapacitorError, step=step, width=width)
+        least_step = snap(width + rule("Mn_b"))
+        if step < least_step - 1e-9:
+            raise CapacitorError(f"track step {step} um leaves tracks closer than Mn.b; the least step "
+                                 f"for {width:g} um tracks is {least_step:g} um")
+        dbu = self.kit.layout.dbu
+        plate = self.kit.shapes_of(self.units[0].instance.cell, "TopMetal1").bbox()
+        tab_left, tab_right = -TERMINAL_OFFSET - rule("TM1_a") / 2, plate.right * dbu - self.side / 2
+        # the tab and the PCell's own plate, whichever reaches further
+        tab_left = min(tab_left, plate.left * dbu - self.side / 2)
+        tab_gap = self.pitch - (tab_right - tab_left)
+        if tab_gap < rule("TM1_b") - 1e-9:
+            least = snap(tab_right - tab_left + rule("TM1_b") - self.side)
+            raise CapacitorError(f"at a pitch of {self.pitch:g} um the TopMetal1 tabs are {tab_gap:.3f} um "
+                                 f"apart, under TM1.b's {rule('TM1_b'):g} um; the least gap for the "
+                                 f"routed row is {least:g} um")
+        for unit in self.units:
+            unit.terminals = {"top": snap(unit.x - TERMINAL_OFFSET),
+                              "bottom": snap(unit.x + TERMINAL_OFFSET)}
+        stack_y = snap(self.top + STACK_RISE)
+        first = snap(stack_y + TRACK_RISE)
+        groups = groups_of(self.sequence)
+        levels = self._nested_levels(groups)
+        routing = Routing(stack_y, direct=levels is None)
+        if levels is None:
+            levels = {(group, kind): k * len(groups) + n for k, kind in enumerate(PLATES)
+                      for n, group in enumerate(groups)}
+
+        margin = self.plate_margin
+        for unit in self.units:
+            tops = {kind: stack_y for kind in PLATES}
+            if routing.direct and unit.group != DUMMY:
+                tops = {kind: snap(first + step * levels[(unit.group, kind)]) for kind in PLATES}
+            x_top, x_bottom = unit.terminals["top"], unit.terminals["bottom"]
+            self.draw.box("TopMetal1", unit.x + tab_left, unit.bottom + plate.bottom * dbu,
+                          unit.x + tab_right, tops["top"])
+            self.draw.box("Metal5", x_bottom - 0.35, unit.bottom + self.side + margin - 0.1,
+                          x_bottom + 0.35, tops["bottom"])
+            self.draw.via(PLATE_LAYERS["top"], "TopMetal1", x_top, tops["top"])
+            self.draw.via(PLATE_LAYERS["bottom"], "Metal5", x_bottom, tops["bottom"])
+
+        for group in groups:
+            for kind in PLATES:
+                layer = PLATE_LAYERS[kind]
+                y = snap(first + step * levels[(group, kind)])
+                xs = [unit.terminals[kind] for unit in self.of(group)]
+                if not routing.direct:
+                    for x in xs:
+                        self.draw.strap(layer, (x, stack_y), (x, y), width)
+                self.draw.strap(layer, (min(xs), y), (max(xs), y), width)
+                routing.tracks[(group, kind)] = Track(layer, y, min(xs), max(xs))
+        self.routing = routing
+        return routing
+
+    def _nested_levels(self, groups):
+        """Track level of each (group, plate) with straps from the stacks, or None where a strap
+        would cross another group's track."""
+        levels = {}
+        for kind in PLATES:
+            spans = {group: (min(u.terminals[kind] for u in self.of(group)),
+                             max(u.terminals[kind] for u in self.of(group))) for group in groups}
+            try:
+                depths = dict(zip(groups, route.nesting_depths([spans[g] for g in groups])))
+            except route.RouteError:
+                return None
+            for group in groups:
+                for other in groups:
+                    if depths[other] < depths[group] and any(
+                            spans[other][0] <= u.terminals[kind] <= spans[other][1] for u in self.of(group)):
+                        return None
+                levels[(group, kind)] = depths[group]
+        return levels
+
+    def tie_dummies(self, y, reach=1.0):
+        """Join both plates of every dummy on Metal4 at its stacks and carry them on Metal1 to y,
+        where the caller's rail has its Metal1, reach um outside the dummy's bottom plate."""
+        check_finite(CapacitorError, y=y, reach=reach)
+        if self.routing is None:
+            raise CapacitorError("the row's stacks are drawn by route(); call it before tie_dummies")
+        centre = (self.left + self.right) / 2
+        stack_y = self.routing.stack_y
+        for unit in self.dummies:
+            outward = -1 if unit.x < centre else 1
+            x_out = unit.x + outward * (self.side / 2 + self.plate_margin + reach)
+            xs = (unit.terminals["top"], unit.terminals["bottom"], x_out)
+            self.draw.strap("Metal4", (min(xs), stack_y), (max(xs), stack_y), STRAP)
+            self.draw.via("Metal1", "Metal4", x_out, stack_y)
+            self.draw.strap("Metal1", (x_out, stack_y), (x_out, y), STRAP)

@@ -1,10 +1,10 @@
 """Closed guard rings of the kit's ptap1 or ntap1 around a region."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from . import route
 from .kit import check_finite, grid, rule, snap, um
-from .mos import POLY_OVERHANG, WELL_OVERHANG
+from .mos import GATE_TRACK_WIDTH, POLY_OVERHANG, WELL_OVERHANG
 
 # bar width of each kind; an ntap1 narrower than 1 um fails NBL.a with its buried layer
 BAR = {"ptap1": 0.6, "ntap1": 1.0}
@@ -20,26 +20,31 @@ class GuardError(ValueError):
 
 @dataclass
 class Ring:
+    """A ring's inner edge in um, its bar width, and the box around all it drew."""
     kind: str
     left: float
     bottom: float
     right: float
     top: float
     bar: float
+    bbox: object = field(default=None, repr=False)
+    cell: object = field(default=None, repr=False)
 
 
-def ring(kit, kind, left, bottom, right, top, well=True):
+def ring(kit, kind, left, bottom, right, top, well=True, cell=None):
     """A closed ring whose inner edge is the box (left, bottom, right, top) in um.
 
     The top and bottom bars run the full outer width and the side bars butt against them,
     so the active area is one closed loop. An ntap1 ring also gets one NWell over its whole
-    outer box when well is set, for PMOS devices inside it.
+    outer box when well is set, for PMOS devices inside it. The ring is drawn into cell, the
+    kit's top cell by default.
     """
     if kind not in BAR:
         raise GuardError(f"no guard ring of {kind!r}; rings are {', '.join(BAR)}")
     check_finite(GuardError, left=left, bottom=bottom, right=right, top=top)
     if right - left <= 0 or top - bottom <= 0:
-        raise GuardError(f"guard ring around an empty region ({left}, {bottom}, {right}, {top})")
+        raise GuardError(f"guard ring around an empty region ({left}, {bottom}, {right}, {top}); "
+                         f"right must be above left and top above bottom")
     bar = BAR[kind]
     left, bottom, right, top = snap(left), snap(bottom), snap(right), snap(top)
     outer_left, outer_right = left - bar, right + bar
@@ -56,10 +61,11 @@ def ring(kit, kind, left, bottom, right, top, well=True):
         top = snap(top + grid())
     else:
         raise GuardError(f"no {kind} side bar near {top - bottom} um keeps its contacts clear of the corners")
-    kit.place(horizontal, outer_left, bottom - bar)
-    kit.place(horizontal, outer_left, top)
-    kit.place(vertical, outer_left, bottom)
-    kit.place(vertical, right, bottom)
+    draw = route.Drawing(kit, cell)
+    draw.place(horizontal, outer_left, bottom - bar)
+    draw.place(horizontal, outer_left, top)
+    draw.place(vertical, outer_left, bottom)
+    draw.place(vertical, right, bottom)
 
     inset = METAL_INSET[kind]
     metal = [(outer_left + inset, bottom - bar + inset, outer_right - inset, bottom - inset),
@@ -67,12 +73,12 @@ def ring(kit, kind, left, bottom, right, top, well=True):
              (outer_left + inset, bottom - bar + inset, left - inset, top + bar - inset),
              (right + inset, bottom - bar + inset, outer_right - inset, top + bar - inset)]
     for box in metal:
-        kit.box("Metal1", *box)
+        draw.box("Metal1", *box)
     if kind == "ntap1" and well:
         margin = WELL_MARGIN
-        kit.box("NWell", outer_left - margin, bottom - bar - margin, outer_right + margin,
-                top + bar + margin)
-    return Ring(kind, left, bottom, right, top, bar)
+        draw.box("NWell", outer_left - margin, bottom - bar - margin, outer_right + margin,
+                 top + bar + margin)
+    return Ring(kind, left, bottom, right, top, bar, draw.bbox, draw.cell)
 
 
 def _contact_margin(kit, cell):
@@ -85,13 +91,46 @@ def _contact_margin(kit, cell):
 
 
 def around_row(kit, kind, row, tracks, rail, clear):
-    """A ring at clear um around a MOS row and its gate tracks, tied to the rail's track where
-    that crosses the side bars."""
+    """A ring at clear um around a MOS row and its gate tracks, in the row's cell, tied to the
+    rail's track at both side bars.
+
+    Where the rail's track stops short of a side bar (a reach under clear and the bar), the
+    track is carried on to the bar's outer edge, so the ring is on the rail whatever reach
+    the row was wired with.
+    """
+    check_finite(GuardError, clear=clear)
     below = WELL_OVERHANG if row.device == "pmos" else POLY_OVERHANG
     # tracks that run under a short row stay inside the ring too
     bottom = min([row.bottom - below] + [y - tracks.width / 2 for y in tracks.channel.values()])
-    closed = ring(kit, kind, row.left - clear, bottom - clear, row.right + clear, tracks.top + clear)
+    closed = ring(kit, kind, row.left - clear, bottom - clear, row.right + clear, tracks.top + clear,
+                  cell=row.cell)
+    y = tracks.y(rail)
+    width = tracks.width if rail in tracks.channel else GATE_TRACK_WIDTH
+    draw = route.Drawing(kit, row.cell)
+    outer_left, outer_right = closed.left - closed.bar, closed.right + closed.bar
+    if tracks.left > outer_left:
+        draw.strap("Metal2", (outer_left + width / 2, y), (tracks.left, y), width)
+    if tracks.right < outer_right:
+        draw.strap("Metal2", (tracks.right, y), (outer_right - width / 2, y), width)
     for x in (closed.left - closed.bar / 2, closed.right + closed.bar / 2):
-        route.via(kit, "Metal1", "Metal2", x, tracks.y(rail), columns=1, rows=1)
+        draw.via("Metal1", "Metal2", x, y, columns=1, rows=1)
+    closed.bbox += draw.bbox
     return closed
 
+
+
+def strip(kit, kind, left, bottom, right, top, cell=None):
+    """A straight tap of the kit's ptap1 or ntap1 over the box in um, with Metal1 along it, for
+    the dummies and rails of a row to be tied to. Returns the Metal1 box."""
+    if kind not in BAR:
+        raise GuardError(f"no tap of {kind!r}; taps are {', '.join(BAR)}")
+    check_finite(GuardError, left=left, bottom=bottom, right=right, top=top)
+    least = BAR[kind]
+    if top - bottom < least - 1e-9 or right - left < least - 1e-9:
+        raise GuardError(f"a {kind} tap of {right - left:g} um by {top - bottom:g} um is too small; "
+                         f"it needs {least:g} um each way")
+    draw = route.Drawing(kit, cell)
+    draw.place(kit.pcell(kind, w=um(right - left), l=um(top - bottom)), snap(left), snap(bottom))
+    inset = METAL_INSET[kind]
+    draw.box("Metal1", left + inset, bottom + inset, right - inset, top - inset)
+    return kit.db.DBox(snap(left + inset), snap(bottom + inset), snap(right - inset), snap(top - inset))

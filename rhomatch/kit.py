@@ -105,6 +105,17 @@ def check_finite(error, **values):
             raise error(f"{name} must be a finite number of um, got {value!r}")
 
 
+# least areas of the metals, as the kit's rules name them; the kit gives none for the top metals
+LEAST_AREA_RULES = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "Metal4": "Mn_d",
+                    "Metal5": "Mn_d"}
+
+
+def least_area(layer):
+    """Least area in um2 of a metal shape on layer, or 0 where the kit has no such rule."""
+    name = LEAST_AREA_RULES.get(layer)
+    return rule(name) if name else 0.0
+
+
 def grid():
     return rule("grid")
 
@@ -157,8 +168,14 @@ class Kit:
             self._variants[key] = self.layout.cell(cell_index)
         return self._variants[key]
 
+    def cell(self, name):
+        """A new empty cell of the layout, for a block built from sub-cells; place it with place()."""
+        if self.layout.has_cell(name):
+            raise KitError(f"the layout has a cell {name} already")
+        return self.layout.create_cell(name)
+
     def place(self, cell, x, y, parent=None):
-        """Place cell with its origin at (x, y) um, unrotated."""
+        """Place cell with its origin at (x, y) um, unrotated, into parent (the top cell by default)."""
         parent = parent or self.top
         trans = self.db.DCplxTrans(1.0, 0, False, x, y)
         return parent.insert(self.db.DCellInstArray(cell.cell_index(), trans))
@@ -170,12 +187,13 @@ class Kit:
 
     def box(self, name, left, bottom, right, top, cell=None):
         cell = cell or self.top
-        cell.shapes(self.layer(name)).insert(
+        return cell.shapes(self.layer(name)).insert(
             self.db.DBox(snap(left), snap(bottom), snap(right), snap(top)))
 
     def label(self, name, text, x, y, cell=None):
         cell = cell or self.top
-        cell.shapes(self.layer(name)).insert(self.db.DText(text, self.db.DTrans(snap(x), snap(y))))
+        return cell.shapes(self.layer(name)).insert(
+            self.db.DText(text, self.db.DTrans(snap(x), snap(y))))
 
     def write(self, path):
         Path(path).parent.mkdir(parents=True, exist_ok=True)

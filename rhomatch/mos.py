@@ -1,5 +1,6 @@
 """Rows of equal MOS units from the kit's nmos and pmos PCells, with dummies and over-device tracks."""
 
+import math
 from dataclasses import dataclass, field
 
 from . import route
@@ -24,8 +25,24 @@ JUMPER_INSET = 0.30
 BELOW_DROP = 0.5         # row bottom to the first track under it
 
 
+TERMINALS = ("g", "d", "s")
+
+
 class MosError(ValueError):
     pass
+
+
+def least_finger(count):
+    """Least finger width on the grid that carries count source and drain tracks across it."""
+    finger = snap(count * (rule("Mn_a") + TRACK_GAP))
+    while snap((finger - grid()) / count - TRACK_GAP) >= rule("Mn_a") - 1e-9:
+        finger = snap(finger - grid())
+    return finger
+
+
+def least_gap():
+    """Least active-to-active gap between units, leaving room for the gate bars (Act.b and 0.4 um)."""
+    return snap(rule("Act_b") + 0.4)
 
 
 @dataclass
@@ -59,10 +76,14 @@ def check_unit(device, width, length, fingers):
     check_finite(MosError, width=width, length=length)
     finger = width / fingers
     if finger < rule("Act_a") - 1e-9:
-        raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, under the kit's {rule('Act_a')} um")
+        raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, under the kit's {rule('Act_a')} um; "
+                       f"the least width in {fingers} fingers is {snap(rule('Act_a') * fingers):g} um")
     # the kit's PCell draws a finger off the grid without contacts
     if abs(round(finger / grid()) * grid() - finger) > 1e-9:
-        raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, off the {grid()} um grid")
+        below = math.floor(round(finger / grid(), 6)) * grid() * fingers
+        above = math.ceil(round(finger / grid(), 6)) * grid() * fingers
+        raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, off the {grid()} um grid; "
+                       f"the nearest widths are {snap(below):g} um and {snap(above):g} um")
     if length < rule("Gat_a") - 1e-9:
         raise MosError(f"gate length {length} um is under the kit's {rule('Gat_a')} um")
 
@@ -75,7 +96,7 @@ class MosRow(UnitRow):
     """
 
     def __init__(self, kit, device, sequence, width, length, fingers, gap, left=0.0, bottom=0.0,
-                 most_width=None, matched=True, centre=None):
+                 most_width=None, matched=True, centre=None, cell=None):
         if matched:
             check_row(sequence)
         elif not sequence:
@@ -85,14 +106,16 @@ class MosRow(UnitRow):
         places.update({name: value for name, value in (("most_width", most_width), ("centre", centre))
                        if value is not None})
         check_finite(MosError, **places)
-        if gap < rule("Act_b") + 0.4:
-            raise MosError(f"gap {gap} um between units leaves too little room for the gate bars")
+        if gap < least_gap() - 1e-9:
+            raise MosError(f"gap {gap} um between units leaves too little room for the gate bars; "
+                           f"the least gap is {least_gap():g} um")
         self.kit = kit
         self.device = device
         self.sequence = list(sequence)
         self.width = width
         self.length = length
         self.fingers = fingers
+        target = cell
         cell = kit.pcell(device, w=um(width), l=um(length), ng=fingers)
         dbu = kit.layout.dbu
         active = kit.shapes_of(cell, "Activ").bbox()
@@ -114,10 +137,11 @@ class MosRow(UnitRow):
             left = snap(centre - (len(sequence) * self.pitch - gap) / 2)
         self.bottom = bottom
         self.top = snap(bottom + self.active_height)
+        self.draw = route.Drawing(kit, target)
         self.units = []
         for index, group in enumerate(sequence):
             x = snap(left + index * self.pitch)
-            instance = kit.place(cell, x, bottom)
+            instance = self.draw.place(cell, x, bottom)
             self.units.append(MosUnit(index, group, x, bottom, [snap(x + c) for c in columns],
                                       [(snap(x + a), snap(x + b)) for a, b in gates], instance))
         for unit in self.units:
@@ -125,8 +149,17 @@ class MosRow(UnitRow):
 
     def _gate_contact(self, unit):
         first, last = unit.fingers[0][0], unit.fingers[-1][1]
-        self.kit.box("GatPoly", first, self.top + BAR_RISE, last, self.top + BAR_RISE + BAR_HEIGHT)
-        route.via(self.kit, "GatPoly", "Metal1", unit.x, self.pad_y, columns=2, rows=1)
+        self.draw.box("GatPoly", first, self.top + BAR_RISE, last, self.top + BAR_RISE + BAR_HEIGHT)
+        self.draw.via("GatPoly", "Metal1", unit.x, self.pad_y, columns=2, rows=1)
+
+    @property
+    def cell(self):
+        return self.draw.cell
+
+    @property
+    def bbox(self):
+        """Box around the units and everything the row has drawn so far, in um."""
+        return self.draw.bbox
 
     @property
     def pad_y(self):
@@ -167,6 +200,15 @@ class MosRow(UnitRow):
         missing = [group for group in groups if group not in nets]
         if missing:
             raise MosError(f"no nets given for group {', '.join(missing)}")
+        for group in groups:
+            absent = [terminal for terminal in TERMINALS if terminal not in nets[group]]
+            if absent:
+                raise MosError(f"group {group} has no net for terminal {', '.join(absent)}; each group "
+                               f"takes {{'g': net, 'd': net, 's': net}}")
+            extra = sorted(set(nets[group]) - set(TERMINALS))
+            if extra:
+                raise MosError(f"group {group} names terminal {', '.join(extra)}, which a MOS unit "
+                               f"does not have; the terminals are g, d and s")
         terminals = {DUMMY: {"g": rail, "d": rail, "s": rail}}
         terminals.update({group: nets[group] for group in groups})
 
@@ -188,51 +230,54 @@ class MosRow(UnitRow):
             lowest = first + step / 2 - width / 2
             for unit in self.units:
                 for x in unit.columns:
-                    self.kit.box("Metal1", x - 0.08, lowest, x + 0.08, self.bottom + 0.2)
+                    self.draw.box("Metal1", x - 0.08, lowest, x + 0.08, self.bottom + 0.2)
         else:
             step = self.active_height / len(channel)
             width = self.channel_width(len(channel))
             first = self.bottom
         if width < rule("Mn_a"):
-            raise MosError(f"{len(channel)} tracks do not fit on {self.active_height} um of active area")
+            least = snap(least_finger(len(channel)) * self.fingers)
+            raise MosError(f"{len(channel)} tracks do not fit on {self.active_height} um of active area; "
+                           f"they need a unit width of at least {least:g} um in {self.fingers} fingers, "
+                           f"or the tracks under the row (below=True)")
         x_from, x_to = snap(self.left - reach[0]), snap(self.right + reach[1])
-        tracks = Tracks(x_from, x_to, width)
+        tracks = Tracks(x_from, x_to, width, draw=self.draw)
         for k, net in enumerate(channel):
             y = snap(first + step * (k + 0.5))
             tracks.channel[net] = y
-            route.strap(self.kit, "Metal2", (x_from, y), (x_to, y), width)
+            self.draw.strap("Metal2", (x_from, y), (x_to, y), width)
             for unit in self.units:
                 for terminal in ("d", "s"):
                     if terminals[unit.group][terminal] == net:
                         for x in unit.terminal_columns(terminal):
-                            route.via(self.kit, "Metal1", "Metal2", x, y, columns=1, rows=1)
+                            self.draw.via("Metal1", "Metal2", x, y, columns=1, rows=1)
 
         # gate tracks above the contacts
         for k, net in enumerate(gate):
             y = self.gate_track_y(k)
             tracks.gate[net] = y
             tracks.top = snap(y + GATE_TRACK_WIDTH / 2)
-            route.strap(self.kit, "Metal2", (x_from, y), (x_to, y), GATE_TRACK_WIDTH)
+            self.draw.strap("Metal2", (x_from, y), (x_to, y), GATE_TRACK_WIDTH)
         stub_top = tracks.top - GATE_TRACK_WIDTH / 2 + 0.105
         for unit in self.units:
             if unit.group == DUMMY:
                 column = unit.columns[0]
-                self.kit.box("Metal1", column - 0.08, self.top - 0.2, column + 0.08, self.pad_y + 0.105)
-                self.kit.box("Metal1", min(column - 0.08, unit.x - 0.35), self.pad_y - 0.105,
-                             max(column + 0.08, unit.x + 0.35), self.pad_y + 0.105)
+                self.draw.box("Metal1", column - 0.08, self.top - 0.2, column + 0.08, self.pad_y + 0.105)
+                self.draw.box("Metal1", min(column - 0.08, unit.x - 0.35), self.pad_y - 0.105,
+                              max(column + 0.08, unit.x + 0.35), self.pad_y + 0.105)
                 continue
-            self.kit.box("Metal1", unit.x - STUB / 2, self.pad_y, unit.x + STUB / 2, stub_top)
-            route.via(self.kit, "Metal1", "Metal2", unit.x, tracks.gate[terminals[unit.group]["g"]],
-                      columns=1, rows=1)
+            self.draw.box("Metal1", unit.x - STUB / 2, self.pad_y, unit.x + STUB / 2, stub_top)
+            self.draw.via("Metal1", "Metal2", unit.x, tracks.gate[terminals[unit.group]["g"]],
+                          columns=1, rows=1)
 
         # diode nets: gate track to channel track
         for net in gate if jumpers else []:
             if net in tracks.channel:
                 low, high = tracks.channel[net], tracks.gate[net]
                 for x in (x_from + JUMPER_INSET, x_to - JUMPER_INSET):
-                    route.strap(self.kit, "Metal3", (x, low), (x, high), JUMPER)
-                    route.via(self.kit, "Metal2", "Metal3", x, low, columns=1, rows=1)
-                    route.via(self.kit, "Metal2", "Metal3", x, high, columns=1, rows=1)
+                    self.draw.strap("Metal3", (x, low), (x, high), JUMPER)
+                    self.draw.via("Metal2", "Metal3", x, low, columns=1, rows=1)
+                    self.draw.via("Metal2", "Metal3", x, high, columns=1, rows=1)
         return tracks
 
 
@@ -244,6 +289,7 @@ class Tracks:
     channel: dict = field(default_factory=dict)
     gate: dict = field(default_factory=dict)
     top: float = 0.0
+    draw: object = field(default=None, repr=False)
 
     def y(self, net):
         """The channel track of a net, or its gate track when it has no channel track."""
@@ -251,18 +297,19 @@ class Tracks:
             return self.channel[net]
         if net in self.gate:
             return self.gate[net]
-        raise MosError(f"no track for net {net!r}")
+        known = ", ".join(list(self.channel) + [net for net in self.gate if net not in self.channel])
+        raise MosError(f"no track for net {net!r}; the row has tracks for {known}")
 
-    def riser(self, kit, net, x, top, width=0.5):
+    def riser(self, net, x, top, width=0.5):
         """A Metal3 strap from the net's track at x up to top, with the net's pin at its end."""
         y = self.y(net)
-        route.via(kit, "Metal2", "Metal3", x, y, columns=2, rows=2)
-        route.strap(kit, "Metal3", (x, y), (x, top), width)
-        route.pin(kit, "Metal3", net, x - width / 2, top - width, x + width / 2, top)
+        self.draw.via("Metal2", "Metal3", x, y, columns=2, rows=2)
+        self.draw.strap("Metal3", (x, y), (x, top), width)
+        self.draw.pin("Metal3", net, x - width / 2, top - width, x + width / 2, top)
 
-    def pins(self, kit, left=(), right=(), length=0.5):
+    def pins(self, left=(), right=(), length=0.5):
         """A Metal2 pin on the track of each net, at the left or the right end."""
         for nets, x in ((left, self.left), (right, self.right - length)):
             for net in nets:
                 y = self.y(net)
-                route.pin(kit, "Metal2", net, x, y - 0.1, x + length, y + 0.1)
+                self.draw.pin("Metal2", net, x, y - 0.1, x + length, y + 0.1)

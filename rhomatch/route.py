@@ -1,8 +1,14 @@
-"""Straps, via stacks and pins."""
+"""Straps, via stacks and pins, and the drawing that rows and rings keep of what they drew."""
 
-from .kit import snap
+import math
+
+from .kit import grid, least_area, snap
 
 METALS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+
+class RouteError(ValueError):
+    pass
 
 
 def strap(kit, layer, start, end, width, cell=None):
@@ -10,30 +16,67 @@ def strap(kit, layer, start, end, width, cell=None):
     (x1, y1), (x2, y2) = start, end
     half = width / 2
     if abs(x1 - x2) > 1e-9 and abs(y1 - y2) > 1e-9:
-        raise ValueError(f"strap on {layer} from {start} to {end} is not straight")
-    kit.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half,
-            cell)
+        raise RouteError(f"strap on {layer} from {start} to {end} is not straight")
+    shape = kit.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half,
+                    max(y1, y2) + half, cell)
+    return shape.dbbox()
 
 
 def path(kit, layer, points, width, cell=None):
     """A Manhattan path of straps through the given points."""
+    drawn = kit.db.DBox()
     for start, end in zip(points, points[1:]):
-        strap(kit, layer, start, end, width, cell)
+        drawn += strap(kit, layer, start, end, width, cell)
+    return drawn
 
 
 def via(kit, bottom, top, x, y, columns=2, rows=2, cell=None):
-    """The kit's via_stack PCell centred at (x, y)."""
+    """The kit's via_stack PCell centred at (x, y), and the box it covers.
+
+    A stack of few cuts leaves its middle metals smaller than their least area (one cut from
+    Metal1 to Metal3 leaves 0.058 um2 of Metal2 against Mn.d's 0.144 um2), so each middle metal
+    short of its area gets a pad that is longer along the stack's longer side.
+    """
+    for layer in (bottom, top):
+        if layer not in METALS:
+            raise RouteError(f"no via stack to {layer!r}; the stacks join {', '.join(METALS)}")
     if METALS.index(bottom) >= METALS.index(top):
-        raise ValueError(f"via from {bottom} to {top} goes the wrong way")
+        raise RouteError(f"via from {bottom} to {top} goes the wrong way; ask for {top} to {bottom} "
+                         f"as bottom={top!r}, top={bottom!r}")
     stack = kit.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
-    return kit.place(stack, snap(x), snap(y), cell)
+    x, y = snap(x), snap(y)
+    instance = kit.place(stack, x, y, cell)
+    drawn = instance.dbbox()
+    for layer in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
+        least = least_area(layer)
+        metal = kit.shapes_of(stack, layer).merged()
+        if least <= 0 or metal.area() * kit.layout.dbu ** 2 >= least - 1e-9:
+            continue
+        box = metal.bbox()
+        width, height = box.width() * kit.layout.dbu, box.height() * kit.layout.dbu
+        if width >= height:
+            width = max(width, _up(least / height))
+        else:
+            height = max(height, _up(least / width))
+        centre_x = x + box.center().x * kit.layout.dbu
+        centre_y = y + box.center().y * kit.layout.dbu
+        drawn += kit.box(layer, centre_x - width / 2, centre_y - height / 2, centre_x + width / 2,
+                         centre_y + height / 2, cell).dbbox()
+    return drawn
+
+
+def _up(value):
+    """value rounded up to an even number of grid steps, so a centred pad stays on the grid."""
+    step = 2 * grid()
+    return round(math.ceil(round(value / step, 6)) * step, 6)
 
 
 def pin(kit, layer, net, left, bottom, right, top, cell=None):
-    """Metal, its pin shape and a text label for a port, in the top cell."""
-    kit.box(layer, left, bottom, right, top, cell)
+    """Metal, its pin shape and a text label for a port."""
+    drawn = kit.box(layer, left, bottom, right, top, cell).dbbox()
     kit.box(f"{layer}.pin", left, bottom, right, top, cell)
     kit.label(f"{layer}.text", net, (left + right) / 2, (bottom + top) / 2, cell)
+    return drawn
 
 
 def nesting_depths(spans):
@@ -47,13 +90,64 @@ def nesting_depths(spans):
         left, right = span
         inner = [depths[s] for s in depths if left <= s[0] and s[1] <= right and s != span]
         for other in depths:
-            crossing = other[0] < left < other[1] < right or left < other[0] < right < other[1]
-            if crossing:
-                raise ValueError(f"spans {span} and {other} cross on one layer")
+            if _cross(span, other):
+                raise RouteError(f"spans {span} and {other} cross on one layer")
         depths[span] = 1 + max(inner) if inner else 0
     return [depths[span] for span in spans]
+
+
+def _cross(one, other):
+    return other[0] < one[0] < other[1] < one[1] or one[0] < other[0] < one[1] < other[1]
+
+
+def layered_depths(spans, layers):
+    """(layer, track index) for each span: the first layer of layers on which it crosses no span
+    already there, narrowest spans first, then nested depths on each layer."""
+    placed = {layer: [] for layer in layers}
+    chosen = {}
+    for span in sorted(set(spans), key=lambda s: (s[1] - s[0], s[0])):
+        for layer in layers:
+            if not any(_cross(span, other) for other in placed[layer]):
+                placed[layer].append(span)
+                chosen[span] = layer
+                break
+        else:
+            raise RouteError(f"span {span} crosses a span on each of {', '.join(layers)}")
+    depths = {}
+    for layer, members in placed.items():
+        depths.update(zip(members, nesting_depths(members)))
+    return [(chosen[span], depths[span]) for span in spans]
 
 
 def clear_of(x, spans):
     """True when a vertical strap at x passes no span."""
     return all(not (left <= x <= right) for left, right in spans)
+
+
+class Drawing:
+    """Shapes and instances drawn into one cell, with the box around all of them."""
+
+    def __init__(self, kit, cell=None):
+        self.kit = kit
+        self.cell = cell or kit.top
+        self.bbox = kit.db.DBox()
+
+    def place(self, pcell, x, y):
+        instance = self.kit.place(pcell, x, y, self.cell)
+        self.bbox += instance.dbbox()
+        return instance
+
+    def box(self, layer, left, bottom, right, top):
+        self.bbox += self.kit.box(layer, left, bottom, right, top, self.cell).dbbox()
+
+    def strap(self, layer, start, end, width):
+        self.bbox += strap(self.kit, layer, start, end, width, self.cell)
+
+    def path(self, layer, points, width):
+        self.bbox += path(self.kit, layer, points, width, self.cell)
+
+    def via(self, bottom, top, x, y, columns=2, rows=2):
+        self.bbox += via(self.kit, bottom, top, x, y, columns, rows, self.cell)
+
+    def pin(self, layer, net, left, bottom, right, top):
+        self.bbox += pin(self.kit, layer, net, left, bottom, right, top, self.cell)

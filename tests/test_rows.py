@@ -20,12 +20,12 @@ def test_resistor_row_without_dummies_is_refused():
 
 def test_small_capacitor_unit_is_refused():
     with pytest.raises(CapacitorError, match="below the kit's minimum"):
-        CapacitorRow(None, ROW, rule("Mim_a") - 0.01, 4.2)
+        CapacitorRow(None, ROW, rule("Mim_a") - 0.01, 2.4)
 
 
-def test_tight_capacitor_pitch_is_refused():
+def test_tight_capacitor_gap_is_refused():
     side = 1.8
-    least = side + 2 * rule("Mim_c") + rule("Mn_b")
+    least = 2 * rule("Mim_c") + rule("Mn_b")
     with pytest.raises(CapacitorError, match="closer than the kit allows"):
         CapacitorRow(None, ROW, side, least - 0.005)
 
@@ -33,7 +33,7 @@ def test_tight_capacitor_pitch_is_refused():
 def test_capacitor_unit_just_under_the_least_area_is_refused():
     assert rule("Mim_a") ** 2 < rule("Mim_f")
     with pytest.raises(CapacitorError, match="least area"):
-        CapacitorRow(None, ROW, rule("Mim_a"), 4.2)
+        CapacitorRow(None, ROW, rule("Mim_a"), 2.4)
 
 
 def test_least_side_meets_width_and_area():

@@ -70,7 +70,7 @@ ROWS = {
     "resistor": (ResistorError, lambda **v: ResistorRow(None, ROW, **v),
                  dict(width=2.0, length=8.05, gap=1.0, left=0.0, bottom=0.0)),
     "capacitor": (CapacitorError, lambda **v: CapacitorRow(None, ROW, **v),
-                  dict(side=1.8, pitch=4.2, left=0.0, bottom=0.0)),
+                  dict(side=1.8, gap=2.4, left=0.0, bottom=0.0)),
     "mos": (MosError, lambda **v: MosRow(None, "nmos", ROW, fingers=2, **v),
             dict(width=5.0, length=0.13, gap=0.7, left=0.0, bottom=0.0, most_width=30.0, centre=0.0)),
     "ring": (guard.GuardError, lambda **v: guard.ring(None, "ptap1", **v),
@@ -134,13 +134,13 @@ def test_resistor_units_past_the_limits_are_refused(width, length, gap, message)
 def test_largest_capacitor_unit_passes():
     side = math.sqrt(rule("Mim_g"))
     assert side == 75.0
-    check_caps(side, side + 2 * rule("Mim_c") + rule("Mn_b"))
+    check_caps(side, 2 * rule("Mim_c") + rule("Mn_b"))
 
 
 @pytest.mark.parametrize("side", [75.0 + STEP, 200.0])
 def test_capacitor_unit_over_the_largest_area_is_refused(side):
     with pytest.raises(CapacitorError, match=r"over the kit's largest MIM area 5625 um2 \(Mim.g\)"):
-        CapacitorRow(None, ROW, side, side + 2.0)
+        CapacitorRow(None, ROW, side, 2.0)
 
 
 # drawn by the kit's PCells
