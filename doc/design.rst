@@ -488,7 +488,8 @@ picks, among the symmetric rows, the one whose groups have the closest second
 moments, so a quadratic gradient also cancels as far as the row allows.
 
 The series links of Rf alternate between the top and the bottom heads. They run on
-Metal2 tracks above and below the row, nested so that no two cross. At the top the
+Metal2 tracks above and below the row, nested so that no two cross (see The library's
+rows). At the top the
 P links enclose the N links, and at the bottom it is the other way round. Each
 chain starts and ends at a bottom head, which gives inp and inn on the left and
 outp and outn on the right. The capacitor top plates (TopMetal1) reach the inputs
@@ -824,6 +825,134 @@ different distances from the feed. The first draw (commit 9ad3f65), with the vss
 pin at the row's left end, gave 83 uV and 164 uV, so most of the remainder comes from that curvature and
 from the drain tracks, which leave at opposite ends. The mirror's halves differ by
 0.12 %, which moves one output's current by about 0.9 uA.
+
+The library's rows
+------------------
+
+Every array is placed and routed by the library, so that a cell script only joins the
+arrays to each other and to its pins. A row draws into the cell it is given (the kit's
+top cell by default, or a sub-cell made with ``Kit.cell``), and it keeps the box of
+everything it has drawn as ``bbox``. ``examples/matched_block.py`` draws a 1:3 rppd pair,
+a ringed nmos pair and a 1:2 cap_cmim pair this way, each in a sub-cell, with nothing but
+``rhomatch``. A one-off run of the kit's DRC deck on its GDS at commit ccfe04c found
+nothing. ``tests/test_library_routing.py`` runs it and reads the GDS back (unit counts,
+group centroids from the extracted nets, a closed ring on vss).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Array
+     - Routing call
+     - What it draws
+   * - rppd row
+     - ``ResistorRow.route_series``, ``tie_dummies``
+     - series chains on tracks above and below the heads, both ends of every chain
+       led out, dummies shorted and tied
+   * - cap_cmim row
+     - ``CapacitorRow.route``, ``tie_dummies``
+     - plate tabs and stacks, one track per group and plate, dummy plates tied
+   * - MOS row
+     - ``MosRow.wire``
+     - source, drain and gate tracks (see Transistor cells), dummies on the rail
+   * - guard ring
+     - ``guard.around_row``
+     - a closed ring around a row, tied to the rail's track at both side bars
+
+Resistor rows
+~~~~~~~~~~~~~
+
+Each group's units are joined in series, left to right, alternately at the top and
+the bottom heads, so a group of an even count starts and ends at a bottom head. Every
+group unit gets a four-cut Metal1 to Metal2 via on both heads, and each link runs on a
+0.5 um track 1.2 um out from the heads. A link that holds another goes one track
+further out. A link that would cross another one on Metal2 goes on Metal3 instead, or
+on Metal4 after that. The 1:3 row D B A B B B B A B D shows why. A's one link, at the
+top from unit 2 to unit 7, crosses B's top links 1 to 3 and 6 to 8, so it runs on
+Metal3 while B's links stay on Metal2. Drawn straight on one layer, as a first script
+would do, the two chains are shorted, and DRC does not see it. A chain end leaves its
+head outwards on the lowest of these layers that no link of its side spans, and stops
+one track past the outermost track, where the caller can turn it either way.
+``tie_dummies(y)`` covers each dummy's heads with Metal1 and carries it to y, where the
+caller's substrate tap has its Metal1.
+
+In ``tia_feedback`` every link is on Metal2, and the cell checks that its four chain
+ends leave on Metal2, because its port straps carry on down to the capacitor tracks.
+``tia_bias`` links its single group straight at the heads and drops the vss end to its
+tap in Metal1, and it ties its dummies with ``tie_dummies``.
+
+Capacitor rows
+~~~~~~~~~~~~~~
+
+Each unit's top plate has a TopMetal1 tab up to a Metal3 to TopMetal1 stack 0.9 um left
+of the unit's centre, and its bottom plate a 0.7 um Metal5 tab up to a Metal4 to Metal5
+stack 0.9 um right of it. The stacks sit 1.12 um above the row. A group's top plates are
+joined on a Metal3 track and its bottom plates on a Metal4 track, the first 1.4 um above
+the stacks and each next one 1.2 um further up, and a group whose span holds another's
+goes one track out. This is what ``tia_feedback`` draws (D P N N P D). Where a strap up
+to its track would cross another group's track, as in the 1:2 row D B A B B A B D, every
+unit's tabs run straight up to tracks of their own levels instead (the top plates' tracks
+first, then the bottom plates'), and the stacks sit on the tracks. TopMetal1 and Metal5
+cross the Metal3 and Metal4 tracks without touching them. ``Routing.direct`` says which
+of the two was drawn. ``tie_dummies(y)`` joins both plates of each dummy on Metal4 at its
+stacks and takes them on Metal1, 1 um outside the dummy's bottom plate, to y.
+
+The gap between units is the gap between their MIM edges, as for the other rows. Both
+Metal5 plates reach 0.6 um past the MIM (Mim.c) and need 0.21 um between them, so the
+least gap is 1.41 um. On large units the PCell's TopMetal1 plate also grows past the MIM
+(5.04 um on a 5 um unit), and TM1.b asks for 1.64 um between plates. For 5 um units the
+least gap is therefore 1.68 um, a pitch of 6.68 um. The review's case had named a pitch of
+6.41 um for them, which meets the Metal5 rule only. In a one-off run of the kit's DRC deck
+on a D A D row of 5 um units at 1.41 um, TM1.b failed, and the example's row at 1.68 um
+was clean. The routed row also keeps its tabs 1.64 um apart, which ``route`` checks. With
+the TIA's 1.8 um units that asks for a gap of 2.19 um, and ``tia_feedback`` uses 2.4 um
+(a pitch of 4.2 um).
+
+Rings and via stacks
+~~~~~~~~~~~~~~~~~~~~
+
+``guard.around_row`` puts a Metal1 to Metal2 via in each side bar at the height of the
+rail's track. Where the row was wired with a reach short of the bar (the default reach
+of 0 stops the tracks at the row), the rail's track is carried on to the bar's outer
+edge, so the ring is on the rail whatever the reach. Before, the review's pair (D A B B A
+D, 4 um in 2 fingers, 0.5 um long, 0.8 um apart, ringed at 0.5 um) drawn with the library
+of bf5668c got a ring on a net of its own and two Metal2 islands of 0.058 um2 at the tie
+vias. ``guard.strip`` draws a straight tap
+with Metal1 along it, for dummies and rails.
+
+The kit's via_stack PCell leaves its middle metals small when a stack has few cuts. One
+cut from Metal1 to Metal3 leaves 0.29 um x 0.2 um of Metal2 (0.058 um2), and one column
+of two cuts 0.2 um x 0.7 um (0.14 um2), both under Mn.d (0.144 um2). ``route.via`` gives
+every middle metal short of its least area (M1.d for Metal1, Mn.d for Metal2 to Metal5;
+the kit gives none for TopMetal1) a pad that is longer along the stack's longer side,
+0.72 um x 0.2 um for one cut. ``tests/test_library_routing.py`` draws every bottom and
+top pair with one or two cuts each way and measures each middle metal.
+
+Refusals
+~~~~~~~~
+
+A size that the kit or the routing can't take is refused before anything is drawn, and
+the message names the least value that would pass. ``tests/test_library_routing.py``
+draws each case at the value named and 5 nm under it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Refused
+     - Least that passes
+   * - MOS gap between units
+     - 0.61 um (Act.b and room for the gate bars)
+   * - MOS row whose source and drain tracks don't fit across the unit
+     - the least finger width for them (1.495 um for three tracks), or ``below=True``
+   * - cap_cmim gap
+     - 1.41 um, or more where the TopMetal1 plates need TM1.b (1.68 um for 5 um units)
+   * - track step of a routed resistor or capacitor row
+     - the track width plus Mn.b (0.71 um for 0.5 um tracks)
+   * - a group's nets without a terminal
+     - ``MosError`` naming the terminal, instead of a bare ``KeyError``
+
+The move of the routing from ``cells/tia_feedback.py`` into the library left the TIA's
+layout as it was. A KLayout XOR of every layer of the five cells built at ccfe04c
+against those built at bf5668c was empty.
 
 Whole TIA layout
 ----------------

@@ -450,3 +450,109 @@ repair changed no figure of the reconciled netlists other than their title line.
        in-phase deck reads 10.5 fF there and fails. The comparison
        of the two extractions passes in opposite phase (22.02 fF against
        21.39 fF at inp, 2.9 % apart), see the design description, Extraction.
+
+Review of a new user's own block
+--------------------------------
+
+One review used the library as a new user would, from the README and the docstrings
+alone, to draw a 1:3 rppd pair, a ringed nmos pair and a 1:2 cap_cmim pair with
+``rhomatch`` only, and checked them with the kit's DRC and a net-only extraction. It
+took three drawings. Its findings are numbered as in "Design review of the plan"
+(section A new user's own block). The repairs are described in the design description,
+The library's rows. They left the TIA's five GDS as they were (KLayout XOR at ccfe04c
+against bf5668c, empty). The cases of findings 24 and 25 were also drawn with the
+library of bf5668c, where the ring was on a net of its own and the two tie vias and the
+one-cut stack each left 0.058 um2 of Metal2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 24
+     - A guard ring left floating without a word
+     - high
+     - D A B B A D nmos pair, 4 um in 2 fingers, 0.5 um long, 0.8 um apart,
+       wired with the default reach and ringed at 0.5 um: the ptap1 is on a
+       net of its own, and M2.d flags both tie vias.
+     - ``guard.around_row`` carries the rail's track to each side bar's outer
+       edge where the reach stops it short, so the ring is tied whatever the
+       reach.
+     - test_ring_is_on_the_rail_with_the_default_reach (the ring's net is the
+       dummies' vss, each tie via sits on the rail's track, no Metal2 under
+       Mn.d) and test_ring_drawn_without_ties_reads_as_floating in
+       tests/test_library_routing.py, case tests/cases/ring_tie.py.
+   * - 25
+     - A one-cut stack draws a Metal2 island
+     - high
+     - ``route.via`` from Metal1 to Metal3 with one cut leaves 0.29 um x
+       0.2 um of Metal2 (0.058 um2) against Mn.d's 0.144 um2. One column of
+       two cuts leaves 0.14 um2.
+     - Every middle metal short of its least area (M1.d, Mn.d, read from the
+       kit's rules) gets a pad lengthened along the stack's longer side.
+     - test_every_middle_metal_of_a_stack_meets_its_least_area (all 28 bottom
+       and top pairs, one or two cuts each way, case
+       tests/cases/via_stacks.py) and test_least_areas_come_from_the_kit.
+   * - 26
+     - Array routing lives only in the TIA's cell script
+     - high
+     - D B A B B B B A B D with each group's links drawn straight on one layer
+       shorts both chains, and DRC does not show it.
+     - ``ResistorRow.route_series`` (chains on nested tracks, a crossing link on
+       the next metal, chain ends led out), ``CapacitorRow.route`` (plate
+       stacks and group tracks, tabs straight up where straps would cross) and
+       ``tie_dummies`` on both rows. ``cells/tia_feedback.py`` calls them. The
+       fault patches rf_shorted and spacing_cut were written again against the
+       new code (spacing_cut now in ``rhomatch/resistor.py``), and each gives
+       the same patched GDS as before (XOR empty).
+     - test_library_keeps_the_chains_of_a_1_to_3_row_apart (A and B are
+       chains of 2 and 6 units on nets of their own) and
+       test_straight_links_short_the_chains (the straight drawing reads as
+       shorted), case tests/cases/series_links.py;
+       test_crossing_links_take_the_next_layer (both orders) and
+       test_links_that_cross_on_every_layer_are_refused; the example's
+       capacitor row D B A B B A B D in
+       test_example_capacitor_groups_share_a_centroid_with_dummies_tied;
+       signoff's faults check for rf_shorted (lvs) and spacing_cut (drc).
+   * - 27
+     - Rows draw only into the top cell, and have no bounding box
+     - medium
+     - A block of sub-cells needs the top cell swapped by hand.
+     - Rows, rings and routes take the cell to draw into, ``Kit.cell`` makes
+       one, and every row and ring keeps ``bbox`` of all it drew.
+     - The three cases draw into a sub-cell and check that the row's box is
+       the cell's box (test_capacitor_row_box_is_its_cell_box for the
+       capacitor row); test_example_top_cell_holds_only_its_parts.
+   * - 28
+     - Refusals without the value that would pass, and a bare KeyError
+     - low
+     - A MOS gap of 0.5 um is refused without naming 0.61 um; a missing
+       terminal raises KeyError: 's'.
+     - Each refusal names its least passing value. For 5 um capacitor units
+       that is a gap of 1.68 um (a pitch of 6.68 um), not the pitch of
+       6.41 um that the review named: at 6.41 um the PCell's 5.04 um TopMetal1
+       plates are 1.37 um apart, and a one-off run of the kit's DRC deck
+       flags TM1.b there. A missing terminal raises ``MosError``.
+     - test_refusal_names_the_least_that_passes (MOS gap, capacitor gap,
+       track steps of both rows, tracks across a short unit: refused as
+       named, drawn at the value named, refused 5 nm under it),
+       test_missing_terminal_is_the_library_error,
+       test_gap_refusals_without_the_kit_name_their_least and
+       test_least_capacitor_gap_takes_the_wider_plate.
+   * - 29
+     - No word on how to use the library
+     - medium
+     - ``klayout -zz -r`` does not see the venv, so ``import rhomatch`` fails
+       until KLAYOUT_PYTHONPATH is set, and nothing says so.
+     - A README section (Using the library in your own block) with the run
+       line, and ``examples/matched_block.py``, which imports ``rhomatch``
+       alone.
+     - test_example_imports_the_library_alone, and the example run under
+       KLayout with KLAYOUT_PYTHONPATH by the test_example tests, its GDS read
+       back (unit counts, equal group centroids from the extracted nets, a
+       closed ring on vss).

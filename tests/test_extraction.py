@@ -129,14 +129,20 @@ def test_reduction_keeps_the_ac_response(tmp_path):
 
 
 def test_wire_moved_to_the_other_feedback_chain_is_refused():
-    # the review's case on the real netlist: Rred_1 taken from one Rf chain's inner net to the other's
+    # the review's case on the real netlist: a wire resistor taken from one Rf chain's inner net
+    # to the other's. klayout-pex numbers its nets in the order it meets the shapes, so the two
+    # nets are found through the reconciled names.
     raw = (ROOT / "build" / "pex" / "tia_feedback.run" / "tia_feedback.spice").read_text()
     schematic = (ROOT / "build" / "netlist" / "tia_feedback.spice").read_text()
-    line = "Rred_1 \\$24 \\$24.P1.GatPoly 9.72901299876"
-    assert line in raw, "run make pex; the case follows klayout-pex's numbering"
-    kpex.reconcile(raw, "tia_feedback", schematic)
-    moved = raw.replace(line, "Rred_1 \\$25 \\$24.P1.GatPoly 9.72901299876")
-    with pytest.raises(kpex.KpexError, match="Rred_1 joins the nets rf"):
+    reconciled = kpex.reconcile(raw, "tia_feedback", schematic)
+    named = dict(re.findall(r"^(Rred_\d+) (\S+) ", reconciled, re.M))
+    lines = {match.group(1): match for match in re.finditer(r"^(Rred_\d+) (\S+) (.*)$", raw, re.M)}
+    wire = next((name for name, net in named.items() if net == "rfp2"), None)
+    other = next((name for name, net in named.items() if net == "rfn2"), None)
+    assert wire and other, "run make pex; no wire resistor on rfp2 and rfn2"
+    line = lines[wire]
+    moved = raw.replace(line.group(0), f"{wire} {lines[other].group(2)} {line.group(3)}")
+    with pytest.raises(kpex.KpexError, match=f"{wire} joins the nets rf"):
         kpex.reconcile(moved, "tia_feedback", schematic)
 
 

@@ -20,6 +20,33 @@ which installs the Debian packages that make needs, calls `make test`, runs
 `signoff run signoff/tia.toml` whole, prints `signoff/pending` and the extraction that
 each cell was signed off on.
 
+## Using the library in your own block
+
+A cell script runs under KLayout, which loads the kit's SG13_dev PCells from `KLAYOUT_PATH`.
+KLayout has its own Python and does not see `build/venv`, so the folder that holds
+`rhomatch/` (this checkout) goes into `KLAYOUT_PYTHONPATH`:
+
+    export PDK_ROOT=/opt/pdk
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$PWD \
+      klayout -zz -r examples/matched_block.py -rd out=block.gds
+
+`examples/matched_block.py` draws a 1:3 rppd pair, a common-centroid nmos pair in a p+ ring
+and a 1:2 cap_cmim pair with the library alone, each into a sub-cell of its own, and places
+them side by side. The tests run it and read its GDS back. The steps for each part are:
+
+| Part | Place | Route | Tie |
+| --- | --- | --- | --- |
+| rppd row | `ResistorRow(kit, sequence, width, length, gap, cell=...)` | `route_series()`: series chains, chain ends led out | `tie_dummies(y)` to a tap's Metal1 at y |
+| cap_cmim row | `CapacitorRow(kit, sequence, side, gap, cell=...)` | `route()`: plate stacks and one track per group and plate | `tie_dummies(y)` |
+| MOS row | `MosRow(kit, device, sequence, width, length, fingers, gap, cell=...)` | `wire(nets, rail)`: source, drain and gate tracks | dummies on the rail by `wire` |
+| ring or tap | `guard.around_row(kit, kind, row, tracks, rail, clear)`, `guard.ring(...)`, `guard.strip(...)` | | `around_row` ties the ring to the rail's track |
+
+Sequences come from `rhomatch.patterns.common_centroid_row`. Every row and ring has a
+`bbox` (a `klayout.db.DBox` in um) of all it has drawn, and `Kit.cell(name)` makes a
+sub-cell to draw into. A size the kit or the routing can't take is refused with the least
+value that would pass, for example "the least gap is 0.61 um" for a MOS row. The routing of
+each array is described in `doc/design.rst` (The library's rows).
+
 ## Tools the project needs
 
 | Tool | Use |
@@ -46,6 +73,7 @@ These come with the machine and are not installed by the project, except klayout
 | `benches/` | the ngspice decks that make netlists from the testbenches (not committed) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, cases written by the project (`cases/`) and the fault patches (`faults/`) |
+| `examples/` | a block drawn with the library alone, as a user of the library would write it |
 | `rhomatch/tables/` | gm/ID tables of the kit's lv devices, written by `make tables` |
 | `scripts/`, `probes/` | set-up, sizing calculations, the extraction table from a signoff run, and short ngspice runs behind figures in the docs |
 
