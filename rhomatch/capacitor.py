@@ -150,15 +150,6 @@ class CapacitorRow(UnitRow):
     def top(self):
         return self.bottom + self.side
 
-    @property
-    def cell(self):
-        return self.draw.cell
-
-    @property
-    def bbox(self):
-        """Box around the units and everything the row has drawn so far, in um."""
-        return self.draw.bbox
-
     def route(self, step=TRACK_STEP, width=STRAP):
         """Tabs, via stacks and one track per group and plate above the row.
 

@@ -118,7 +118,6 @@ def around_row(kit, kind, row, tracks, rail, clear):
     return closed
 
 
-
 def strip(kit, kind, left, bottom, right, top, cell=None):
     """A straight tap of the kit's ptap1 or ntap1 over the box in um, with Metal1 along it, for
     the dummies and rails of a row to be tied to. Returns the Metal1 box."""

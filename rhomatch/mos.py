@@ -153,15 +153,6 @@ class MosRow(UnitRow):
         self.draw.via("GatPoly", "Metal1", unit.x, self.pad_y, columns=2, rows=1)
 
     @property
-    def cell(self):
-        return self.draw.cell
-
-    @property
-    def bbox(self):
-        """Box around the units and everything the row has drawn so far, in um."""
-        return self.draw.bbox
-
-    @property
     def pad_y(self):
         return snap(self.top + PAD_RISE)
 

@@ -120,7 +120,17 @@ def series_chain(sequence, group):
 
 
 class UnitRow:
-    """Group lookups shared by the rows of equal units; a row keeps its units in self.units."""
+    """Group lookups and the drawing shared by the rows of equal units. A row keeps its units in
+    self.units and what it has drawn in self.draw (a route.Drawing)."""
+
+    @property
+    def cell(self):
+        return self.draw.cell
+
+    @property
+    def bbox(self):
+        """Box around the units and everything the row has drawn so far, in um."""
+        return self.draw.bbox
 
     def of(self, group):
         return [unit for unit in self.units if unit.group == group]

@@ -142,15 +142,6 @@ class ResistorRow(UnitRow):
     def right(self):
         return self.units[-1].left + self.width
 
-    @property
-    def cell(self):
-        return self.draw.cell
-
-    @property
-    def bbox(self):
-        """Box around the units and everything the row has drawn so far, in um."""
-        return self.draw.bbox
-
     def pad_y(self, side):
         return self.units[0].pad_y(side)
 

@@ -319,6 +319,10 @@ def test_capacitor_row_box_is_its_cell_box(tmp_path):
     same_box(words(out))
 
 
+def test_capacitor_dummies_tied_before_the_stacks_are_refused(tmp_path):
+    assert refused(tmp_path, "tie_first").startswith("refused: the row's stacks are drawn by route()")
+
+
 def test_missing_terminal_is_the_library_error(tmp_path):
     message = refused(tmp_path, "terminal")
     assert message.startswith("refused: group A has no net for terminal s")

@@ -1,6 +1,6 @@
 # One row the library may refuse, drawn at the value given. Prints "drawn" or the refusal.
 # Run: klayout -zz -r tests/cases/refusals.py -rd what=CASE -rd value=UM -rd out=FILE
-# (CASE is mos_gap, cap_gap, cap_step, res_step, tracks or terminal)
+# (CASE is mos_gap, cap_gap, cap_step, res_step, tracks, tie_first or terminal)
 import sys
 from pathlib import Path
 
@@ -32,6 +32,8 @@ try:
         row = MosRow(kit, "nmos", list("DABBAD"), value, 0.5, 1, 0.8)
         row.wire({"A": {"g": "ga", "d": "da", "s": "vss"}, "B": {"g": "gb", "d": "db", "s": "vss"}},
                  rail="vss")
+    elif what == "tie_first":
+        CapacitorRow(kit, list("DBABBABD"), 5.0, 1.68).tie_dummies(-5.0)
     elif what == "terminal":
         row = MosRow(kit, "nmos", list("DABBAD"), 4.0, 0.5, 2, 0.8)
         row.wire({"A": {"g": "ga", "d": "da"}, "B": {"g": "gb", "d": "db", "s": "vss"}}, rail="vss")
