@@ -1185,7 +1185,8 @@ The same run planted seven faults, each in a copy of the project:
      - Rf of half P shorted in the feedback cell
      - lvs
    * - ``spacing_cut``
-     - one Metal2 spacing cut
+     - one Metal2 spacing cut between the feedback's bottom link tracks, in the
+       library's resistor routing
      - drc, M2.b
    * - ``guard_ring_removed``
      - the pair's p+ ring left out
