@@ -339,3 +339,13 @@ def test_gap_refusals_without_the_kit_name_their_least():
 def test_least_capacitor_gap_takes_the_wider_plate(side, plate, least):
     assert capacitor.least_gap(side, plate) == pytest.approx(least)
     assert capacitor.least_gap() == pytest.approx(2 * rule("Mim_c") + rule("Mn_b"))
+
+
+@pytest.mark.parametrize("width, fingers, named", [
+    (0.29, 2, "the least width in 2 fingers is 0.3 um"),
+    (5.005, 2, "the nearest widths are 5 um and 5.01 um"),
+    (0.14, 1, "the least width in 1 fingers is 0.15 um"),
+])
+def test_unit_refusal_names_a_width_that_passes(width, fingers, named):
+    with pytest.raises(mos.MosError, match=re.escape(named)):
+        mos.check_unit("nmos", width, 0.13, fingers)
