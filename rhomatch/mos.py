@@ -40,6 +40,10 @@ def least_finger(count):
     return finger
 
 
+def _fingers(count):
+    return f"{count} finger" + ("" if count == 1 else "s")
+
+
 def least_gap():
     """Least active-to-active gap between units, leaving room for the gate bars (Act.b and 0.4 um)."""
     return snap(rule("Act_b") + 0.4)
@@ -77,7 +81,7 @@ def check_unit(device, width, length, fingers):
     finger = width / fingers
     if finger < rule("Act_a") - 1e-9:
         raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, under the kit's {rule('Act_a')} um; "
-                       f"the least width in {fingers} fingers is {snap(rule('Act_a') * fingers):g} um")
+                       f"the least width in {_fingers(fingers)} is {snap(rule('Act_a') * fingers):g} um")
     # the kit's PCell draws a finger off the grid without contacts
     if abs(round(finger / grid()) * grid() - finger) > 1e-9:
         below = math.floor(round(finger / grid(), 6)) * grid() * fingers
@@ -115,20 +119,19 @@ class MosRow(UnitRow):
         self.width = width
         self.length = length
         self.fingers = fingers
-        target = cell
-        cell = kit.pcell(device, w=um(width), l=um(length), ng=fingers)
+        unit_cell = kit.pcell(device, w=um(width), l=um(length), ng=fingers)
         dbu = kit.layout.dbu
-        active = kit.shapes_of(cell, "Activ").bbox()
+        active = kit.shapes_of(unit_cell, "Activ").bbox()
         self.unit_width = snap(active.width() * dbu)
         self.active_height = snap(active.height() * dbu)
         span = snap(len(sequence) * (self.unit_width + gap) - gap)
         if most_width is not None and span > snap(most_width):
             raise MosError(f"{len(sequence)} units of {self.unit_width} um need {span} um, "
                            f"wider than the {most_width} um given")
-        metal = kit.shapes_of(cell, "Metal1").merged()
+        metal = kit.shapes_of(unit_cell, "Metal1").merged()
         columns = sorted(shape.bbox().center().x * dbu for shape in metal.each())
         gates = sorted(((shape.bbox().left * dbu, shape.bbox().right * dbu)
-                        for shape in kit.shapes_of(cell, "GatPoly").merged().each()))
+                        for shape in kit.shapes_of(unit_cell, "GatPoly").merged().each()))
         if len(columns) != fingers + 1 or len(gates) != fingers:
             raise MosError(f"the kit's {device} PCell drew {len(columns)} columns and {len(gates)} gates "
                            f"for {fingers} fingers")
@@ -137,11 +140,11 @@ class MosRow(UnitRow):
             left = snap(centre - (len(sequence) * self.pitch - gap) / 2)
         self.bottom = bottom
         self.top = snap(bottom + self.active_height)
-        self.draw = route.Drawing(kit, target)
+        self.draw = route.Drawing(kit, cell)
         self.units = []
         for index, group in enumerate(sequence):
             x = snap(left + index * self.pitch)
-            instance = self.draw.place(cell, x, bottom)
+            instance = self.draw.place(unit_cell, x, bottom)
             self.units.append(MosUnit(index, group, x, bottom, [snap(x + c) for c in columns],
                                       [(snap(x + a), snap(x + b)) for a, b in gates], instance))
         for unit in self.units:
@@ -229,7 +232,7 @@ class MosRow(UnitRow):
         if width < rule("Mn_a"):
             least = snap(least_finger(len(channel)) * self.fingers)
             raise MosError(f"{len(channel)} tracks do not fit on {self.active_height} um of active area; "
-                           f"they need a unit width of at least {least:g} um in {self.fingers} fingers, "
+                           f"they need a unit width of at least {least:g} um in {_fingers(self.fingers)}, "
                            f"or the tracks under the row (below=True)")
         x_from, x_to = snap(self.left - reach[0]), snap(self.right + reach[1])
         tracks = Tracks(x_from, x_to, width, draw=self.draw)

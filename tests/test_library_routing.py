@@ -305,7 +305,7 @@ def refused(tmp_path, what, value=0.0):
     ("cap_step", 0.7, "the least step for 0.5 um tracks is 0.71 um", 0.71),
     ("res_step", 0.7, "the least step for 0.5 um links is 0.71 um", 0.71),
     # the tracks' width is snapped to the grid, so 1.495 um carries three of 0.2 um
-    ("tracks", 1.49, "a unit width of at least 1.495 um in 1 fingers", 1.495),
+    ("tracks", 1.49, "a unit width of at least 1.495 um in 1 finger,", 1.495),
 ])
 def test_refusal_names_the_least_that_passes(tmp_path, what, tight, named, least):
     message = refused(tmp_path, what, tight)
@@ -344,7 +344,7 @@ def test_least_capacitor_gap_takes_the_wider_plate(side, plate, least):
 @pytest.mark.parametrize("width, fingers, named", [
     (0.29, 2, "the least width in 2 fingers is 0.3 um"),
     (5.005, 2, "the nearest widths are 5 um and 5.01 um"),
-    (0.14, 1, "the least width in 1 fingers is 0.15 um"),
+    (0.14, 1, "the least width in 1 finger is 0.15 um"),
 ])
 def test_unit_refusal_names_a_width_that_passes(width, fingers, named):
     with pytest.raises(mos.MosError, match=re.escape(named)):
