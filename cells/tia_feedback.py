@@ -63,17 +63,15 @@ margin = caps.plate_margin
 routing = caps.route(TRACK_STEP, STRAP)
 if routing.direct:
     raise CellError(f"{CELL}: the capacitor row's straps would cross, so its tracks change levels")
-layers = {"in": "Metal3", "out": "Metal4"}
 plates = {"in": "top", "out": "bottom"}
-track_y = {(half, kind): routing.tracks[(half, plates[kind])].y for half in HALVES for kind in layers}
-for unit in caps.units:
-    unit.terminals.update({kind: unit.terminals[plates[kind]] for kind in layers})
+layers = {kind: routing.tracks[(HALVES[0], plate)].layer for kind, plate in plates.items()}
+track_y = {(half, kind): routing.tracks[(half, plates[kind])].y for half in HALVES for kind in plates}
 
 # resistor ends down to the capacitor tracks
 for half in HALVES:
     for kind, x in zip(("in", "out"), ends[half]):
         y = track_y[(half, kind)]
-        near = min((u.terminals[kind] for u in caps.of(half)), key=lambda t: abs(t - x))
+        near = min((u.terminals[plates[kind]] for u in caps.of(half)), key=lambda t: abs(t - x))
         route.strap(kit, "Metal2", (x, pad_y), (x, y), STRAP)
         if y > inner_y:
             # outer track: reach the resistor end on the track's own layer. A Metal4 stack
@@ -81,7 +79,7 @@ for half in HALVES:
             # of few resistor units over a wider capacitor row) it stands one step higher.
             via_y = y
             other = track_y[(half, "in")]
-            spans_x = [u.terminals["in"] for u in caps.of(half)]
+            spans_x = [u.terminals["top"] for u in caps.of(half)]
             if layers[kind] == "Metal4" and abs(other - y) < 1e-6 and \
                     min(spans_x) - 1.0 < x < max(spans_x) + 1.0:
                 via_y = y + TRACK_STEP
