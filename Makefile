@@ -13,7 +13,7 @@ CONFIGS := tia
 LIBRARY := $(wildcard rhomatch/*.py)
 DESIGN := $(wildcard tia/*.py)
 
-.PHONY: all gds netlist benches pex signoff test setup clean sizing tables report
+.PHONY: all gds netlist benches pex signoff test setup clean sizing tables report cace-runs datasheet
 .DELETE_ON_ERROR:
 
 all: gds netlist benches pex
@@ -57,12 +57,12 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 $(NETLISTS:%=build/netlist/%.spice): build/netlist/%.spice: xschem/%.sym
 build/netlist/tia.spice: $(SUBCELLS:%=xschem/%.sch) $(SUBCELLS:%=xschem/%.sym)
 
-# testbenches take a second rc, because the cells' rc netlists the top level as a .subckt
-benches/%.sp: xschem/tb_%.sch xschem/xschemrc xschem/xschemrc_tb \
+# signoff's decks come from CACE's testbench templates: tia.decks drops the elements that only
+# CACE reads, writes signoff's names in the placeholders' place and netlists with a second rc,
+# because the cells' rc netlists the top level as a .subckt
+benches/%.sp: cace/templates/tb_%.sch tia/decks.py xschem/xschemrc xschem/xschemrc_tb \
   $(NETLISTS:%=xschem/%.sch) $(wildcard xschem/*.sym)
-	@mkdir -p $(@D) $(HOME)/.xschem
-	cd xschem && xschem -n -s -q -x --rcfile xschemrc_tb --tcl 'set undo_type memory' \
-	  -o ../benches -N $*.sp tb_$*.sch
+	python3 -m tia.decks $< $@
 
 # extraction with wire resistance by klayout-pex (2.5D engine, RC), one run folder a cell.
 # cap_cmim stays a device only with --blackbox. TICER drops the nodes faster than 0.1 ps,
@@ -79,6 +79,21 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice rhomatch/kpex.py | buil
 	  > build/pex/$*.log 2>&1 \
 	  || { tail -20 build/pex/$*.log; echo "klayout-pex failed on $*" >&2; exit 1; }
 	$(PYTHON) -m rhomatch.kpex build/pex/$*.run/$*.spice build/netlist/$*.spice $* $@
+
+# the CACE table, typed out from the locked limits and the testbench templates
+cace/tia.yaml: tia/cace.py signoff/tia.limits.toml $(wildcard cace/templates/*.sch) | build/venv/.done
+	$(PYTHON) -m tia.cace table
+
+# CACE on the schematic and on the extracted netlist that signoff signs off, at every corner
+cace-runs: setup gds netlist pex cace/tia.yaml
+	rm -f build/cace/runs/index.json
+	$(PYTHON) -m tia.cace run schematic
+	$(PYTHON) -m tia.cace run rcx
+
+# the datasheet from CACE's runs and the last signoff run; RUN names the run
+datasheet: cace-runs
+	@test -f build/signoff/tia/report.json || { echo "no signoff report; run make signoff first" >&2; exit 1; }
+	$(PYTHON) -m tia.datasheet --run "$(RUN)" --out doc/datasheet.rst --plots doc/datasheet
 
 # sizing by hand: the gm/ID tables, then the parameter file from them and the sweeps
 tables: setup

@@ -219,12 +219,21 @@ voltage at tt) to the ngspice operating point within 5 % on ID and gm.
 Benches
 -------
 
-The benches are xschem testbenches (``xschem/tb_*.sch``) netlisted by make into plain
-ngspice decks in ``benches/``. signoff supplies the models, the temperature and
-``vdd`` for each corner, and ``tia.bench`` does the same for the project's own
-runs on any netlist of the TIA, with the model lines that ``rhomatch.spice`` writes for
-a corner of the lock. Each input carries a 200 fF photodiode model and each
-output 50 fF.
+The benches are xschem testbenches (``cace/templates/tb_*.sch``), and one testbench
+serves CACE, ``signoff sim`` and ``signoff run``. Each carries CACE's placeholders and
+two elements that only CACE reads: ``cace_setup`` (the kit's models at the run's corner,
+the TIA's netlist and the temperature) and ``cace_output`` (the figures in SI units on the
+line of the file that CACE reads, and the curves for the datasheet's plots). make writes
+signoff's decks in ``benches/`` with ``tia.decks``, which drops those two elements, writes
+signoff's names in the placeholders' place (``{vdd}`` for the supply, ``xdut.xbias.nb``
+for the node that the supply bench holds) and netlists the result with xschem. Each deck
+says in its first lines that it is generated and from which template. signoff supplies the
+models, the temperature and ``vdd`` for each corner, and ``tia.bench`` does the same for
+the project's own runs on any netlist of the TIA, with the model lines that
+``rhomatch.spice`` writes for a corner of the lock. Each input carries a 200 fF
+photodiode model and each output 50 fF. Written from the templates, the five decks are
+the decks that xschem wrote before from ``xschem/tb_*.sch``, line for line, except one
+comment of the supply bench (compared by diff at the commit that moved them).
 
 Zt is defined as Vod/(Iinp - Iinn). The ac, step and offset benches drive +i/2 into inp
 and -i/2 into inn with two sources. The noise bench uses one floating source, which

@@ -14,6 +14,14 @@ done
 
 python3 -m venv build/venv
 build/venv/bin/python -m pip install -q -e ".[test]"
+# CACE for the datasheet, pinned in pyproject.toml. Where it does not install, tia.cace runs
+# the same table with its plain ngspice runner, and the datasheet says which one ran.
+rm -f build/venv/.cace_missing
+if ! build/venv/bin/python -m pip install -q -e ".[test,datasheet]"; then
+  echo "setup: CACE did not install; the datasheet will come from the plain ngspice runner" >&2
+  echo "pip install of the datasheet extra (cace==2.13.0) failed" > build/venv/.cace_missing
+  build/venv/bin/python -m pip install -q "matplotlib>=3.8" || true
+fi
 
 # klayout-pex in a venv of its own, as it needs Python 3.12 or later
 kpex_python=""

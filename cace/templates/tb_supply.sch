@@ -12,7 +12,7 @@ C {devices/lab_pin.sym} 120 -20 0 1 {name=l3 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 120 20 0 1 {name=l4 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} 0 80 0 0 {name=l6 lab=0}
-C {devices/vsource.sym} -760 250 0 0 {name=Vdd value="dc \{vdd\} ac 1 pwl(0 0 1u \{vdd\})"}
+C {devices/vsource.sym} -760 250 0 0 {name=Vdd value="dc CACE\{vdd\} ac 1 pwl(0 0 1u CACE\{vdd\})"}
 C {devices/lab_pin.sym} -760 220 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} -760 280 0 0 {name=l8 lab=0}
 C {devices/capa.sym} -200 250 0 0 {name=cpdp m=1 value=200f}
@@ -27,9 +27,9 @@ C {devices/gnd.sym} 200 280 0 0 {name=l14 lab=0}
 C {devices/capa.sym} 320 250 0 0 {name=cloadn m=1 value=50f}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l15 sig_type=std_logic lab=outn}
 C {devices/gnd.sym} 320 280 0 0 {name=l16 lab=0}
-C {devices/code_shown.sym} 200 360 0 0 {name=hold only_toplevel=true value="* xdut.xbias.nb is inside the cell and can't be wired, so the start-up hold is raw SPICE
+C {devices/code_shown.sym} 200 360 0 0 {name=hold only_toplevel=true value="* the bias's node nb is inside the cell and can't be wired, so the start-up hold is raw SPICE
 vhold hold 0 dc 0 pwl(0 1 1u 1 1.001u 0)
-shold xdut.xbias.nb 0 hold 0 swhold
+shold CACE\{held_node\} 0 hold 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12"}
 C {devices/code_shown.sym} -760 360 0 0 {name=control only_toplevel=true value=".control
 op
@@ -48,4 +48,16 @@ if startup_ns < 0
   let startup_ns = 0
 end
 print startup_ns
+.endc"}
+C {devices/code_shown.sym} 800 360 0 0 {name=cace_setup only_toplevel=true value="* CACE's own: the kit's models at the run's corner, the netlist of the TIA and the temperature
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerMOSlv.lib mos_CACE\{corner\}
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerRES.lib res_CACE\{res_corner\}
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerCAP.lib cap_CACE\{cap_corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}"}
+C {devices/code_shown.sym} 800 600 0 0 {name=cace_output only_toplevel=true value=".control
+* CACE's own: the figures in SI units on one line of the file that CACE reads
+let cace_startup = startup_ns * 1e-9
+let cace_psrr = ac1.psrr_db
+echo $&cace_startup $&cace_psrr > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc"}

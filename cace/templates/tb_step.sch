@@ -12,7 +12,7 @@ C {devices/lab_pin.sym} 120 -20 0 1 {name=l3 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 120 20 0 1 {name=l4 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 0 -80 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} 0 80 0 0 {name=l6 lab=0}
-C {devices/vsource.sym} -760 250 0 0 {name=Vdd value=\{vdd\}}
+C {devices/vsource.sym} -760 250 0 0 {name=Vdd value=CACE\{vdd\}}
 C {devices/lab_pin.sym} -760 220 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} -760 280 0 0 {name=l8 lab=0}
 C {devices/capa.sym} -200 250 0 0 {name=cpdp m=1 value=200f}
@@ -52,4 +52,16 @@ let step_mv = (vod_end - vod_start) * 1e3
 print overshoot_pct
 print rise_ps
 print step_mv
+.endc"}
+C {devices/code_shown.sym} 800 360 0 0 {name=cace_setup only_toplevel=true value="* CACE's own: the kit's models at the run's corner, the netlist of the TIA and the temperature
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerMOSlv.lib mos_CACE\{corner\}
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerRES.lib res_CACE\{res_corner\}
+.lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/ngspice/models/cornerCAP.lib cap_CACE\{cap_corner\}
+.include CACE\{DUT_path\}
+.temp CACE\{temperature\}"}
+C {devices/code_shown.sym} 800 600 0 0 {name=cace_output only_toplevel=true value=".control
+* CACE's own: the figures in SI units on one line of the file that CACE reads
+let cace_overshoot = overshoot_pct / 100
+echo $&cace_overshoot > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+wrdata CACE\{simpath\}/step_curve.txt vod
 .endc"}

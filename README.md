@@ -15,10 +15,15 @@ Two commands set up a fresh machine and run everything:
     make test       # builds the same, then runs the project's tests (pytest)
 
 Both install what they use on the first run (`scripts/setup.sh`: Debian packages if
-missing, a Python venv in `build/venv` and klayout-pex in `build/kpex`). CI runs `.ci/run`,
-which installs the Debian packages that make needs, calls `make test`, runs
-`signoff run signoff/tia.toml` whole, prints `signoff/pending` and the extraction that
-each cell was signed off on.
+missing, a Python venv in `build/venv` with CACE, and klayout-pex in `build/kpex`). CI runs
+`.ci/run`, which installs the Debian packages that make needs, calls `make test`, runs
+`signoff run signoff/tia.toml` whole, runs the CACE table on the schematic and on the
+extracted netlist at every corner (`make cace-runs`) and writes the datasheet from it into
+`build/datasheet/`, then prints `signoff/pending` and the extraction that each cell was
+signed off on.
+
+`make datasheet RUN="..."` writes `doc/datasheet.rst` and its plots in `doc/datasheet/`
+from CACE's runs and the last signoff run's `report.json`; RUN names that run.
 
 ## Using the library in your own block
 
@@ -55,24 +60,27 @@ each array is described in `doc/design.rst` (The library's rows).
 | KLayout | the cell scripts in `cells/`, run as `klayout -zz -r` with the kit's PCells |
 | xschem | schematics in `xschem/`, netlisted for LVS with the project's `xschemrc` |
 | ngspice | benches and the project's own checks |
+| CACE | the datasheet: `cace/tia.yaml` drives the same testbenches as signoff, on the schematic and on the extracted netlist. Pinned (2.13.0) in `pyproject.toml` and installed into `build/venv` by `scripts/setup.sh`; where it does not install, the plain ngspice runner of `tia.cace` runs the same table and the datasheet says so. |
 | klayout-pex | `make pex`: every cell's extraction with wire resistance (2.5D engine, RC mode), reconciled by `rhomatch.kpex`; sign-off runs on it. Pinned in `scripts/setup.sh` and installed in its own venv, as it needs Python 3.12 or later. |
 | Magic, Netgen | used by `signoff` for LVS, and for the extraction that klayout-pex's is compared with and that a cell falls back to |
 | ihp-sg13g2 | the process kit, under `$PDK_ROOT` (default `/opt/pdk`) |
 
-These come with the machine and are not installed by the project, except klayout-pex.
+These come with the machine and are not installed by the project, except klayout-pex and CACE.
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | `rhomatch/` | the library: kit access, patterns, resistor, capacitor and MOS rows, guard rings, routing, gm/ID tables, ngspice runs and the corners of a limits file |
-| `tia/` | the TIA's design code (the parameter file's reader, sizing, benches, typed-out schematics and the comparison of two extractions of the feedback network), which the library never imports |
+| `tia/` | the TIA's design code (the parameter file's reader, sizing, benches, typed-out schematics, the comparison of two extractions of the feedback network, signoff's decks from the testbench templates, the CACE table and its runs, and the datasheet writer), which the library never imports |
 | `params/tia.toml` | the one parameter file that schematics, layouts and benches read, written by `make sizing` |
 | `cells/` | one script per cell, with its matching intent (`CELL.toml`) beside it |
-| `xschem/` | schematics, most typed out from the parameter file by the scripts beside them, and the testbenches (`tb_*.sch`) |
-| `benches/` | the ngspice decks that make netlists from the testbenches (not committed) |
+| `xschem/` | schematics, most typed out from the parameter file by the scripts beside them |
+| `cace/` | the CACE table `tia.yaml`, typed out from the locked limits by `python3 -m tia.cace table`, and the testbenches (`templates/tb_*.sch`), which carry CACE's placeholders |
+| `benches/` | signoff's ngspice decks, which make writes from the testbenches (not committed) |
+| `doc/datasheet.rst` | the datasheet, written by `make datasheet`, with its plots in `doc/datasheet/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests, cases written by the project (`cases/`) and the fault patches (`faults/`) |
+| `tests/` | pytest tests, cases written by the project (`cases/`), files taken from tool runs (`fixtures/`) and the fault patches (`faults/`) |
 | `examples/` | a block drawn with the library alone, as a user of the library would write it |
 | `rhomatch/tables/` | gm/ID tables of the kit's lv devices, written by `make tables` |
 | `scripts/`, `probes/` | set-up, sizing calculations, the extraction table from a signoff run, and short ngspice runs behind figures in the docs |
