@@ -1449,3 +1449,47 @@ device already dropped the common mode to 0.54 V at ff_hot and ff_hot_low. The s
 20 um device, with the real bias, gives 0.620 V at ff_hot_low and 0.712 V at
 ss_lowr_hot, the two ends of the range over the corners (ac runs of the signoff run at
 commit ccbc989). The sizing keeps 50 mV above the window's floor for the extraction.
+
+Datasheet
+---------
+
+``doc/datasheet.rst`` is written by ``make datasheet`` (``tia.datasheet``) from CACE's
+runs of the table ``cace/tia.yaml`` and from signoff's ``report.json``.
+``python3 -m tia.cace table`` types the table out from ``signoff/tia.limits.toml``: the
+pins are the port table, and every row of the specification, binding and stretch, is a
+parameter with the row's limit and unit and the testbench that gives its figure, so no
+limit is typed twice. A stretch row's limit is shown and does not fail CACE's run.
+
+CACE runs every combination of its conditions, while the lock names seven corners, each
+a set of MOS, rppd and cap_cmim corners, supply and temperature. So ``tia.cace run``
+writes a copy of the table for one corner of the lock, with the conditions ``vdd``,
+``temperature``, ``corner``, ``res_corner`` and ``cap_corner`` set to that corner's
+values, and runs CACE 2.13.0 on it with two jobs and one thread for each ngspice run (the
+kit's ``.spiceinit`` with ``num_threads=1``). The committed table holds the tt corner.
+
+On the schematic, CACE netlists ``xschem/tia.sch`` itself with the project's xschemrc.
+On the extracted netlist it runs as its source ``rcx`` on ``build/pex/tia.spice``, the
+netlist that signoff signs off. CACE extracts with Magic whenever its rcx netlist is
+older than the layout, so ``tia.cace`` copies the netlist in just before each run and
+compares the two files after it. On the way CACE also extracts an LVS netlist with Magic
+(``build/cace/netlist/layout``), which no parameter reads. The supply bench holds the
+bias's node ``nb`` at start-up, and that node has another name in each netlist, so it is
+a condition of the table too: ``xdut.xbias.nb`` in the schematic and ``xdut.xbias_nb``
+in klayout-pex's flat netlist, as ``rhomatch.kpex`` labels it.
+
+Two rows are judged over 40 mismatch samples (offset at 3 sigma, PSRR at the worst
+sample). CACE's own statistics are the least, greatest, median and mean, so it can't
+express the offset row. It could take the least PSRR over 40 samples, but one run of the
+supply bench on the extracted netlist took 18 s at tt in the run below, so the samples
+would add about 12 minutes of one core to a table that took 7.8 minutes whole. CACE runs
+both benches without mismatch and judges neither; the datasheet shows signoff's figure
+for the two rows and names the run. The area row is CACE's ``magic_area`` on the layout: Magic's bounding
+box of the top cell gives 4998.7 um2, 0.29 % above the 4984.2 um2 of KLayout's
+bounding box that signoff reports. Where the difference comes from was not looked into.
+
+``tests/test_cace.py`` runs CACE at tt on the extracted netlist for the five rows that
+both CACE and ``signoff sim`` print (Zt, -3 dB frequency, peaking, supply current and
+noise) and requires them to agree within 2 %, or within the 0.0005 that CACE's three
+decimals can hide for peaking; a factor of 2 on any of them is far outside. The plain
+ngspice runner of ``tia.cace``, which runs the same table where CACE does not install,
+is held to CACE's figures in the same test.
