@@ -123,13 +123,13 @@ def test_run_refuses_an_unknown_source_and_parameter(tmp_path):
         cace.run("rcx", "tt", work=tmp_path, runner="plain", parameters=["gain"])
 
 
-def signoff_figures(root, bench):
-    """The rows that `signoff sim` prints for a bench on the extracted netlist at tt."""
+def signoff_figures(root, bench, *options):
+    """The rows that `signoff sim` prints for a bench at tt, on the extracted netlist by default."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")
     env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["signoff", "sim", "signoff/tia.toml", bench, "--corner", "tt"], cwd=root, env=env,
-                            capture_output=True, text=True, timeout=900)
+    result = subprocess.run(["signoff", "sim", "signoff/tia.toml", bench, "--corner", "tt", *options], cwd=root,
+                            env=env, capture_output=True, text=True, timeout=900)
     assert result.returncode == 0, result.stdout + result.stderr
     rows = dict((name, float(value)) for name, value in
                 re.findall(r"^row (\w+), [^:]+: (\S+) ", result.stdout, re.M))
@@ -172,3 +172,15 @@ def test_plain_runner_agrees_with_cace_at_tt(tt_runs):
 @pytest.mark.parametrize("name, factor", [("transimpedance", 2.0), ("bandwidth", 0.5), ("noise", 2.0)])
 def test_the_agreement_test_catches_a_factor_of_two(tt_runs, name, factor):
     assert not close(tt_runs["cace"][name] * factor, tt_runs["cace"][name])
+
+
+def test_cace_on_the_schematic_reads_signoff_s_netlist_and_agrees_at_tt(root, tmp_path):
+    # the run fails unless the netlist that CACE writes from xschem/tia.sch is build/netlist/tia.spice
+    names = SHARED["ac"]
+    code, path = cace.run("schematic", "tt", work=tmp_path, parameters=names)
+    assert code == 0, path
+    parameters = datasheet.table_parameters(cace.TABLE, cace.limits())
+    summary = datasheet.read_summary(path, {name: parameters[name] for name in names}, partial=True)
+    signed = signoff_figures(root, "ac", "--schematic")
+    for name in names:
+        assert close(summary[name][0], signed[name]), (name, summary[name][0], signed[name])

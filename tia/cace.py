@@ -282,6 +282,11 @@ def run(source, corner, jobs=2, work=WORK, executable=None, runner="cace", param
     if source == "rcx" and given.read_bytes() != EXTRACTED.read_bytes():
         raise CaceError("CACE replaced the extracted netlist it was given; see "
                         f"{(runs / 'cace.out').relative_to(ROOT)}")
+    # CACE netlists the schematic itself; it must be the netlist that signoff reads
+    written = work / "netlist" / "schematic" / "tia.spice"
+    if source == "schematic" and (not written.is_file() or not SCHEMATIC.is_file()
+                                  or written.read_bytes() != SCHEMATIC.read_bytes()):
+        raise CaceError(f"CACE's schematic netlist {written} is not {SCHEMATIC.relative_to(ROOT)}; run make netlist")
     if result.returncode not in (0, 2):
         raise CaceError(f"CACE failed on {source} at {corner} (exit {result.returncode}); see "
                         f"{(runs / 'cace.out').relative_to(ROOT)}")
