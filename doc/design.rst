@@ -1480,8 +1480,8 @@ in klayout-pex's flat netlist, as ``rhomatch.kpex`` labels it.
 Two rows are judged over 40 mismatch samples (offset at 3 sigma, PSRR at the worst
 sample). CACE's own statistics are the least, greatest, median and mean, so it can't
 express the offset row. It could take the least PSRR over 40 samples, but one run of the
-supply bench on the extracted netlist took 18 s at tt in the run below, so the samples
-would add about 12 minutes of one core to a table that took 7.8 minutes whole. CACE runs
+supply bench on the extracted netlist took about 19 s at tt in the run below, so the
+samples would add about 13 minutes of one core to a table that took under 8 minutes whole. CACE runs
 both benches without mismatch and judges neither; the datasheet shows signoff's figure
 for the two rows and names the run. The area row is CACE's ``magic_area`` on the layout: Magic's bounding
 box of the top cell gives 4998.7 um2, 0.29 % above the 4984.2 um2 of KLayout's
@@ -1492,4 +1492,13 @@ both CACE and ``signoff sim`` print (Zt, -3 dB frequency, peaking, supply curren
 noise) and requires them to agree within 2 %, or within the 0.0005 that CACE's three
 decimals can hide for peaking; a factor of 2 on any of them is far outside. The plain
 ngspice runner of ``tia.cace``, which runs the same table where CACE does not install,
-is held to CACE's figures in the same test.
+is held to CACE's figures on those five rows in the same test. Its area is KLayout's
+bounding box, as signoff's, and not Magic's.
+
+The clean-clone CI run at commit 515f949 ran the whole table, both netlists at the seven
+corners, and wrote the datasheet in 463 s: 79 s for the schematic and about 380 s for the
+extracted netlist, with two jobs on the machine's two cores. Every row passed in CACE at
+every corner. On the extracted netlist CACE's worst corner gives signoff's figure of the
+same run on every row that both judge over all corners (3379 ohm, 787.6 MHz, 0.330 dB,
+124.8 nA, 3.118 mA, 0.105 mV, 20.83 ns and 9.237 %); ``doc/datasheet.rst`` holds the
+tables and the plots of that run.
