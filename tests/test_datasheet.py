@@ -154,3 +154,30 @@ def test_writer_makes_the_tables_from_summaries_and_report(root, tmp_path, monke
     assert "   * - transimpedance\n     - at least 3000\n     - ohm\n     - 3855\n     - 3855\n     - 3855\n" \
            "     - 3871\n     - 3871\n     - 3871\n     - 3379 (ss_lowr_hot)\n     - met" in text
     assert "every row passes at every corner" in text
+
+
+def curve_file(folder, lines):
+    path = folder / "RUN_x" / "parameters" / "transimpedance" / "run_0" / "zt_curve.txt"
+    path.parent.mkdir(parents=True)
+    path.write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_a_curve_is_read(tmp_path):
+    folder = curve_file(tmp_path, [" 1.0e+06  3.87e+03 ", " 2.0e+06  3.86e+03 "])
+    assert datasheet.curves(folder, "transimpedance", "zt_curve.txt") == ([1e6, 2e6], [3870.0, 3860.0])
+
+
+@pytest.mark.parametrize("line", [" 2.0e+06 ", " 2.0e+06  nan3 ", " 2.0e+06  3.8e+03  0.0 "])
+def test_a_garbled_curve_line_is_refused(tmp_path, line):
+    folder = curve_file(tmp_path, [" 1.0e+06  3.87e+03 ", line])
+    with pytest.raises(datasheet.DatasheetError, match="not read"):
+        datasheet.curves(folder, "transimpedance", "zt_curve.txt")
+
+
+def test_a_garbled_or_missing_curve_is_refused(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not one"):
+        datasheet.curves(tmp_path, "transimpedance", "zt_curve.txt")
+    folder = curve_file(tmp_path, [" 1.0e+06  3.87e+03 ", " 2.0e+06 "])
+    with pytest.raises(datasheet.DatasheetError, match="not read"):
+        datasheet.curves(folder, "transimpedance", "zt_curve.txt")

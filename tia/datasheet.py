@@ -206,10 +206,14 @@ def curves(run_path, parameter, name):
     xs, ys = [], []
     for line in found[0].read_text().splitlines():
         words = line.split()
-        if len(words) != 2:
-            raise DatasheetError(f"{found[0]}: line not read: {line!r}")
-        xs.append(float(words[0]))
-        ys.append(float(words[1]))
+        try:
+            if len(words) != 2:
+                raise ValueError
+            x, y = float(words[0]), float(words[1])
+        except ValueError:
+            raise DatasheetError(f"{found[0]}: line not read: {line!r}") from None
+        xs.append(x)
+        ys.append(y)
     return xs, ys
 
 
