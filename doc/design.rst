@@ -1491,8 +1491,11 @@ bounding box that signoff reports. Where the difference comes from was not looke
 both CACE and ``signoff sim`` print (Zt, -3 dB frequency, peaking, supply current and
 noise) and requires them to agree within 2 %, or within the 0.0005 that CACE's three
 decimals can hide for peaking; a factor of 2 on any of them is far outside. The plain
-ngspice runner of ``tia.cace``, which runs the same table where CACE does not install,
-is held to CACE's figures on those five rows in the same test. Its area is KLayout's
+ngspice runner of ``tia.cace``, which runs the same table where CACE does not install or
+itself fails, is held to CACE's figures on those five rows in the same test. It does not
+stand in when the project's own inputs are wrong: a missing extracted netlist, one that
+CACE replaced, or a schematic netlist that is not ``build/netlist/tia.spice`` stops the
+run. Its area is KLayout's
 bounding box, as signoff's, and not Magic's.
 
 The clean-clone CI run at commit 515f949 ran the whole table, both netlists at the seven

@@ -1,5 +1,6 @@
 """The CACE table of the TIA, its runs, and their agreement with signoff at tt."""
 
+import json
 import os
 import re
 import shutil
@@ -184,3 +185,34 @@ def test_cace_on_the_schematic_reads_signoff_s_netlist_and_agrees_at_tt(root, tm
     signed = signoff_figures(root, "ac", "--schematic")
     for name in names:
         assert close(summary[name][0], signed[name]), (name, summary[name][0], signed[name])
+
+
+def test_a_missing_extracted_netlist_is_the_project_s_error_and_not_cace_s(tmp_path, monkeypatch):
+    monkeypatch.setattr(cace, "EXTRACTED", tmp_path / "none.spice")
+    with pytest.raises(cace.CaceError, match="none.spice") as caught:
+        cace.run("rcx", "tt", work=tmp_path)
+    assert not isinstance(caught.value, cace.RunError)
+
+
+def fake_run(error):
+    def run(source, corner, runner="cace", **_):
+        if runner == "cace":
+            raise error
+        folder = cace.ROOT / "build" / "test_fallback"
+        return 0, folder / "summary.md"
+    return run
+
+
+def test_the_plain_runner_stands_in_only_when_cace_itself_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(cace, "WORK", tmp_path)
+    monkeypatch.setattr(cace, "version", lambda executable=None: cace.CACE_VERSION)
+    monkeypatch.setattr(cace, "run", fake_run(cace.RunError("CACE failed (exit 1)")))
+    assert cace.main(["tia.cace", "run", "rcx", "tt"]) == 0
+    index = json.loads((tmp_path / "runs" / "index.json").read_text())
+    assert index["rcx"]["tt"]["runner"] == cace.PLAIN
+    assert "CACE failed (exit 1)" in index["rcx"]["tt"]["note"]
+
+    # a netlist that is not signoff's stops the run, whatever the runner
+    monkeypatch.setattr(cace, "run", fake_run(cace.CaceError("CACE replaced the extracted netlist")))
+    assert cace.main(["tia.cace", "run", "rcx", "ss_hot"]) == 1
+    assert "replaced the extracted netlist" in capsys.readouterr().err

@@ -24,6 +24,9 @@ from pathlib import Path
 
 import yaml
 
+from rhomatch.kit import KitError, kit_root
+from tia.decks import PLACEHOLDER
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tia.limits.toml"
 TABLE = ROOT / "cace" / "tia.yaml"
@@ -80,6 +83,13 @@ HELD_NODE = {"schematic": "xdut.xbias.nb", "rcx": "xdut.xbias_nb"}
 
 class CaceError(RuntimeError):
     pass
+
+
+class RunError(CaceError):
+    """CACE itself is missing, of another version, or failed; the plain runner may stand in.
+
+    Any other CaceError (a missing or replaced netlist, a netlist that is not signoff's) is
+    the project's, and no runner stands in for it."""
 
 
 def limits(path=LIMITS):
@@ -207,9 +217,11 @@ def write_table(path=TABLE):
 
 def spiceinit(folder):
     """The kit's .spiceinit with one thread for each ngspice run."""
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     try:
+        kit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
         text = kit.read_text()
+    except KitError as error:
+        raise CaceError(str(error)) from None
     except FileNotFoundError:
         raise CaceError(f"the kit's {kit} is missing") from None
     path = Path(folder) / "spiceinit"
@@ -239,7 +251,7 @@ def run(source, corner, jobs=2, work=WORK, executable=None, runner="cace", param
         executable = executable or cace_command()
         found = version(executable)
         if found != CACE_VERSION:
-            raise CaceError(f"{executable} is CACE {found}, not the pinned {CACE_VERSION}")
+            raise RunError(f"{executable} is CACE {found}, not the pinned {CACE_VERSION}")
     work = Path(work)
     folder = work / "tables" / source / corner
     folder.mkdir(parents=True, exist_ok=True)
@@ -252,7 +264,7 @@ def run(source, corner, jobs=2, work=WORK, executable=None, runner="cace", param
     if source == "rcx":
         for path in (EXTRACTED, LAYOUT):
             if not path.is_file():
-                raise CaceError(f"{path.relative_to(ROOT)} is missing; run make pex")
+                raise CaceError(f"{path} is missing; run make pex")
         # CACE extracts again with Magic when its rcx netlist is older than the layout; a
         # copy made now is newer, and is compared after the run
         given = work / "netlist" / "rcx" / "tia.spice"
@@ -271,7 +283,7 @@ def run(source, corner, jobs=2, work=WORK, executable=None, runner="cace", param
             data["parameters"] = {name: data["parameters"][name] for name in parameters}
         dut = SCHEMATIC if source == "schematic" else EXTRACTED
         if not dut.is_file():
-            raise CaceError(f"{dut.relative_to(ROOT)} is missing; run make")
+            raise CaceError(f"{dut} is missing; run make")
         return plain_run(data, source, runs, dut, env), summary(runs)
     command = [executable, str(sheet.resolve()), "-j", str(jobs), "-s", source,
                "--run-path", str(runs.resolve()), "--no-progress-bar"]
@@ -288,7 +300,7 @@ def run(source, corner, jobs=2, work=WORK, executable=None, runner="cace", param
                                   or written.read_bytes() != SCHEMATIC.read_bytes()):
         raise CaceError(f"CACE's schematic netlist {written} is not {SCHEMATIC.relative_to(ROOT)}; run make netlist")
     if result.returncode not in (0, 2):
-        raise CaceError(f"CACE failed on {source} at {corner} (exit {result.returncode}); see "
+        raise RunError(f"CACE failed on {source} at {corner} (exit {result.returncode}); see "
                         f"{(runs / 'cace.out').relative_to(ROOT)}")
     return result.returncode, summary(runs)
 
@@ -297,7 +309,6 @@ def run(source, corner, jobs=2, work=WORK, executable=None, runner="cace", param
 # table, fills the same templates, netlists them with xschem as CACE does and writes a summary
 # in the layout of CACE's, so that the datasheet reads either
 PLAIN = "the plain ngspice runner of tia.cace"
-PLACEHOLDER = re.compile(r"CACE\\\{([^\\}]*)\\\}")
 
 
 def fill(text, values):
@@ -434,7 +445,7 @@ def main(argv):
                     try:
                         code, path = run(source, corner)
                         runner = f"CACE {version()}"
-                    except CaceError as error:
+                    except RunError as error:
                         note = f"CACE failed on {source} at {corner}: {error}"
                 if note:
                     print(f"tia.cace: {note}; the plain ngspice runner runs instead", file=sys.stderr)
@@ -458,7 +469,7 @@ def cace_command():
     beside = Path(sys.executable).parent / "cace"
     found = str(beside) if beside.exists() else shutil.which("cace")
     if not found:
-        raise CaceError("cace is not installed; run make setup")
+        raise RunError("cace is not installed; run make setup")
     return found
 
 
@@ -467,10 +478,10 @@ def version(executable=None):
     try:
         result = subprocess.run([executable, "--version"], capture_output=True, text=True)
     except FileNotFoundError:
-        raise CaceError(f"{executable} is missing") from None
+        raise RunError(f"{executable} is missing") from None
     match = re.search(r"\d+\.\d+\.\d+", result.stdout + result.stderr)
     if result.returncode != 0 or not match:
-        raise CaceError("cace --version printed no version")
+        raise RunError("cace --version printed no version")
     return match.group(0)
 
 
