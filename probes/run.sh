@@ -3,13 +3,15 @@
 set -euo pipefail
 
 here=$(cd "$(dirname "$0")" && pwd)
+root=$(dirname "$here")
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
 
 run_dir=${1:-$(mktemp -d)}
 mkdir -p "$run_dir"
-cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run_dir/"
+run_dir=$(cd "$run_dir" && pwd)
+# the kit's .spiceinit with one thread a run, from the one place that writes it
+(cd "$root" && python3 -m rhomatch.spice spiceinit "$run_dir") > /dev/null
 
 # corner  mos  res/cap  temp  vdd
 corners="

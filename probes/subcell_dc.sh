@@ -7,14 +7,15 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(dirname "$here")
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=ihp-sg13g2
-export OMP_NUM_THREADS=1
 
 run_dir=${1:-$(mktemp -d)}
 extracted_dir=${2:-$root/build/signoff/tia/netlists}
 # the TIA's point at tt: one diode unit against four per load, so a quarter of the 0.78 mA half
 diode_current=${DIODE_CURRENT:-0.195m}
 mkdir -p "$run_dir"
-cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run_dir/"
+run_dir=$(cd "$run_dir" && pwd)
+# the kit's .spiceinit with one thread a run, from the one place that writes it
+(cd "$root" && python3 -m rhomatch.spice spiceinit "$run_dir") > /dev/null
 
 # corner  mos  temp  vdd
 corners="

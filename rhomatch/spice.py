@@ -4,12 +4,22 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
-from .kit import KIT_NAME, kit_root
+from .kit import KIT_NAME, KitError, kit_root
 
 MODELS = "libs.tech/ngspice/models"
+
+# ngspice starts two OpenMP threads a run unless its .spiceinit says otherwise (the kit's says
+# nothing, and OMP_NUM_THREADS is not read), so several runs at once starve a small machine
+ONE_THREAD = "set num_threads=1"
+
+# the most points that one analysis of a run may take: ngspice stops an analysis there
+# ('stop after' in the deck's control block) and the run fails. The longest analysis of the
+# project, the step bench's 8 ns transient at 1 ps, takes about 8,000.
+POINTS = 100_000
 
 # kit libraries: (file, section prefix, corner key)
 LIBRARIES = [("cornerMOSlv.lib", "mos", "process"),
@@ -49,22 +59,80 @@ def header(corner):
     return "\n".join(lines)
 
 
-def run(deck, folder, timeout=300):
-    """Run deck (text) in folder beside the kit's .spiceinit; returns what ngspice printed."""
+def spiceinit(folder, name=".spiceinit"):
+    """The kit's .spiceinit with one thread a run, written into folder; returns its path.
+
+    Every ngspice run of the project takes its .spiceinit from here: rhomatch.spice.run,
+    tia.cace for CACE and its plain runner, and the probes' shell scripts through
+    `python3 -m rhomatch.spice spiceinit FOLDER`.
+    """
+    kit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    try:
+        text = kit.read_text()
+    except FileNotFoundError:
+        raise SpiceError(f"the kit's {kit} is missing") from None
+    path = Path(folder) / name
+    path.parent.mkdir(parents=True, exist_ok=True)
+    if text and not text.endswith("\n"):
+        text += "\n"
+    path.write_text(text + f"* one thread a run (written by rhomatch.spice)\n{ONE_THREAD}\n")
+    return path
+
+
+def cores():
+    """The cores that this process may run on (its affinity, not the machine's count)."""
+    return len(os.sched_getaffinity(0))
+
+
+def workers(runs):
+    """Pool size for a number of runs: the cores this process may use, no more than the runs."""
+    if isinstance(runs, bool) or not isinstance(runs, int) or runs < 0:
+        raise SpiceError(f"a pool is sized for a whole number of runs, not {runs!r}")
+    return max(1, min(cores(), runs))
+
+
+def bounded(deck, points=POINTS):
+    """deck with every analysis of its control blocks bounded to points points.
+
+    ngspice's 'stop after N' holds for each analysis that follows it, and interrupts the
+    analysis at its Nth point even when that is its last, so the line names points + 1. One
+    line at the top of each control block bounds them all. A deck without a control block
+    would run its analyses unbounded in batch mode, and is refused.
+    """
+    if isinstance(points, bool) or not isinstance(points, int) or points < 1:
+        raise SpiceError(f"the bound of an analysis is a whole number of points, not {points!r}")
+    lines, found = [], False
+    for line in deck.splitlines():
+        lines.append(line)
+        if line.strip().lower() == ".control":
+            lines.append(f"stop after {points + 1}")
+            found = True
+    if not found:
+        raise SpiceError("the deck has no .control block, so its analyses can't be bounded by count; "
+                         "run them from a .control block")
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, folder, points=POINTS):
+    """Run deck (text) in folder with the kit's .spiceinit and one thread; returns what ngspice printed.
+
+    An analysis that would take more than points points is stopped there, and the run fails
+    with the bound named. No run is limited by seconds.
+    """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck)
+    spiceinit(folder)
+    (folder / "deck.sp").write_text(bounded(deck, points))
     env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(kit_root().parent))
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice took over {timeout} s") from None
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "run.out").write_text(output)
+    stopped = re.search(r"^\s*(\w+) simulation interrupted", output, re.M)
+    if stopped:
+        raise SpiceError(f"the {stopped.group(1)} analysis went past the bound of {points} points "
+                         f"and was stopped; see {folder / 'run.out'}")
     if result.returncode != 0 or re.search(r"^\s*Error\b|error:", output, re.M | re.I):
         raise SpiceError(f"ngspice failed in {folder}:\n{output[-2000:]}")
     return output
@@ -108,3 +176,20 @@ def capacitance_by_net(path):
             by_net[net] = by_net.get(net, 0.0) + farads * 1e15
     by_net[None] = total * 1e15
     return by_net
+
+
+def main(argv):
+    """`python3 -m rhomatch.spice spiceinit FOLDER` writes FOLDER/.spiceinit, for shell scripts."""
+    if len(argv) != 3 or argv[1] != "spiceinit":
+        print("usage: python3 -m rhomatch.spice spiceinit FOLDER", file=sys.stderr)
+        return 2
+    try:
+        print(spiceinit(argv[2]))
+    except (SpiceError, KitError) as error:
+        print(f"rhomatch.spice: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -14,7 +14,6 @@ sys.path.insert(0, str(ROOT))
 # The machine exports PDK=sky130A, and .spiceinit builds its model paths from PDK.
 os.environ["PDK"] = "ihp-sg13g2"
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-os.environ["OMP_NUM_THREADS"] = "1"
 
 from rhomatch import spice  # noqa: E402
 from rhomatch.gmid import COLUMNS, DEVICES, FOLDER, STAMP  # noqa: E402
@@ -28,7 +27,6 @@ VDS = 0.6
 VGS_MAX = 1.2
 VGS_STEP = 0.01
 ID_FLOOR = 1e-9
-JOBS = 8
 QUANTITIES = ("ids", "gm", "gds", "vdss", "cgg", "cgd", "cgsol", "cgdol")
 
 
@@ -143,7 +141,7 @@ def write(device, corner, rows):
 
 def main():
     jobs = [(device, corner) for corner in corners() for device in DEVICES]
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(spice.workers(len(jobs))) as pool:
         results = list(pool.map(lambda job: sweep(*job), jobs))
 
     # write only once every sweep has passed, so a failure leaves the old set whole

@@ -23,7 +23,7 @@ def signoff_extract(cell, folder, *options):
     env = dict(os.environ, PDK="ihp-sg13g2")
     command = ["signoff", "extract", *options, "signoff/tia.toml", cell,
                "--to", str(folder), "--out", str(folder / "logs")]
-    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     path = folder / f"{cell}.spice"
     assert result.returncode == 0 and path.is_file(), result.stdout + result.stderr
     return path

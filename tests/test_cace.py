@@ -130,7 +130,7 @@ def signoff_figures(root, bench, *options):
         pytest.fail("signoff is not on PATH")
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["signoff", "sim", "signoff/tia.toml", bench, "--corner", "tt", *options], cwd=root,
-                            env=env, capture_output=True, text=True, timeout=900)
+                            env=env, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     rows = dict((name, float(value)) for name, value in
                 re.findall(r"^row (\w+), [^:]+: (\S+) ", result.stdout, re.M))
@@ -140,18 +140,74 @@ def signoff_figures(root, bench, *options):
 
 
 @pytest.fixture(scope="module")
-def tt_runs(tmp_path_factory):
-    """CACE and the plain runner on the extracted netlist at tt, on the shared rows."""
+def tt_work(tmp_path_factory):
+    """The work folders of CACE and of the plain runner on the extracted netlist at tt, on the
+    shared rows, with the summary of each run."""
     names = [name for rows in SHARED.values() for name in rows]
-    parameters = datasheet.table_parameters(cace.TABLE, cace.limits())
-    found = {}
+    done = {}
     for runner in ("cace", "plain"):
         work = tmp_path_factory.mktemp(runner)
         code, path = cace.run("rcx", "tt", work=work, runner=runner, parameters=names)
         assert code == 0, path
+        done[runner] = (work, path)
+    return done
+
+
+@pytest.fixture(scope="module")
+def tt_runs(tt_work):
+    """CACE's and the plain runner's figures at tt, on the shared rows."""
+    names = [name for rows in SHARED.values() for name in rows]
+    parameters = datasheet.table_parameters(cace.TABLE, cace.limits())
+    found = {}
+    for runner, (_, path) in tt_work.items():
         summary = datasheet.read_summary(path, {name: parameters[name] for name in names}, partial=True)
         found[runner] = {name: summary[name][0] for name in names}
     return found
+
+
+def test_the_spiceinit_that_the_table_names_runs_one_thread(tmp_path):
+    path = cace.spiceinit(tmp_path)
+    assert path == tmp_path / "spiceinit"
+    assert "set num_threads=1" in path.read_text().splitlines()
+
+
+def test_every_run_folder_of_both_runners_has_one_thread(tt_work):
+    cace_work, _ = tt_work["cace"]
+    assert "set num_threads=1" in (cace_work / "spiceinit").read_text().splitlines()
+    plain_work, _ = tt_work["plain"]
+    folders = sorted((plain_work / "runs").glob("rcx/tt/parameters/*/run_0"))
+    assert len(folders) == len(SHARED["ac"]) + len(SHARED["noise"]), folders
+    for folder in folders:
+        assert "set num_threads=1" in (folder / ".spiceinit").read_text().splitlines(), folder
+
+
+def stand_in_cace(folder):
+    """An executable that answers --version as the pinned CACE, and otherwise writes its
+    arguments and an empty summary where CACE would."""
+    path = folder / "cace"
+    path.write_text("#!/bin/sh\n"
+                    f'if [ "$1" = --version ]; then echo {cace.CACE_VERSION}; exit 0; fi\n'
+                    f'echo "$@" > {folder}/arguments\n'
+                    'while [ $# -gt 0 ]; do\n'
+                    '  if [ "$1" = --run-path ]; then mkdir -p "$2/RUN_0"; : > "$2/RUN_0/summary.md"; fi\n'
+                    '  shift\n'
+                    'done\n')
+    path.chmod(0o755)
+    return path
+
+
+@pytest.mark.parametrize("affinity, parameters, jobs", [
+    (2, None, 2),         # two cores, every row of the table
+    (8, None, 8),         # eight cores, more rows than cores
+    (8, ["noise"], 1),    # fewer rows than cores
+    (2, ["noise", "supply_current", "bandwidth"], 2),
+])
+def test_cace_runs_as_many_at_once_as_the_process_has_cores(tmp_path, monkeypatch, affinity, parameters, jobs):
+    monkeypatch.setattr(cace.spice.os, "sched_getaffinity", lambda pid: set(range(affinity)))
+    executable = stand_in_cace(tmp_path)
+    cace.run("rcx", "tt", work=tmp_path / "work", executable=str(executable), parameters=parameters)
+    words = (tmp_path / "arguments").read_text().split()
+    assert words[words.index("-j") + 1] == str(jobs)
 
 
 def close(a, b, resolution=0.0005):

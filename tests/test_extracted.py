@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from rhomatch import spice
 from tia import bench
 
 from conftest import signoff_extract
@@ -25,7 +26,7 @@ def extracted(tmp_path_factory):
 
 def test_output_common_mode_after_extraction(extracted, tmp_path):
     corners = list(bench.corners())
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(spice.workers(len(corners))) as pool:
         runs = pool.map(lambda corner: bench.run("ac", corner, extracted, tmp_path / corner,
                                                  need=("vocm_v",)), corners)
     by_corner = dict(zip(corners, runs))

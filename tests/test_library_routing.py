@@ -204,7 +204,7 @@ def example(tmp_path_factory):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
     env = dict(os.environ, KLAYOUT_PATH=kit, KLAYOUT_PYTHONPATH=str(ROOT))
     command = ["klayout", "-zz", "-r", str(ROOT / "examples" / "matched_block.py"), "-rd", f"out={out}"]
-    result = subprocess.run(command, capture_output=True, text=True, env=env, timeout=300,
+    result = subprocess.run(command, capture_output=True, text=True, env=env,
                             cwd=out.parent)
     assert result.returncode == 0 and out.is_file(), result.stdout + result.stderr
     return LayoutNets(out), out

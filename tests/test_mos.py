@@ -64,7 +64,7 @@ def run_case(script, out, **values):
     command = ["klayout", "-zz", "-r", str(ROOT / "tests" / "cases" / script), "-rd", f"out={out}"]
     for name, value in values.items():
         command += ["-rd", f"{name}={value}"]
-    return subprocess.run(command, capture_output=True, text=True, env=env, timeout=300)
+    return subprocess.run(command, capture_output=True, text=True, env=env)
 
 
 def row_in(most, tmp_path):

@@ -3,7 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from rhomatch import gmid
+from rhomatch import gmid, spice
 from tia import bench, params, schematic, sizing
 
 from conftest import ROOT
@@ -22,7 +22,7 @@ def netlist():
 def ac_runs(netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("ac")
     corners = list(bench.corners())
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(spice.workers(len(corners))) as pool:
         runs = pool.map(lambda corner: bench.run("ac", corner, netlist, folder / corner,
                                                  need=("f3db_mhz", "zt_ohm", "vocm_v")), corners)
     return dict(zip(corners, runs))

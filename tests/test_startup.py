@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from rhomatch import spice
 from tia import bench
 
 from conftest import ROOT
@@ -13,7 +14,7 @@ STARTUP_MAX_NS = 1000
 
 def supply_runs(netlist, folder):
     corners = list(bench.corners())
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(spice.workers(len(corners))) as pool:
         runs = pool.map(lambda corner: bench.run("supply", corner, netlist, folder / corner,
                                                  need=("startup_ns",)), corners)
     return {corner: figures["startup_ns"] for corner, figures in zip(corners, runs)}

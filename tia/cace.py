@@ -24,7 +24,8 @@ from pathlib import Path
 
 import yaml
 
-from rhomatch.kit import KitError, kit_root
+from rhomatch import spice
+from rhomatch.kit import KitError
 from tia.decks import PLACEHOLDER
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,17 +217,11 @@ def write_table(path=TABLE):
 
 
 def spiceinit(folder):
-    """The kit's .spiceinit with one thread for each ngspice run."""
+    """The file that the table names for CACE's ngspice runs: rhomatch.spice's, one thread a run."""
     try:
-        kit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-        text = kit.read_text()
-    except KitError as error:
+        return spice.spiceinit(folder, "spiceinit")
+    except (KitError, spice.SpiceError) as error:
         raise CaceError(str(error)) from None
-    except FileNotFoundError:
-        raise CaceError(f"the kit's {kit} is missing") from None
-    path = Path(folder) / "spiceinit"
-    path.write_text(text + "\n* one thread a run (written by tia.cace)\nset num_threads=1\n")
-    return path
 
 
 def summary(run_path):
@@ -237,11 +232,12 @@ def summary(run_path):
     return found[0]
 
 
-def run(source, corner, jobs=2, work=WORK, executable=None, runner="cace", parameters=None):
+def run(source, corner, jobs=None, work=WORK, executable=None, runner="cace", parameters=None):
     """CACE, or the plain runner, on one netlist at one corner of the lock.
 
     Returns the exit code (0 every row passes, 2 a row fails) and the summary. parameters
-    names the table's parameters to run, all when None.
+    names the table's parameters to run, all when None. jobs is CACE's count of runs at once,
+    by default the cores this process may use, no more than the parameters.
     """
     if source not in SOURCES:
         raise CaceError(f"no netlist source {source}; the sources are {', '.join(SOURCES)}")
@@ -285,6 +281,7 @@ def run(source, corner, jobs=2, work=WORK, executable=None, runner="cace", param
         if not dut.is_file():
             raise CaceError(f"{dut} is missing; run make")
         return plain_run(data, source, runs, dut, env), summary(runs)
+    jobs = jobs or spice.workers(len(parameters if parameters is not None else data["parameters"]))
     command = [executable, str(sheet.resolve()), "-j", str(jobs), "-s", source,
                "--run-path", str(runs.resolve()), "--no-progress-bar"]
     if parameters is not None:
@@ -340,12 +337,14 @@ def plain_ngspice(sheet, name, folder, dut, env):
     deck = folder / f"{stem}.spice"
     if result.returncode != 0 or not deck.is_file():
         raise CaceError(f"xschem did not netlist {folder / config['template']}")
-    shutil.copyfile(ROOT / config["spiceinit_path"], folder / ".spiceinit")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
+    # rhomatch.spice runs it, with the same .spiceinit as CACE's runs and each analysis bounded
+    try:
+        spice.run(deck.read_text(), folder)
+    except (KitError, spice.SpiceError) as error:
+        raise CaceError(f"ngspice failed on {deck}: {error}") from None
     data = folder / f"{stem}_0{config.get('suffix', '.data')}"
-    if result.returncode != 0 or not data.is_file():
-        raise CaceError(f"ngspice failed on {deck}; see {folder / 'ngspice.out'}")
+    if not data.is_file():
+        raise CaceError(f"ngspice wrote no {data.name} from {deck}; see {folder / 'run.out'}")
     words = data.read_text().split()
     variables = config["variables"]
     if len(words) != len(variables):

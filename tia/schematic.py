@@ -50,7 +50,7 @@ def write(folder, params_file=None):
     return rc
 
 
-def build(folder, params_file=None, timeout=120):
+def build(folder, params_file=None):
     """Write the schematics into folder and netlist tia into folder/tia.spice; returns that path."""
     folder = Path(folder).resolve()
     rc = write(folder, params_file)
@@ -69,11 +69,7 @@ def build(folder, params_file=None, timeout=120):
     command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rc),
                "--tcl", "set undo_type memory", "-o", str(folder), "-N", netlist.name,
                str(folder / "tia.sch")]
-    try:
-        result = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SchematicError(f"xschem took over {timeout} s") from None
+    result = subprocess.run(command, cwd=folder, env=env, capture_output=True, text=True)
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise SchematicError(f"xschem exited with {result.returncode} in {folder}:\n{output[-2000:]}")

@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from rhomatch import gmid
+from rhomatch import gmid, spice
 from rhomatch.capacitor import least_side
 from rhomatch.resistor import rppd_ohms
 
@@ -192,12 +192,16 @@ def _sweep(value, section, key, choices, folder, corners, workers):
     def one(choice):
         point = Point(_variant(value, section, **{key: choice}), Path(tempfile.mkdtemp(dir=folder)))
         return choice, {corner: point.ac(corner) for corner in corners}
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(workers or spice.workers(len(choices))) as pool:
         return dict(pool.map(one, choices))
 
 
-def size(folder, workers=4, log=print):
-    """The sized parameter values, from the tables and the sweeps."""
+def size(folder, workers=None, log=print):
+    """The sized parameter values, from the tables and the sweeps.
+
+    workers is the size of each sweep's pool; by default the cores this process may use,
+    no more than the sweep's runs.
+    """
     value = first_cut(params.load())
     every = list(bench.corners())
     log(f"first cut: bias {value['bias']}, load {value['load']}")
@@ -206,7 +210,7 @@ def size(folder, workers=4, log=print):
     def pair(units):
         return _variant(value, "bias", diode_units=units, sink_units=SINK_RATIO * units)
     runs = {}
-    with ThreadPoolExecutor(workers) as pool:
+    with ThreadPoolExecutor(workers or spice.workers(len(PAIR_UNITS))) as pool:
         for units, figures in zip(PAIR_UNITS, pool.map(
                 lambda units: Point(pair(units), Path(folder) / f"pair_{units}").ac("tt"), PAIR_UNITS)):
             runs[units] = figures
