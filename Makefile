@@ -12,6 +12,8 @@ BENCHES := ac noise step supply offset
 CONFIGS := tia
 LIBRARY := $(wildcard rhomatch/*.py)
 DESIGN := $(wildcard tia/*.py)
+# builds run side by side on the cores that this process may use (nproc counts its affinity)
+JOBS := $(shell nproc)
 
 .PHONY: all gds netlist benches pex signoff test setup clean sizing tables report cace-runs datasheet
 .DELETE_ON_ERROR:
@@ -84,11 +86,12 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice rhomatch/kpex.py | buil
 cace/tia.yaml: tia/cace.py signoff/tia.limits.toml $(wildcard cace/templates/*.sch) | build/venv/.done
 	$(PYTHON) -m tia.cace table
 
-# CACE on the schematic and on the extracted netlist that signoff signs off, at every corner
+# CACE on the schematic and on the extracted netlist that signoff signs off, at every corner,
+# or at the one corner that CACE_CORNER names (CI runs tt); the datasheet needs every corner
 cace-runs: setup gds netlist pex cace/tia.yaml
 	rm -f build/cace/runs/index.json
-	$(PYTHON) -m tia.cace run schematic
-	$(PYTHON) -m tia.cace run rcx
+	$(PYTHON) -m tia.cace run schematic $(CACE_CORNER)
+	$(PYTHON) -m tia.cace run rcx $(CACE_CORNER)
 
 # the datasheet from CACE's runs and the last signoff run; RUN names the run
 datasheet: cace-runs
@@ -102,7 +105,8 @@ tables: setup
 sizing: setup
 	$(PYTHON) -m tia.sizing params/tia.toml
 
-signoff: setup all
+signoff: setup
+	$(MAKE) -j$(JOBS) all
 	@status=0; for config in $(CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
 # the extraction of each cell in the last signoff run, for doc/design.rst; RUN names the run
@@ -110,7 +114,8 @@ report: setup
 	$(PYTHON) scripts/extraction_report.py build/signoff/tia/report.json --run "$(RUN)" > build/extraction.rst
 	mv build/extraction.rst doc/extraction.rst
 
-test: setup all
+test: setup
+	$(MAKE) -j$(JOBS) all
 	$(PYTHON) -m pytest -q
 
 clean:

@@ -235,6 +235,25 @@ photodiode model and each output 50 fF. Written from the templates, the five dec
 the decks that xschem wrote before from ``xschem/tb_*.sch``, line for line, except one
 comment of the supply bench (compared by diff at the commit that moved them).
 
+Every ngspice run that the project starts itself goes through ``rhomatch.spice.run``:
+the benches of ``tia.bench``, the sizing sweeps, the gm/ID tables, the plain runner of
+``tia.cace`` and the tests. The run's folder gets the kit's ``.spiceinit`` with
+``set num_threads=1`` added, because ngspice otherwise starts two OpenMP threads a run
+whatever ``OMP_NUM_THREADS`` says, and four such runs at once on a two-core machine took
+longer than the tests allowed (design review, CI on a two-core machine). The same file is
+written for CACE, and the probes' shell scripts write it with
+``python3 -m rhomatch.spice spiceinit FOLDER``. Runs that go side by side are pooled with
+``rhomatch.spice.workers``, which gives the cores that the process may use
+(``os.sched_getaffinity``), no more than the runs. No run is limited by seconds. Instead
+each analysis is limited by count: ``rhomatch.spice.run`` puts ``stop after N`` at the
+top of the deck's control block, so ngspice stops any analysis that would take more than
+``rhomatch.spice.POINTS`` points (100,000), and the run fails with the bound named. The
+longest analysis of the project is the step bench's transient, 8 ns at 1 ps, with 8014
+points, and the supply bench's 4 us transient takes 4018 to 4025 (ngspice's count of data
+rows at the seven lock corners, on the schematic and on klayout-pex's netlist, in a one-off
+run of both benches through ``tia.bench`` at commit 1c1ae45). A deck without a control
+block is refused, as its analyses could not be bounded.
+
 Zt is defined as Vod/(Iinp - Iinn). The ac, step and offset benches drive +i/2 into inp
 and -i/2 into inn with two sources. The noise bench uses one floating source, which
 pushes 1 A into inp and pulls 1 A out of inn, so Iinp - Iinn is 2 A and ngspice's
@@ -1464,8 +1483,9 @@ CACE runs every combination of its conditions, while the lock names seven corner
 a set of MOS, rppd and cap_cmim corners, supply and temperature. So ``tia.cace run``
 writes a copy of the table for one corner of the lock, with the conditions ``vdd``,
 ``temperature``, ``corner``, ``res_corner`` and ``cap_corner`` set to that corner's
-values, and runs CACE 2.13.0 on it with two jobs and one thread for each ngspice run (the
-kit's ``.spiceinit`` with ``num_threads=1``). The committed table holds the tt corner.
+values, and runs CACE 2.13.0 on it with one job for each core that the process may use
+(no more than the table's parameters) and one thread for each ngspice run (the
+``.spiceinit`` that ``rhomatch.spice`` writes). The committed table holds the tt corner.
 
 On the schematic, CACE netlists ``xschem/tia.sch`` itself with the project's xschemrc.
 On the extracted netlist it runs as its source ``rcx`` on ``build/pex/tia.spice``, the

@@ -196,8 +196,11 @@ Runs of the second review
 -------------------------
 
 ``probes/run.sh`` writes a copy of each deck per corner into a temporary folder
-(or the folder given as its argument), puts the kit's .spiceinit beside them
-and runs each copy with ngspice on one thread. It prints the tables below. The
+(or the folder given as its argument), puts the kit's .spiceinit with
+``num_threads=1`` beside them and runs each copy with ngspice on one thread. Until
+the repair of finding 35 the script set OMP_NUM_THREADS instead, which ngspice does
+not read, and its runs took two threads; the figures below were the same after the
+repair. It prints the tables below. The
 corners are those of the lock.
 
 In the offset deck the extra 3 ohm sits between the NMOS source and vss while
