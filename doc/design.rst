@@ -235,7 +235,7 @@ photodiode model and each output 50 fF. Written from the templates, the five dec
 the decks that xschem wrote before from ``xschem/tb_*.sch``, line for line, except one
 comment of the supply bench (compared by diff at the commit that moved them).
 
-Every ngspice run that the project starts itself goes through ``rhomatch.spice.run``:
+Every ngspice run that the project starts from Python goes through ``rhomatch.spice.run``:
 the benches of ``tia.bench``, the sizing sweeps, the gm/ID tables, the plain runner of
 ``tia.cace`` and the tests. The run's folder gets the kit's ``.spiceinit`` with
 ``set num_threads=1`` added, because ngspice otherwise starts two OpenMP threads a run
@@ -252,7 +252,8 @@ longest analysis of the project is the step bench's transient, 8 ns at 1 ps, wit
 points, and the supply bench's 4 us transient takes 4018 to 4025 (ngspice's count of data
 rows at the seven lock corners, on the schematic and on klayout-pex's netlist, in a one-off
 run of both benches through ``tia.bench`` at commit 1c1ae45). A deck without a control
-block is refused, as its analyses could not be bounded.
+block is refused, as its analyses could not be bounded. CACE runs its decks itself: they take the
+same ``.spiceinit``, so one thread a run, but the project puts no bound on their points.
 
 Zt is defined as Vod/(Iinp - Iinn). The ac, step and offset benches drive +i/2 into inp
 and -i/2 into inn with two sources. The noise bench uses one floating source, which
@@ -1525,3 +1526,11 @@ every corner. On the extracted netlist CACE's worst corner gives signoff's figur
 same run on every row that both judge over all corners (3379 ohm, 787.6 MHz, 0.330 dB,
 124.8 nA, 3.118 mA, 0.105 mV, 20.83 ns and 9.237 %); ``doc/datasheet.rst`` holds the
 tables and the plots of that run.
+
+CI no longer runs the whole table at every corner. On two cores of this machine the
+seven corners on both netlists took 811 s with the datasheet (clean-clone CI at commit
+1c1ae45), against 1596 s for signoff's whole run, which has just judged every row at
+every corner on the same netlist with the same benches. So ``.ci/run`` runs the table
+whole at tt on both netlists (``make cace-runs CACE_CORNER=tt``) and prints CACE's
+summaries, and ``make datasheet`` runs all seven corners and writes the datasheet (design
+review, CI on a two-core machine).

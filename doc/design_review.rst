@@ -559,3 +559,121 @@ one-cut stack each left 0.058 um2 of Metal2.
        KLayout with KLAYOUT_PYTHONPATH by the test_example tests, its GDS read
        back (unit counts, equal group centroids from the extracted nets, a
        closed ring on vss).
+
+CI on a two-core machine
+------------------------
+
+A machine of the project may have only two cores. ``.ci/run`` on a clean clone of
+074cd44 pinned to two cores (``taskset -c 0,1``, empty HOME) was run once, and
+signoff's spec check once more on its own. Its findings are numbered as in "Design
+review of the plan" (section CI on a two-core machine). The repair changed no deck that
+signoff runs and no figure of signoff's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 35
+     - The project's ngspice runs start two OpenMP threads each
+     - high
+     - ``make test`` on two cores failed after 22 min 50 s (2 min 17 s on
+       eight): both tests of tests/test_startup.py stopped with "ngspice took
+       over 300 s". Four supply decks at four corners pinned to two cores had
+       not finished after 250 s, and took 5 s together with
+       ``set num_threads=1``; OMP_NUM_THREADS=1 did not help, because ngspice
+       sets its own count.
+     - ``rhomatch.spice.spiceinit`` writes the kit's .spiceinit with
+       ``set num_threads=1`` into every run folder: ``rhomatch.spice.run``
+       (benches, sizing, gm/ID tables, tests), ``tia.cace`` for CACE and for
+       its plain runner, which now runs through ``rhomatch.spice.run``, and
+       the probes' shell scripts through ``python3 -m rhomatch.spice
+       spiceinit``. Pools take ``rhomatch.spice.workers``: the cores of the
+       process's affinity, no more than the runs (the tests had four,
+       ``scripts/gmid_tables.py`` eight and CACE two jobs). The 300 s time-out
+       is gone; every analysis is bounded by count instead (``stop after`` in
+       the deck's control block, 100,000 points, the run fails with the bound
+       named). The time-outs on the project's runs of xschem
+       (``tia.schematic``) and of KLayout and signoff in the tests are gone
+       too.
+     - test_run_writes_the_kit_s_spiceinit_with_one_thread,
+       test_spiceinit_command_writes_the_file_and_refuses_other_words
+       (tests/test_spice.py); test_the_spiceinit_that_the_table_names_runs_one_thread
+       and test_every_run_folder_of_both_runners_has_one_thread
+       (tests/test_cace.py); both scripts in tests/test_probe_runs.py;
+       test_pool_size_follows_the_cores_the_process_may_use (two and eight
+       cores, fewer and more runs than cores) and
+       test_cace_runs_as_many_at_once_as_the_process_has_cores;
+       test_transient_past_its_bound_fails_with_the_bound_named,
+       test_sweep_of_exactly_its_bound_runs_and_one_point_more_fails,
+       test_every_analysis_after_the_first_is_bounded_too and
+       test_a_deck_without_a_control_block_is_refused.
+   * - 36
+     - The CI budget on two cores
+     - medium
+     - With one thread a run (one line added in a scratch clone), ``.ci/run``
+       on two cores passed in 1919 s: ``make test`` 332 s, signoff 1003 s
+       (spec 761 s, faults 241 s), CACE and the datasheet 584 s.
+     - ``.ci/run`` prints the cores it had and each part's time. The builds of
+       ``make test`` and ``make signoff`` run side by side on the process's
+       cores. CI runs the CACE table at tt only, on both netlists; signoff
+       has just judged every row at every corner on the same netlist with the
+       same benches, and ``make datasheet`` still runs all seven corners.
+       signoff's checks, samples and faults are as they were.
+     - The clean-clone CI runs below, on two cores and on eight.
+
+Runs of the repair
+~~~~~~~~~~~~~~~~~~
+
+Each run is ``CI=true HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
+``shared/`` beside it. Two cores are cores 0 and 1 of this machine's eight, by
+``taskset -c 0,1``; ``nproc`` then gives 2, and so do the project's pools and signoff's
+own count. Times are those that ``.ci/run`` prints, in seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 18
+
+   * - Part
+     - two cores, 1c1ae45
+     - two cores, 82d162b
+     - eight cores, c1bcf9f
+   * - ``make test`` (set-up, builds, pytest)
+     - 609 (pytest 259)
+     - 454 (pytest 250)
+     - 341 (pytest 195)
+   * - ``signoff run signoff/tia.toml``
+     - 1596 (spec 1171, faults 424)
+     - 1539 (spec 1153, faults 385)
+     - 691 (spec 373, faults 318)
+   * - CACE
+     - 811 (seven corners and the datasheet)
+     - 116 (tt)
+     - 82 (tt)
+   * - whole run
+     - 3016 (50 min 16 s), rc 0
+     - 2109 (35 min 9 s), rc 0
+     - 1114 (18 min 34 s), rc 0
+
+At 1c1ae45 every ngspice run of the project already had one thread and its pools
+followed the cores, and ``make test`` passed on two cores (599 tests), but the whole run
+took 50 minutes, past the 40 allowed. This machine is slower than the one of the
+review's run: one run of the supply bench on klayout-pex's netlist at tt took 34.6 s
+alone on one core here (a one-off ``tia.bench`` run at 1c1ae45), against the review's
+19 s, and signoff's spec check took 1171 s against 761 s. So the repair trimmed the
+project's own runs and left signoff's as they were: builds side by side (on two cores
+the builds of ``make all`` took 154 s against 222 s one after another, a one-off run in
+a scratch clone at 1c1ae45), and CACE in CI at tt only. signoff's run on two cores is
+then 73 % of the whole, and the 32 minutes of the review's machine are out of reach
+here without trimming signoff's checks, which is not done. signoff's figures of all
+three runs equal those before the repair (for example Zt 3379.342 ohm at ss_lowr_hot,
+f3db 787.63 MHz at ss_hot, offset 9.970 mV); only tia_bias's wiring capacitance moved, by
+2 aF in 124.68 fF on eight cores, the run-to-run scatter of klayout-pex seen before. The
+fault ground_strap stays not caught, as before. Between 82d162b and c1bcf9f only the
+line that ``.ci/run`` prints for CACE's verdict changed.
+

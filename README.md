@@ -17,13 +17,22 @@ Two commands set up a fresh machine and run everything:
 Both install what they use on the first run (`scripts/setup.sh`: Debian packages if
 missing, a Python venv in `build/venv` with CACE, and klayout-pex in `build/kpex`). CI runs
 `.ci/run`, which installs the Debian packages that make needs, calls `make test`, runs
-`signoff run signoff/tia.toml` whole, runs the CACE table on the schematic and on the
-extracted netlist at every corner (`make cace-runs`) and writes the datasheet from it into
-`build/datasheet/`, then prints `signoff/pending` and the extraction that each cell was
-signed off on.
+`signoff run signoff/tia.toml` whole, runs the CACE table whole at tt on the schematic and
+on the extracted netlist (`make cace-runs CACE_CORNER=tt`) and prints its summaries, then
+prints `signoff/pending` and the extraction that each cell was signed off on. It prints
+the cores it had and the time of each part.
 
-`make datasheet RUN="..."` writes `doc/datasheet.rst` and its plots in `doc/datasheet/`
-from CACE's runs and the last signoff run's `report.json`; RUN names that run.
+`make datasheet RUN="..."` runs the CACE table at all seven corners on both netlists and
+writes `doc/datasheet.rst` and its plots in `doc/datasheet/` from those runs and the last
+signoff run's `report.json`; RUN names that run.
+
+Builds run side by side on the cores that the process may use, and so do the project's own
+ngspice runs, each with one thread. CI must finish within 60 minutes on eight cores or on
+two, and should stay under 40. On this machine's eight cores (clean clone at commit
+c1bcf9f) it took 18 min 34 s: 341 s for `make test`, 691 s for signoff and 82 s for CACE at
+tt. On two of its cores (`taskset -c 0,1`, clean clone at commit 82d162b) it took
+35 min 9 s: 454 s, 1539 s and 116 s. The runs are listed in `doc/design_review.rst` (CI on
+a two-core machine).
 
 ## Using the library in your own block
 
