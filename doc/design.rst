@@ -1532,5 +1532,7 @@ seven corners on both netlists took 811 s with the datasheet (clean-clone CI at 
 1c1ae45), against 1596 s for signoff's whole run, which has just judged every row at
 every corner on the same netlist with the same benches. So ``.ci/run`` runs the table
 whole at tt on both netlists (``make cace-runs CACE_CORNER=tt``) and prints CACE's
-summaries, and ``make datasheet`` runs all seven corners and writes the datasheet (design
-review, CI on a two-core machine).
+summaries and its verdict (``python3 -m tia.datasheet --verdict tt``, which reads both
+summaries with the datasheet's own reader and fails CI on one it can't read whole; a
+failing row is printed, as the datasheet's verdict was), and ``make datasheet`` runs all
+seven corners and writes the datasheet (design review, CI on a two-core machine).

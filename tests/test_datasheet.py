@@ -181,3 +181,50 @@ def test_a_garbled_or_missing_curve_is_refused(tmp_path):
     folder = curve_file(tmp_path, [" 1.0e+06  3.87e+03 ", " 2.0e+06 "])
     with pytest.raises(datasheet.DatasheetError, match="not read"):
         datasheet.curves(folder, "transimpedance", "zt_curve.txt")
+
+
+# CACE's verdict at one corner, as CI prints it
+
+def tt_index(folder, summaries):
+    index = {source: {"tt": {"runner": "CACE 2.13.0", "exit": 0, "summary": str(path)}}
+             for source, path in summaries.items()}
+    (folder / "index.json").write_text(json.dumps(index))
+    return folder
+
+
+def fixture_summaries(root):
+    return {source: root / FIXTURES / f"cace_summary_{source}_tt.md" for source in cace.SOURCES}
+
+
+def test_verdict_at_tt_reads_both_netlists(root, tmp_path):
+    runs = tt_index(tmp_path, fixture_summaries(root))
+    assert datasheet.verdict("tt", runs) == "CACE's own verdict at tt: no row fails on either netlist."
+
+
+@pytest.mark.parametrize("failing", cace.SOURCES)
+def test_verdict_names_a_failing_row_on_either_netlist(root, tmp_path, failing):
+    summaries = fixture_summaries(root)
+    lines = summaries[failing].read_text().splitlines()
+    index = next(i for i, line in enumerate(lines) if line.startswith("| noise "))
+    lines[index] = lines[index].replace("Pass", "Fail")
+    summaries[failing] = tmp_path / "failed.md"
+    summaries[failing].write_text("\n".join(lines) + "\n")
+    assert datasheet.verdict("tt", tt_index(tmp_path, summaries)) == \
+        f"CACE's own verdict at tt: failed noise at tt on {failing}."
+
+
+def test_verdict_refuses_a_garbled_summary_a_missing_run_and_an_unknown_corner(root, tmp_path):
+    summaries = fixture_summaries(root)
+    lines = summaries["rcx"].read_text().splitlines()
+    summaries["rcx"] = tmp_path / "short.md"
+    summaries["rcx"].write_text("\n".join(line for line in lines if not line.startswith("| area ")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="no row for area"):
+        datasheet.verdict("tt", tt_index(tmp_path, summaries))
+    with pytest.raises(datasheet.DatasheetError, match="no CACE run on rcx at tt"):
+        datasheet.verdict("tt", tt_index(tmp_path, {"schematic": fixture_summaries(root)["schematic"]}))
+    with pytest.raises(datasheet.DatasheetError, match="no corner nokit_corner"):
+        datasheet.verdict("nokit_corner", tmp_path)
+
+
+def test_verdict_command_exits_1_on_a_run_it_cannot_read(tmp_path):
+    assert datasheet.main(["--verdict", "tt", "--runs", str(tmp_path)]) == 1

@@ -247,11 +247,9 @@ def plots(runs, folder):
     return written
 
 
-def write(run, report_path=REPORT, runs=RUNS, sheet=cace.TABLE, limits_path=cace.LIMITS, plot_folder=None,
-          image_prefix="datasheet"):
-    lock = cace.limits(limits_path)
-    named = cace.corners(lock)
-    parameters = table_parameters(sheet, lock)
+def read_runs(runs, parameters, corners):
+    """{source: {corner: summary}} of CACE's runs on both netlists at the given corners, with
+    the runners and the notes that the index names; a run missing from the index is an error."""
     try:
         index = json.loads((Path(runs) / "index.json").read_text())
     except FileNotFoundError:
@@ -261,7 +259,7 @@ def write(run, report_path=REPORT, runs=RUNS, sheet=cace.TABLE, limits_path=cace
     values, runners, notes = {}, set(), []
     for source in cace.SOURCES:
         values[source] = {}
-        for corner in named:
+        for corner in corners:
             entry = (index.get(source) or {}).get(corner)
             if entry is None:
                 raise DatasheetError(f"no CACE run on {source} at {corner}; run make cace-runs")
@@ -271,6 +269,32 @@ def write(run, report_path=REPORT, runs=RUNS, sheet=cace.TABLE, limits_path=cace
             if entry.get("note"):
                 notes.append(entry["note"])
             values[source][corner] = read_summary(ROOT / entry["summary"], parameters)
+    return values, runners, notes
+
+
+def failures(values):
+    """'row at corner on source' for every row whose status is a fail."""
+    return [f"{row} at {corner} on {source}" for source, by_corner in values.items()
+            for corner, summary in by_corner.items() for row, (_, status) in summary.items() if status == "fail"]
+
+
+def verdict(corner, runs=RUNS, sheet=cace.TABLE, limits_path=cace.LIMITS):
+    """CACE's own verdict at one corner of the lock on both netlists, as CI prints it."""
+    lock = cace.limits(limits_path)
+    if corner not in cace.corners(lock):
+        raise DatasheetError(f"the lock has no corner {corner}")
+    values, _, _ = read_runs(runs, table_parameters(sheet, lock), [corner])
+    failed = failures(values)
+    return (f"CACE's own verdict at {corner}: " +
+            ("no row fails on either netlist." if not failed else "failed " + "; ".join(failed) + "."))
+
+
+def write(run, report_path=REPORT, runs=RUNS, sheet=cace.TABLE, limits_path=cace.LIMITS, plot_folder=None,
+          image_prefix="datasheet"):
+    lock = cace.limits(limits_path)
+    named = cace.corners(lock)
+    parameters = table_parameters(sheet, lock)
+    values, runners, notes = read_runs(runs, parameters, named)
 
     try:
         report = json.loads(Path(report_path).read_text())
@@ -332,8 +356,7 @@ def write(run, report_path=REPORT, runs=RUNS, sheet=cace.TABLE, limits_path=cace
         rows.append([name] + [figure(values["rcx"][corner][name][0]) for corner in named])
     lines += list_table(["Row"] + list(named), rows)
 
-    failed = [f"{row} at {corner} on {source}" for source in cace.SOURCES for corner in named
-              for row, (_, status) in values[source][corner].items() if status == "fail"]
+    failed = failures(values)
     lines += ["", "CACE's own verdict: " + ("every row passes at every corner." if not failed
                                             else "failed " + "; ".join(failed) + "."), ""]
     if plot_folder is not None:
@@ -347,12 +370,23 @@ def write(run, report_path=REPORT, runs=RUNS, sheet=cace.TABLE, limits_path=cace
 
 def main(argv):
     parser = argparse.ArgumentParser(description="The TIA's datasheet from CACE and signoff.")
-    parser.add_argument("--run", required=True, help="the run that the datasheet names")
+    parser.add_argument("--run", help="the run that the datasheet names")
     parser.add_argument("--report", type=Path, default=REPORT)
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.rst")
     parser.add_argument("--plots", type=Path)
+    parser.add_argument("--verdict", metavar="CORNER",
+                        help="print CACE's own verdict at one corner on both netlists, and write nothing")
     arguments = parser.parse_args(argv)
+    if arguments.verdict:
+        try:
+            print(verdict(arguments.verdict, arguments.runs))
+        except (DatasheetError, cace.CaceError) as error:
+            print(f"tia.datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not arguments.run:
+        parser.error("--run is needed to write the datasheet")
     try:
         prefix = arguments.plots.relative_to(arguments.out.parent).as_posix() if arguments.plots else "datasheet"
         text = write(arguments.run, arguments.report, arguments.runs, plot_folder=arguments.plots,

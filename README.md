@@ -18,7 +18,7 @@ Both install what they use on the first run (`scripts/setup.sh`: Debian packages
 missing, a Python venv in `build/venv` with CACE, and klayout-pex in `build/kpex`). CI runs
 `.ci/run`, which installs the Debian packages that make needs, calls `make test`, runs
 `signoff run signoff/tia.toml` whole, runs the CACE table whole at tt on the schematic and
-on the extracted netlist (`make cace-runs CACE_CORNER=tt`) and prints its summaries, then
+on the extracted netlist (`make cace-runs CACE_CORNER=tt`) and prints its summaries and verdict, then
 prints `signoff/pending` and the extraction that each cell was signed off on. It prints
 the cores it had and the time of each part.
 
