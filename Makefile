@@ -9,16 +9,16 @@ CELLS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
 NETLISTS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
 SUBCELLS := $(filter-out tia,$(NETLISTS))
 BENCHES := ac noise step supply offset
-CONFIGS := tia
+CONFIGS := tia example
 LIBRARY := $(wildcard rhomatch/*.py)
 DESIGN := $(wildcard tia/*.py)
 # builds run side by side on the cores that this process may use (nproc counts its affinity)
 JOBS := $(shell nproc)
 
-.PHONY: all gds netlist benches pex signoff test setup clean sizing tables report cace-runs datasheet
+.PHONY: all gds netlist benches pex example signoff test setup clean sizing tables report cace-runs datasheet
 .DELETE_ON_ERROR:
 
-all: gds netlist benches pex
+all: gds netlist benches pex example
 
 setup: build/venv/.done
 
@@ -40,6 +40,17 @@ build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY) $(DESIGN)
 
 # the top cell reads its sub-cells' GDS
 build/gds/tia.gds: $(SUBCELLS:%=build/gds/%.gds)
+
+# the README's example block, run as a user of the library runs it, and its typed-out schematic
+example: build/example/matched_block.gds examples/matched_block.spice
+
+build/example/matched_block.gds: examples/matched_block.py $(LIBRARY)
+	@mkdir -p $(@D)
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz -r $< -rd out=$@; \
+	  status=$$?; rm -rf $$tmp; exit $$status
+
+examples/matched_block.spice: examples/matched_block_netlist.py
+	python3 $< $@
 
 # schematics typed out from the parameter file
 xschem/tia_feedback.sch: xschem/tia_feedback_sch.py params/tia.toml tia/params.py
@@ -119,5 +130,5 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/gds build/netlist build/pex build/signoff
+	rm -rf build/gds build/netlist build/pex build/signoff build/example
 	rm -f $(BENCHES:%=benches/%.sp)

@@ -862,10 +862,44 @@ Every array is placed and routed by the library, so that a cell script only join
 arrays to each other and to its pins. A row draws into the cell it is given (the kit's
 top cell by default, or a sub-cell made with ``Kit.cell``), and it keeps the box of
 everything it has drawn as ``bbox``. ``examples/matched_block.py`` draws a 1:3 rppd pair,
-a ringed nmos pair and a 1:2 cap_cmim pair this way, each in a sub-cell, with nothing but
-``rhomatch``. A one-off run of the kit's DRC deck on its GDS at commit ccfe04c found
-nothing. ``tests/test_library_routing.py`` runs it and reads the GDS back (unit counts,
-group centroids from the extracted nets, a closed ring on vss).
+a ringed nmos pair, a 1:4 pmos mirror in an n+ ring and a 1:2 cap_cmim pair this way, each
+in a sub-cell, with nothing but ``rhomatch``, and ``route.lift_pins`` draws each sub-cell's
+pins again in the top cell, where signoff looks for the ports. Its MOS rows and rings sit
+at the least gap and clearance that the library names. ``tests/test_library_routing.py``
+runs it and reads the GDS back (unit counts, group centroids from the extracted nets,
+closed rings on vss and vdd, the gaps and clearances drawn), and ``signoff run
+signoff/example.toml`` checks it on every landing with the kit's DRC deck, LVS against
+``examples/matched_block.spice`` and Magic's extraction with wire resistance. Its bench
+(``examples/matched_block_ratios.sp``) measures the four ratios on the extracted netlist
+at tt, ss_hot and ff_cold, each held to within 1 % of its unit count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ratio
+     - Drawn
+     - Bench
+     - Range at the three corners
+   * - rppd chains B to A
+     - 6 units to 2
+     - 0.2 V across each chain
+     - 2.9834 to 2.9866
+   * - nmos pair A to B
+     - 2 units to 2
+     - 0.7 V on both gates, 0.6 V on both drains
+     - 1.0003 to 1.0004
+   * - pmos mirror out to in
+     - 4 units to 1
+     - 10 uA out of the diode, the output held at the diode's voltage
+     - 4.0002
+   * - cap_cmim B to A
+     - 4 units to 2
+     - 1 V at 1 MHz on both top plates, bottom plates' currents
+     - 1.9869 to 1.9892
+
+The figures are from ``signoff run signoff/example.toml`` in RUNREF. With the
+wiring extracted the resistor ratio is 0.5 % short of 3 and the capacitor ratio 0.6 %
+short of 2. Neither has been traced to its wires yet.
 
 .. list-table::
    :header-rows: 1
@@ -924,6 +958,9 @@ first, then the bottom plates'), and the stacks sit on the tracks. TopMetal1 and
 cross the Metal3 and Metal4 tracks without touching them. ``Routing.direct`` says which
 of the two was drawn. ``tie_dummies(y)`` joins both plates of each dummy on Metal4 at its
 stacks and takes them on Metal1, 1 um outside the dummy's bottom plate, to y.
+``route(common="bottom")`` (or ``"top"``) joins that plate of every group on one track,
+as a ratio with a common plate needs. The other plate keeps a track per group, and every
+group's entry for the common plate in ``Routing.tracks`` is the one shared track.
 
 The gap between units is the gap between their MIM edges, as for the other rows. Both
 Metal5 plates reach 0.6 um past the MIM (Mim.c) and need 0.21 um between them, so the
@@ -932,9 +969,11 @@ least gap is 1.41 um. On large units the PCell's TopMetal1 plate also grows past
 least gap is therefore 1.68 um, a pitch of 6.68 um. The review's case had named a pitch of
 6.41 um for them, which meets the Metal5 rule only. In a one-off run of the kit's DRC deck
 on a D A D row of 5 um units at 1.41 um, TM1.b failed, and the example's row at 1.68 um
-was clean. The routed row also keeps its tabs 1.64 um apart, which ``route`` checks. With
-the TIA's 1.8 um units that asks for a gap of 2.19 um, and ``tia_feedback`` uses 2.4 um
-(a pitch of 4.2 um).
+was clean. The routed row also keeps its tabs 1.64 um apart. The top plate's tab reaches
+from the PCell's plate out to the stack 0.9 um left of the centre, so on small units the
+tabs set the least gap (``capacitor.routed_gap``): 1.99 um for 2 um units, and 2.19 um
+for the TIA's 1.8 um units, where ``tia_feedback`` uses 2.4 um (a pitch of 4.2 um). The
+row refuses such a gap when it is made, not only when it is routed.
 
 Rings and via stacks
 ~~~~~~~~~~~~~~~~~~~~
@@ -946,7 +985,9 @@ edge, so the ring is on the rail whatever the reach. Before, the review's pair (
 D, 4 um in 2 fingers, 0.5 um long, 0.8 um apart, ringed at 0.5 um) drawn with the library
 of bf5668c got a ring on a net of its own and two Metal2 islands of 0.058 um2 at the tie
 vias. ``guard.strip`` draws a straight tap
-with Metal1 along it, for dummies and rails.
+with Metal1 along it, for dummies and rails. An ntap1 ring draws one NWell over itself and
+the row only around a pmos row. Around nmos each bar keeps the PCell's own NWell, so the
+row stays in the substrate.
 
 The kit's via_stack PCell leaves its middle metals small when a stack has few cuts. One
 cut from Metal1 to Metal3 leaves 0.29 um x 0.2 um of Metal2 (0.058 um2), and one column
@@ -960,24 +1001,85 @@ Refusals
 ~~~~~~~~
 
 A size that the kit or the routing can't take is refused before anything is drawn, and
-the message names the least value that would pass. ``tests/test_library_routing.py``
-draws each case at the value named and 5 nm under it.
+the message names a value that would pass. ``tests/test_library_routing.py`` draws each
+least value at the value named and 5 nm under it.
 
 .. list-table::
    :header-rows: 1
+   :widths: 30 25 45
 
    * - Refused
      - Least that passes
-   * - MOS gap between units
-     - 0.61 um (Act.b and room for the gate bars)
+     - Where it comes from
+   * - nmos gap between units
+     - 0.61 um
+     - Act.b (0.21 um) and 0.4 um of room for the gate bars
+   * - pmos gap between units
+     - 0.67 um
+     - each unit's pSD, drawn by the PCell pSD.c (0.18 um) past its active area,
+       and pSD.b (0.31 um) between neighbours; the gate bars' 0.61 um is less
+   * - ptap1 ring around nmos
+     - 0.21 um
+     - Act.b, and pSD.d (0.18 um) from the ring's pSD, which the PCell draws
+       pSD.c1 (0.03 um) past its active area
+   * - ntap1 ring around pmos
+     - 0.24 um
+     - the ring's nBuLay, drawn NW.e (0.24 um) past its active area like its NWell
+       (see below); Act.b and pSD.d1 from the units' pSD ask for 0.21 um
+   * - ntap1 ring around nmos
+     - 0.55 um
+     - NW.d (0.31 um) from the ring's NWell, drawn NW.e past its active area
+   * - ptap1 ring around pmos
+     - 0.55 um
+     - NW.f (0.24 um) from the row's NWell, drawn NW.c (0.31 um) past its
+       active area
    * - MOS row whose source and drain tracks don't fit across the unit
-     - the least finger width for them (1.495 um for three tracks), or ``below=True``
+     - the least finger width for them (1.495 um for three tracks)
+     - Mn.a and 0.3 um between tracks, or ``below=True``
    * - cap_cmim gap
-     - 1.41 um, or more where the TopMetal1 plates need TM1.b (1.68 um for 5 um units)
+     - 1.41 um, or what the routing takes (1.68 um for 5 um units, 1.99 um for 2 um)
+     - Mim.c and Mn.b between the Metal5 plates, TM1.b between the TopMetal1
+       plates and the tabs of ``route``
    * - track step of a routed resistor or capacitor row
      - the track width plus Mn.b (0.71 um for 0.5 um tracks)
+     - Mn.b
+   * - a size off the 5 nm grid (widths, lengths, sides, gaps, clearances, track
+       steps and widths)
+     - the grid values either side (3 um and 3.005 um for 3.003 um)
+     - the kit's grid; a snapped size would change the device or the spacing
+   * - a split with more than one odd group
+     - the doubled split (A 2, B 6 for A 1, B 3), or the least split of the same
+       ratio where the doubled one is too large
+     - one centroid for every group needs even counts but for at most one
+   * - a sequence past the generator's reach
+     - 20 units, or 21 with one odd group
+     - each half of the row is searched whole, up to ten units
    * - a group's nets without a terminal
      - ``MosError`` naming the terminal, instead of a bare ``KeyError``
+     -
+
+A clearance is taken from the units' active area to the ring's at the sides, and from
+the row's poly ends (nmos) or NWell (pmos) to the ring below, and ``guard.least_clearance``
+takes whichever of the rules in the table needs most at either place. Each value of the
+table was drawn with the kit's DRC deck, without density, on a D A B B A D row of 2 um
+units in one finger and of 4 um units in two, 0.5 um long, at the value and 5 nm under
+it, with the library's own refusal bypassed for the second (one-off KLayout scripts,
+not committed). At every value the deck was clean but for LU.a or LU.b where a row had
+no tap of its own kind. 5 nm under, it gave pSD.b on the pmos rows, Act.b with pSD.d on
+the ptap1 ring around nmos, NW.d on the ntap1 ring around nmos and NW.f on the ptap1 ring
+around pmos. The ntap1 ring around pmos was drawn at 0.21 um (clean) and 0.205 um (Act.b
+and pSD.d1), before LVS moved its least value to 0.24 um. The nmos gap is not the deck's
+edge: nmos rows 0.21 um apart were clean too, at 4 um in two fingers 0.5 um long and at
+1 um in one finger 0.13 um long, so its 0.4 um for the gate bars is margin that we keep.
+
+The ntap1 ring around pmos was clean in the deck at 0.21 um, but LVS was not. Magic
+reads P+ diffusion that overlaps a narrow nBuLay region as the emitter of a pnpMPA, and
+the ntap1 PCell draws nBuLay 0.24 um inside its active area. The example's mirror at
+0.235 um failed signoff's lvs with one pnpMPA in the layout, and passed at 0.24 um.
+
+A pmos row draws one NWell over all its units. The PCell's own wells end NW.c past each
+unit, so at the least gap they would be 0.05 um apart, which NW.b refuses (five markers
+on a lone D A B B A D row at 0.67 um before the common well).
 
 The move of the routing from ``cells/tia_feedback.py`` into the library left the TIA's
 layout as it was. A KLayout XOR of every layer of the five cells built at ccfe04c

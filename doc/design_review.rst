@@ -560,6 +560,119 @@ one-cut stack each left 0.058 um2 of Metal2.
        back (unit counts, equal group centroids from the extracted nets, a
        closed ring on vss).
 
+Review of the library at its limits
+-----------------------------------
+
+After the rows learned to route themselves, one review drew rows of every kind at their
+least sizes and gaps, and a second block from the README as a new user would (a 2:5 rppd
+ratio, a 1:4 pmos mirror in an ntap1 ring, a 1:3 cap_cmim ratio), both checked with the
+kit's DRC deck without density and a net-only extraction. Its findings are numbered as in
+"Design review of the plan" (section The library at its limits). The repairs are
+described in the design description, The library's rows (Refusals). They left the TIA's
+five GDS as they were: a KLayout XOR of every layer, and of the labels, of the five cells
+built after the repair against those built at c95bf25 was empty. The only new shapes in
+them are the pmos rows' common NWell boxes, which lie inside the NWell of their n+ rings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 30
+     - The least MOS gap the library names fails DRC on pmos
+     - high
+     - D A B B A D of sg13_lv_pmos at 0.61 um: neighbouring pSD 0.25 um apart,
+       pSD.b asks 0.31 um, five markers (drawn again here at 2 um in one finger
+       and 4 um in two: five pSD.b each).
+     - ``mos.least_gap(device)``: 0.61 um for nmos, and for pmos twice the
+       PCell's pSD past the active area (measured from the unit, pSD.c) plus
+       pSD.b, 0.67 um. A pmos row also draws one NWell over all its units,
+       because the PCell's own wells would be 0.05 um apart at 0.67 um, and
+       NW.b flagged a lone row five times there.
+     - test_refusal_names_the_least_that_passes (pmos_gap: 0.61 um refused
+       naming 0.67 um, drawn at 0.67 um, refused at 0.665 um),
+       test_pmos_row_at_its_least_gap_sits_in_one_nwell; the example's mirror
+       at 0.67 um in ``signoff run signoff/example.toml`` (drc, lvs).
+   * - 31
+     - A guard ring takes any clearance
+     - medium
+     - ``around_row`` at 0.1 um (nmos: Act.b, pSD.d, pSD.j) or 0.15 um (pmos:
+       Act.b, Cnt.g1, pSD.e), 55 markers at 0.05 um.
+     - ``guard.least_clearance(kind, device)`` from the rules and the PCells'
+       layers: ptap1 around nmos 0.21 um, ntap1 around pmos 0.24 um, either
+       around the other device 0.55 um; ``around_row`` refuses less, naming
+       it. The review's 0.21 um for pmos was clean in DRC but not in LVS:
+       Magic reads the mirror's P+ over the ring's nBuLay as a pnpMPA (one in
+       the layout at 0.235 um, none at 0.24 um). An ntap1 ring now draws its
+       common NWell only around pmos.
+     - test_refusal_names_the_least_that_passes (four ring cases, each drawn
+       at its value and refused 5 nm under it),
+       test_ntap1_ring_around_nmos_keeps_its_nwell_off_the_row; the example's
+       pair and mirror at 0.21 um and 0.24 um in signoff's drc and lvs, and
+       test_example_rows_and_rings_sit_at_the_least_values_the_library_names.
+   * - 32
+     - An off-grid size is snapped in silence
+     - medium
+     - An rppd unit 3.003 um wide is drawn 3.005 um wide.
+     - ``kit.check_grid`` refuses widths, lengths, sides, gaps, clearances and
+       track steps and widths off the 5 nm grid, naming the grid values either
+       side, in every row and ring.
+     - test_rppd_unit_off_the_grid_is_refused_rather_than_snapped,
+       test_a_size_off_the_grid_is_refused_on_either_side_of_a_grid_value
+       (eight sizes, 1 nm under and over a grid value) and
+       test_grid_values_pass_and_values_between_are_refused
+       (tests/test_sizes.py).
+   * - 33
+     - A capacitor row made at a gap its own routing refuses
+     - low
+     - 2 um units at 1.41 um are placed, and ``route()`` refuses them with
+       "least gap 1.99 um".
+     - ``CapacitorRow`` checks ``capacitor.routed_gap`` (the plates and the
+       top plate's tabs, TM1.b) when it is made.
+     - test_refusal_names_the_least_that_passes (cap_unrouted: refused at
+       1.41 um naming 1.99 um, made and routed at 1.99 um, refused at
+       1.985 um).
+   * - 34
+     - Refusals of a sequence without the value that passes
+     - low
+     - ``common_centroid_row`` with A 1 and B 3 names no split that passes; 22
+       units are refused with no number.
+     - The odd split names the doubled split, or the least split of the same
+       ratio with one centroid when the doubled one is past the generator.
+       The generator names its most, 20 units or 21 with one odd group, and
+       now searches each half's distinct orders only (the same rows as
+       before for every split of up to eight units in every order of the
+       groups, 242 cases compared in a one-off run).
+     - test_odd_split_refusal_names_a_split_that_passes (both orders),
+       test_odd_split_with_no_passing_ratio_says_so and
+       test_most_units_a_row_takes_is_named (20 and 21 drawn, 22 and 23
+       refused, both orders) in tests/test_patterns.py.
+   * - 
+     - A ratio with one common plate needs a strap of its own
+     - low
+     - The review's 1:3 cap_cmim ratio got one track per group for each
+       plate, and its block joined the two bottom tracks itself.
+     - ``CapacitorRow.route(common="bottom")`` (or ``"top"``) joins that plate
+       of every group on one track.
+     - test_ratio_with_a_common_plate_reads_back_on_one_net_of_that_plate (for
+       each plate: A 2 and B 6 units on their own nets of the other plate, one
+       net of this one), test_ratio_without_a_common_plate_reads_back_on_two_bottom_nets and
+       test_a_plate_that_the_row_has_not_is_refused; the kit's DRC deck found
+       nothing on both plates joined, on that row and on D B A B B A B D of
+       2 um units (one-off runs).
+
+The README's example block, with its mirror, is signed off by ``signoff run
+signoff/example.toml`` in CI, so the kit's deck and LVS hold the least values on every
+landing. signoff does not take an analog configuration without a
+specification row measured by a bench, so the example has one: the four ratios its parts
+are drawn for, on the extracted netlist at three corners (design description, The
+library's rows). RUNTIMES
+
 CI on a two-core machine
 ------------------------
 

@@ -1,8 +1,9 @@
-# A block of three matched parts drawn with rhomatch alone, each in a sub-cell of its own: a 1:3
-# rppd pair, a common-centroid nmos pair in a p+ ring and a 1:2 cap_cmim pair.
+# A block of four matched parts drawn with rhomatch alone, each in a sub-cell of its own: a 1:3
+# rppd pair, a common-centroid nmos pair in a p+ ring, a 1:4 pmos mirror in an n+ ring and a 1:2
+# cap_cmim pair. The MOS rows and rings sit at the least gap and clearance the library names.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=CHECKOUT \
 #      klayout -zz -r examples/matched_block.py -rd out=FILE
-from rhomatch import guard, route
+from rhomatch import guard, mos, route
 from rhomatch.capacitor import CapacitorRow
 from rhomatch.kit import Kit
 from rhomatch.mos import MosRow
@@ -36,12 +37,22 @@ pin(resistors, "Metal1", "vss", rail.center().x, rail.center().y)
 
 # nmos pair in a p+ ring, wired with the default reach
 pair = kit.cell("pair")
-row = MosRow(kit, "nmos", list("DABBAD"), 4.0, 0.5, 2, 0.8, cell=pair)
+row = MosRow(kit, "nmos", list("DABBAD"), 4.0, 0.5, 2, mos.least_gap("nmos"), cell=pair)
 tracks = row.wire({"A": {"g": "ga", "d": "da", "s": "vss"},
                    "B": {"g": "gb", "d": "db", "s": "vss"}}, rail="vss")
-ring = guard.around_row(kit, "ptap1", row, tracks, "vss", 0.5)
+ring = guard.around_row(kit, "ptap1", row, tracks, "vss", guard.least_clearance("ptap1", "nmos"))
 tracks.pins(left=("ga", "da"), right=("gb", "db"))
 pin(pair, "Metal1", "vss", (ring.left + ring.right) / 2, ring.bottom - ring.bar / 2)
+
+# 1:4 pmos mirror in an n+ ring on vdd: the diode A in the middle of B's four units
+mirror = kit.cell("mirror")
+row = MosRow(kit, "pmos", common_centroid_row({"A": 1, "B": 4}), 2.0, 0.5, 1, mos.least_gap("pmos"),
+             cell=mirror)
+tracks = row.wire({"A": {"g": "mg", "d": "mg", "s": "vdd"},
+                   "B": {"g": "mg", "d": "mout", "s": "vdd"}}, rail="vdd")
+ring = guard.around_row(kit, "ntap1", row, tracks, "vdd", guard.least_clearance("ntap1", "pmos"))
+tracks.pins(left=("mg",), right=("mout",))
+pin(mirror, "Metal1", "vdd", (ring.left + ring.right) / 2, ring.bottom - ring.bar / 2)
 
 # 1:2 capacitor pair of 5 um units, A is 2 units and B is 4, in parallel
 capacitors = kit.cell("ratio_cap")
@@ -54,11 +65,11 @@ rail = guard.strip(kit, "ptap1", caps.bbox.left - 1.5, caps.bottom - 3.0, caps.b
 caps.tie_dummies(rail.center().y)
 pin(capacitors, "Metal1", "vss", rail.center().x, rail.center().y)
 
-# the parts side by side, bottoms level
+# the parts side by side, bottoms level, with their pins drawn again in the top cell as its ports
 x = 0.0
-for cell in (resistors, pair, capacitors):
+for cell in (resistors, pair, mirror, capacitors):
     box = cell.dbbox()
-    kit.place(cell, x - box.left, -box.bottom)
+    route.lift_pins(kit, kit.place(cell, x - box.left, -box.bottom))
     x += box.width() + SPACE
 
 kit.write(globals().get("out", "matched_block.gds"))

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import math
 
 from . import route
-from .kit import check_finite, grid, rule, snap, um
+from .kit import check_finite, check_grid, grid, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row, groups_of
 
 PLATES = ("top", "bottom")
@@ -15,6 +15,7 @@ STACK_RISE = 1.12        # row top to the centre of the stacks
 TRACK_RISE = 1.4         # stacks to the first track
 TRACK_STEP = 1.2
 STRAP = 0.5
+COMMON = "*"             # the track of a plate that every group shares
 
 
 class CapacitorError(ValueError):
@@ -41,14 +42,9 @@ def least_gap(side=None, plate=None):
     return snap(least)
 
 
-def plate_width(kit, side):
-    """Width in um of the TopMetal1 plate that the kit's PCell draws on a unit of side um."""
-    cell = kit.pcell("cmim", w=um(side), l=um(side))
-    return kit.shapes_of(cell, "TopMetal1").bbox().width() * kit.layout.dbu
-
-
 def check_side(side):
     check_finite(CapacitorError, side=side)
+    check_grid(CapacitorError, side=side)
     if snap(side) * snap(side) > rule("Mim_g") + 1e-9:
         raise CapacitorError(f"cap_cmim of {side} um square is over the kit's largest MIM area "
                              f"{rule('Mim_g'):g} um2 (Mim.g); the largest side is "
@@ -61,15 +57,41 @@ def check_side(side):
                              f"the least side is {least_side():g} um")
 
 
-def check_units(side, gap, left=0.0, bottom=0.0, plate=None):
-    """Refuse a cap_cmim unit or a gap that the kit's rules don't allow."""
+def plate_edges(kit, side):
+    """(left, right) in um, from a unit's centre, of the TopMetal1 plate that the kit's PCell draws."""
+    cell = kit.pcell("cmim", w=um(side), l=um(side))
+    box = kit.shapes_of(cell, "TopMetal1").bbox()
+    mim = kit.shapes_of(cell, "MIM").bbox()
+    dbu = kit.layout.dbu
+    return (box.left - mim.center().x) * dbu, (box.right - mim.center().x) * dbu
+
+
+def tab_span(edges):
+    """(left, right) in um, from a unit's centre, of its TopMetal1 once routed: the PCell's plate
+    with edges as plate_edges gives them, and the tab out to the top plate's stack."""
+    return min(-TERMINAL_OFFSET - rule("TM1_a") / 2, edges[0]), edges[1]
+
+
+def routed_gap(side, edges):
+    """Least gap at which route()'s TopMetal1 tabs keep TM1.b between neighbouring units."""
+    left, right = tab_span(edges)
+    return snap(max(least_gap(side), right - left + rule("TM1_b") - side))
+
+
+def check_units(side, gap, left=0.0, bottom=0.0, edges=None):
+    """Refuse a cap_cmim unit or a gap that the kit's rules don't allow.
+
+    With the PCell's plate edges given (plate_edges), the gap must also leave room for the tabs
+    that route() draws, so that a row is never placed at a gap that its own routing refuses.
+    """
     check_finite(CapacitorError, side=side, gap=gap, left=left, bottom=bottom)
     check_side(side)
-    least = least_gap(side, plate)
+    check_grid(CapacitorError, gap=gap)
+    least = least_gap(side) if edges is None else routed_gap(side, edges)
     if gap < least - 1e-9:
-        raise CapacitorError(f"gap {gap} um leaves the plates closer than the kit allows (Mn.b on Metal5, "
-                             f"TM1.b on TopMetal1); the least gap is {least:g} um, a pitch of "
-                             f"{snap(side + least):g} um for {side:g} um units")
+        raise CapacitorError(f"gap {gap} um leaves the plates or their tabs closer than the kit allows "
+                             f"(Mn.b on Metal5, TM1.b on TopMetal1); the least gap is {least:g} um, a pitch "
+                             f"of {snap(side + least):g} um for {side:g} um units")
 
 
 @dataclass
@@ -101,10 +123,12 @@ class Track:
 
 @dataclass
 class Routing:
-    """What route drew: the stacks' y, and each (group, plate)'s track."""
+    """What route drew: the stacks' y, each (group, plate)'s track, and the plate that every
+    group shares, if any."""
     stack_y: float
     tracks: dict = field(default_factory=dict)
     direct: bool = False
+    common: str = None
 
     @property
     def top(self):
@@ -122,8 +146,8 @@ class CapacitorRow(UnitRow):
         check_row(sequence)
         check_finite(CapacitorError, side=side, gap=gap, left=left, bottom=bottom)
         check_side(side)
-        plate = None if kit is None else plate_width(kit, side)
-        check_units(side, gap, left, bottom, plate)
+        self.edges = None if kit is None else plate_edges(kit, side)
+        check_units(side, gap, left, bottom, self.edges)
         self.kit = kit
         self.sequence = list(sequence)
         self.side = snap(side)
@@ -150,89 +174,97 @@ class CapacitorRow(UnitRow):
     def top(self):
         return self.bottom + self.side
 
-    def route(self, step=TRACK_STEP, width=STRAP):
+    def route(self, step=TRACK_STEP, width=STRAP, common=None):
         """Tabs, via stacks and one track per group and plate above the row.
 
         Each unit's top plate has a TopMetal1 tab to a Metal3 stack on its left and its bottom
         plate a Metal5 tab to a Metal4 stack on its right, STACK_RISE um over the row. A group's
         top plates are joined on Metal3 and its bottom plates on Metal4, on tracks from
         TRACK_RISE um over the stacks, a group whose span holds another's one track further
-        out. Where a unit's strap up to its track would cross another group's track (a group
-        with units inside another's span, as in D B A B B A B D), every unit's tab runs
-        straight up to a track of its own level instead, and the stack sits on the track.
-        Dummies keep their stacks for tie_dummies. Returns a Routing.
+        out. With common set to "top" or "bottom", that plate of every group is joined on one
+        track instead, for a ratio with one common plate, and each group's entry for it in
+        Routing.tracks is that track. Where a unit's strap up to its track would cross another
+        group's track (a group with units inside another's span, as in D B A B B A B D), every
+        unit's tab runs straight up to a track of its own level instead, and the stack sits on
+        the track. Dummies keep their stacks for tie_dummies. Returns a Routing.
         """
         check_finite(CapacitorError, step=step, width=width)
+        check_grid(CapacitorError, step=step, width=width)
+        if common is not None and common not in PLATES:
+            raise CapacitorError(f"no plate {common!r} to join; the plates are {', '.join(PLATES)}")
         least_step = snap(width + rule("Mn_b"))
         if step < least_step - 1e-9:
             raise CapacitorError(f"track step {step} um leaves tracks closer than Mn.b; the least step "
                                  f"for {width:g} um tracks is {least_step:g} um")
         dbu = self.kit.layout.dbu
-        plate = self.kit.shapes_of(self.units[0].instance.cell, "TopMetal1").bbox()
-        tab_left, tab_right = -TERMINAL_OFFSET - rule("TM1_a") / 2, plate.right * dbu - self.side / 2
-        # the tab and the PCell's own plate, whichever reaches further
-        tab_left = min(tab_left, plate.left * dbu - self.side / 2)
-        tab_gap = self.pitch - (tab_right - tab_left)
-        if tab_gap < rule("TM1_b") - 1e-9:
-            least = snap(tab_right - tab_left + rule("TM1_b") - self.side)
-            raise CapacitorError(f"at a pitch of {self.pitch:g} um the TopMetal1 tabs are {tab_gap:.3f} um "
-                                 f"apart, under TM1.b's {rule('TM1_b'):g} um; the least gap for the "
-                                 f"routed row is {least:g} um")
+        plate_bottom = self.kit.shapes_of(self.units[0].instance.cell, "TopMetal1").bbox().bottom * dbu
+        tab_left, tab_right = tab_span(self.edges)
         for unit in self.units:
             unit.terminals = {"top": snap(unit.x - TERMINAL_OFFSET),
                               "bottom": snap(unit.x + TERMINAL_OFFSET)}
         stack_y = snap(self.top + STACK_RISE)
         first = snap(stack_y + TRACK_RISE)
         groups = groups_of(self.sequence)
-        levels = self._nested_levels(groups)
-        routing = Routing(stack_y, direct=levels is None)
+        # the units on each track of each plate
+        members = {kind: ({COMMON: [u for u in self.units if u.group != DUMMY]} if kind == common
+                          else {group: self.of(group) for group in groups}) for kind in PLATES}
+
+        def key(group, kind):
+            return COMMON if kind == common else group
+
+        levels = self._nested_levels(members)
+        routing = Routing(stack_y, direct=levels is None, common=common)
         if levels is None:
-            levels = {(group, kind): k * len(groups) + n for k, kind in enumerate(PLATES)
-                      for n, group in enumerate(groups)}
+            order = [(name, kind) for kind in PLATES for name in members[kind]]
+            levels = {place: level for level, place in enumerate(order)}
 
         margin = self.plate_margin
         for unit in self.units:
             tops = {kind: stack_y for kind in PLATES}
             if routing.direct and unit.group != DUMMY:
-                tops = {kind: snap(first + step * levels[(unit.group, kind)]) for kind in PLATES}
+                tops = {kind: snap(first + step * levels[(key(unit.group, kind), kind)]) for kind in PLATES}
             x_top, x_bottom = unit.terminals["top"], unit.terminals["bottom"]
-            self.draw.box("TopMetal1", unit.x + tab_left, unit.bottom + plate.bottom * dbu,
+            self.draw.box("TopMetal1", unit.x + tab_left, unit.bottom + plate_bottom,
                           unit.x + tab_right, tops["top"])
             self.draw.box("Metal5", x_bottom - 0.35, unit.bottom + self.side + margin - 0.1,
                           x_bottom + 0.35, tops["bottom"])
             self.draw.via(PLATE_LAYERS["top"], "TopMetal1", x_top, tops["top"])
             self.draw.via(PLATE_LAYERS["bottom"], "Metal5", x_bottom, tops["bottom"])
 
-        for group in groups:
-            for kind in PLATES:
-                layer = PLATE_LAYERS[kind]
-                y = snap(first + step * levels[(group, kind)])
-                xs = [unit.terminals[kind] for unit in self.of(group)]
+        for kind in PLATES:
+            layer = PLATE_LAYERS[kind]
+            for name, units in members[kind].items():
+                y = snap(first + step * levels[(name, kind)])
+                xs = [unit.terminals[kind] for unit in units]
                 if not routing.direct:
                     for x in xs:
                         self.draw.strap(layer, (x, stack_y), (x, y), width)
                 self.draw.strap(layer, (min(xs), y), (max(xs), y), width)
-                routing.tracks[(group, kind)] = Track(layer, y, min(xs), max(xs))
+                track = Track(layer, y, min(xs), max(xs))
+                for group in groups:
+                    if key(group, kind) == name:
+                        routing.tracks[(group, kind)] = track
         self.routing = routing
         return routing
 
-    def _nested_levels(self, groups):
-        """Track level of each (group, plate) with straps from the stacks, or None where a strap
-        would cross another group's track."""
+    def _nested_levels(self, members):
+        """Track level of each (track, plate) with straps from the stacks, or None where a strap
+        would cross another track of its plate. members holds the units of each track of each plate."""
         levels = {}
-        for kind in PLATES:
-            spans = {group: (min(u.terminals[kind] for u in self.of(group)),
-                             max(u.terminals[kind] for u in self.of(group))) for group in groups}
+        for kind, tracks in members.items():
+            names = list(tracks)
+            spans = {name: (min(u.terminals[kind] for u in tracks[name]),
+                            max(u.terminals[kind] for u in tracks[name])) for name in names}
             try:
-                depths = dict(zip(groups, route.nesting_depths([spans[g] for g in groups])))
+                depths = dict(zip(names, route.nesting_depths([spans[n] for n in names])))
             except route.RouteError:
                 return None
-            for group in groups:
-                for other in groups:
-                    if depths[other] < depths[group] and any(
-                            spans[other][0] <= u.terminals[kind] <= spans[other][1] for u in self.of(group)):
+            for name in names:
+                for other in names:
+                    if depths[other] < depths[name] and any(
+                            spans[other][0] <= u.terminals[kind] <= spans[other][1] for u in tracks[name]):
                         return None
-                levels[(group, kind)] = depths[group]
+                levels[(name, kind)] = depths[name]
         return levels
 
     def tie_dummies(self, y, reach=1.0):

@@ -3,8 +3,8 @@
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import check_finite, grid, rule, snap, um
-from .mos import GATE_TRACK_WIDTH, POLY_OVERHANG, WELL_OVERHANG
+from .kit import check_finite, check_grid, grid, rule, snap, um
+from .mos import DEVICES, GATE_TRACK_WIDTH, POLY_OVERHANG, WELL_OVERHANG
 
 # bar width of each kind; an ntap1 narrower than 1 um fails NBL.a with its buried layer
 BAR = {"ptap1": 0.6, "ntap1": 1.0}
@@ -90,20 +90,58 @@ def _contact_margin(kit, cell):
     return min(contacts.bottom - body.bottom, body.top - contacts.top) * kit.layout.dbu
 
 
+def least_clearance(kind, device):
+    """Least clearance of around_row for a ring of kind around a row of device, in um.
+
+    The clearance is taken from the units' active area to the ring's at the sides, and from the
+    row's poly ends (nmos) or NWell (pmos) to the ring's active area below. The kit's PCells draw
+    pSD.c1 of pSD around a ptap1, NW.e of NWell around an ntap1, and pSD.c of pSD and NW.c of
+    NWell around a pmos unit, and each pair of layers must keep its rule apart at both places.
+    Above the gate tracks the ring's Metal1 keeps M1.b from the gate stubs.
+    """
+    if kind not in BAR:
+        raise GuardError(f"no guard ring of {kind!r}; rings are {', '.join(BAR)}")
+    if device not in DEVICES:
+        raise GuardError(f"no MOS device {device!r}; the rows take {', '.join(DEVICES)}")
+    below = WELL_OVERHANG if device == "pmos" else POLY_OVERHANG
+    ring_psd, ring_well = rule("pSD_c1"), rule("NW_e")
+    unit_psd, unit_psd_end, unit_well = rule("pSD_c"), rule("pSD_i"), rule("NW_c")
+    # each term: the side's need, then the need below less what the row's ends already keep
+    if (kind, device) == ("ptap1", "nmos"):
+        terms = [ring_psd + rule("pSD_d"), ring_psd + rule("pSD_j") - below]
+    elif (kind, device) == ("ntap1", "pmos"):
+        # P+ over the ring's nBuLay, which the PCell draws NW.e past its active area as it does
+        # the NWell, is extracted by Magic as a parasitic pnpMPA that LVS refuses
+        terms = [unit_psd + rule("pSD_d1"), unit_psd_end + rule("pSD_d1") - below, ring_well]
+    elif (kind, device) == ("ntap1", "nmos"):
+        terms = [ring_well + rule("NW_d"), ring_well + rule("NW_d") - below]
+    else:
+        terms = [unit_well + rule("NW_f"), ring_psd + unit_psd + rule("pSD_b"), rule("NW_f"),
+                 ring_psd + unit_psd_end + rule("pSD_b") - below]
+    terms += [rule("Act_b"), rule("M1_b") - METAL_INSET[kind]]
+    return snap(max(terms))
+
+
 def around_row(kit, kind, row, tracks, rail, clear):
     """A ring at clear um around a MOS row and its gate tracks, in the row's cell, tied to the
-    rail's track at both side bars.
+    rail's track at both side bars. A clearance under least_clearance(kind, row.device) is
+    refused. An ntap1 ring gets one NWell over the ring and the row only around pmos.
 
     Where the rail's track stops short of a side bar (a reach under clear and the bar), the
     track is carried on to the bar's outer edge, so the ring is on the rail whatever reach
     the row was wired with.
     """
     check_finite(GuardError, clear=clear)
+    check_grid(GuardError, clear=clear)
+    least = least_clearance(kind, row.device)
+    if clear < least - 1e-9:
+        raise GuardError(f"clearance {clear:g} um from the {row.device} row to its {kind} ring is under what "
+                         f"the kit's rules allow; the least clearance is {least:g} um")
     below = WELL_OVERHANG if row.device == "pmos" else POLY_OVERHANG
     # tracks that run under a short row stay inside the ring too
     bottom = min([row.bottom - below] + [y - tracks.width / 2 for y in tracks.channel.values()])
     closed = ring(kit, kind, row.left - clear, bottom - clear, row.right + clear, tracks.top + clear,
-                  cell=row.cell)
+                  well=row.device == "pmos", cell=row.cell)
     y = tracks.y(rail)
     width = tracks.width if rail in tracks.channel else GATE_TRACK_WIDTH
     draw = route.Drawing(kit, row.cell)

@@ -105,6 +105,26 @@ def check_finite(error, **values):
             raise error(f"{name} must be a finite number of um, got {value!r}")
 
 
+def on_grid(value):
+    return abs(round(value / grid()) * grid() - value) < 1e-9
+
+
+def nearest_on_grid(value):
+    """The grid values just below and just above value, in um."""
+    steps = value / grid()
+    return (round(math.floor(round(steps, 6)) * grid(), 6), round(math.ceil(round(steps, 6)) * grid(), 6))
+
+
+def check_grid(error, **values):
+    """Refuse, with the error class given, any size off the kit's grid, naming the nearest values
+    on it. A size snapped in silence would change the device or the spacing asked for."""
+    for name, value in values.items():
+        if not on_grid(value):
+            below, above = nearest_on_grid(value)
+            raise error(f"{name} {value:g} um is off the {grid():g} um grid; the nearest values on it "
+                        f"are {below:g} um and {above:g} um")
+
+
 # least areas of the metals, as the kit's rules name them; the kit gives none for the top metals
 LEAST_AREA_RULES = {"Metal1": "M1_d", "Metal2": "Mn_d", "Metal3": "Mn_d", "Metal4": "Mn_d",
                     "Metal5": "Mn_d"}

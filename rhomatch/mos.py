@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import check_finite, grid, rule, snap, um
+from .kit import check_finite, check_grid, grid, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -44,9 +44,20 @@ def _fingers(count):
     return f"{count} finger" + ("" if count == 1 else "s")
 
 
-def least_gap():
-    """Least active-to-active gap between units, leaving room for the gate bars (Act.b and 0.4 um)."""
-    return snap(rule("Act_b") + 0.4)
+def least_gap(device, implant=None):
+    """Least active-to-active gap between units of a row of device.
+
+    The gate bars need Act.b and 0.4 um on every device. A pmos unit also carries its own pSD,
+    implant um past the active area (pSD.c, as the kit's PCell draws it, when not given), and
+    the pSD of two neighbours must keep pSD.b apart.
+    """
+    if device not in DEVICES:
+        raise MosError(f"no MOS device {device!r}; the rows take {', '.join(DEVICES)}")
+    least = rule("Act_b") + 0.4
+    if device == "pmos":
+        implant = rule("pSD_c") if implant is None else implant
+        least = max(least, 2 * implant + rule("pSD_b"))
+    return snap(least)
 
 
 @dataclass
@@ -88,6 +99,7 @@ def check_unit(device, width, length, fingers):
         above = math.ceil(round(finger / grid(), 6)) * grid() * fingers
         raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, off the {grid()} um grid; "
                        f"the nearest widths are {snap(below):g} um and {snap(above):g} um")
+    check_grid(MosError, length=length)
     if length < rule("Gat_a") - 1e-9:
         raise MosError(f"gate length {length} um is under the kit's {rule('Gat_a')} um")
 
@@ -110,18 +122,26 @@ class MosRow(UnitRow):
         places.update({name: value for name, value in (("most_width", most_width), ("centre", centre))
                        if value is not None})
         check_finite(MosError, **places)
-        if gap < least_gap() - 1e-9:
-            raise MosError(f"gap {gap} um between units leaves too little room for the gate bars; "
-                           f"the least gap is {least_gap():g} um")
+        check_grid(MosError, gap=gap)
+        implant = None
+        if kit is not None:
+            unit_cell = kit.pcell(device, w=um(width), l=um(length), ng=fingers)
+            active = kit.shapes_of(unit_cell, "Activ").bbox()
+            if device == "pmos":
+                implant = (active.left - kit.shapes_of(unit_cell, "pSD").bbox().left) * kit.layout.dbu
+        least = least_gap(device, implant)
+        if gap < least - 1e-9:
+            reason = ("the gate bars" if device == "nmos" else
+                      "the gate bars and the pSD of neighbouring units (pSD.b)")
+            raise MosError(f"gap {gap} um between {device} units leaves too little room for {reason}; "
+                           f"the least gap is {least:g} um")
         self.kit = kit
         self.device = device
         self.sequence = list(sequence)
         self.width = width
         self.length = length
         self.fingers = fingers
-        unit_cell = kit.pcell(device, w=um(width), l=um(length), ng=fingers)
         dbu = kit.layout.dbu
-        active = kit.shapes_of(unit_cell, "Activ").bbox()
         self.unit_width = snap(active.width() * dbu)
         self.active_height = snap(active.height() * dbu)
         span = snap(len(sequence) * (self.unit_width + gap) - gap)
@@ -149,6 +169,17 @@ class MosRow(UnitRow):
                                       [(snap(x + a), snap(x + b)) for a, b in gates], instance))
         for unit in self.units:
             self._gate_contact(unit)
+        if device == "pmos":
+            self._common_well(unit_cell)
+
+    def _common_well(self, unit_cell):
+        """One NWell over the whole row. Each PCell draws its own, NW.c past its active area, and
+        at a gap under twice that plus NW.b the wells of two neighbours would be refused apart."""
+        dbu = self.kit.layout.dbu
+        well = self.kit.shapes_of(unit_cell, "NWell").bbox()
+        first, last = self.units[0].left, self.units[-1].left
+        self.draw.box("NWell", first + well.left * dbu, self.bottom + well.bottom * dbu,
+                      last + well.right * dbu, self.bottom + well.top * dbu)
 
     def _gate_contact(self, unit):
         first, last = unit.fingers[0][0], unit.fingers[-1][1]

@@ -1,9 +1,10 @@
 """Unit sequences for matched arrays: interleaved rows with dummies, and their centroids."""
 
+import math
 from fractions import Fraction
-from itertools import permutations
 
 DUMMY = "D"
+MOST_HALF = 10           # units in each half of a row that common_centroid_row arranges
 
 
 class PatternError(ValueError):
@@ -39,24 +40,53 @@ def _second_moment_spread(sequence):
     return max(moments) - min(moments)
 
 
+def _arrangements(counts):
+    """Every distinct order of a multiset given as {name: count}, each once."""
+    names = [name for name in counts if counts[name] > 0]
+    if not names:
+        yield ()
+        return
+    for name in names:
+        counts[name] -= 1
+        for rest in _arrangements(counts):
+            yield (name,) + rest
+        counts[name] += 1
+
+
 def _best_half(counts):
     """Arrangement of the left half with the least spread of second moments.
 
     Ties go to the first arrangement found, so the group named first sits outermost.
     """
-    pool = [name for name in counts for _ in range(counts[name])]
-    if len(pool) > 10:
-        raise PatternError(f"{2 * len(pool)} units are more than this row generator arranges")
     best = None
-    seen = set()
-    for half in permutations(pool):
-        if half in seen:
-            continue
-        seen.add(half)
+    for half in _arrangements(dict(counts)):
         score = _second_moment_spread(list(half) + list(reversed(half)))
         if best is None or score < best[0]:
             best = (score, half)
     return list(best[1])
+
+
+def _most(odd):
+    return 2 * MOST_HALF + odd
+
+
+def _split(counts):
+    return ", ".join(f"{name} {count}" for name, count in counts.items())
+
+
+def _passing_split(counts):
+    """Words naming a split of the same ratio that common_centroid_row takes."""
+    doubled = {name: 2 * count for name, count in counts.items()}
+    if sum(doubled.values()) <= _most(0):
+        return f"the doubled split {_split(doubled)} has"
+    common = math.gcd(*counts.values())
+    least = {name: count // common for name, count in counts.items()}
+    if sum(1 for count in least.values() if count % 2) > 1:
+        least = {name: 2 * count for name, count in least.items()}
+    if sum(least.values()) <= _most(sum(1 for count in least.values() if count % 2)):
+        return (f"the doubled split is more than the {_most(0)} units this generator arranges, and the "
+                f"least split of the same ratio with one centroid is {_split(least)}")
+    return f"no split of the same ratio with one centroid is within the {_most(0)} units this generator arranges"
 
 
 def common_centroid_row(counts, dummies=1):
@@ -77,8 +107,12 @@ def common_centroid_row(counts, dummies=1):
         raise PatternError("a matched row needs a dummy at each end")
     odd = sorted(name for name, count in counts.items() if count % 2)
     if len(odd) > 1:
-        raise PatternError(
-            f"odd split: groups {', '.join(odd)} have odd unit counts, so no row has one centroid")
+        raise PatternError(f"odd split: groups {', '.join(odd)} have odd unit counts ({_split(counts)}), "
+                           f"so no row has one centroid; {_passing_split(counts)}")
+    total = sum(counts.values())
+    if total > _most(len(odd)):
+        raise PatternError(f"{total} units are more than this row generator arranges; it takes at most "
+                           f"{_most(0)} units, or {_most(1)} with one odd group")
     half = _best_half({name: count // 2 for name, count in counts.items()})
     middle = odd[:1]
     row = half + middle + list(reversed(half))

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import check_finite, kit_root, length_param, rule, snap, um
+from .kit import check_finite, check_grid, kit_root, length_param, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row, groups_of, series_chain
 
 # head pads of the rppd PCell, measured from the body's ends
@@ -100,6 +100,7 @@ def least_gap():
 def check_units(width, length, gap, left=0.0, bottom=0.0):
     """Refuse rppd units or a gap that the kit's PCell or rules don't allow, as drawn on the grid."""
     check_finite(ResistorError, width=width, length=length, gap=gap, left=left, bottom=bottom)
+    check_grid(ResistorError, width=width, length=length, gap=gap)
     width_least = max(LEAST_WIDTH, length_param("rppd_minW"))
     if snap(width) < width_least - 1e-9:
         raise ResistorError(f"matched rppd units need a width of at least {width_least:g} um, got {width} "
@@ -157,6 +158,7 @@ class ResistorRow(UnitRow):
         turn either way. Returns a Series.
         """
         check_finite(ResistorError, step=step, width=width)
+        check_grid(ResistorError, step=step, width=width)
         if width < rule("Mn_a") - 1e-9:
             raise ResistorError(f"link width {width} um is under the kit's {rule('Mn_a'):g} um (Mn.a)")
         least_step = snap(width + rule("Mn_b"))

@@ -2,7 +2,7 @@
 
 import math
 
-from .kit import grid, least_area, snap
+from .kit import KitError, grid, least_area, snap
 
 METALS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -77,6 +77,34 @@ def pin(kit, layer, net, left, bottom, right, top, cell=None):
     kit.box(f"{layer}.pin", left, bottom, right, top, cell)
     kit.label(f"{layer}.text", net, (left + right) / 2, (bottom + top) / 2, cell)
     return drawn
+
+
+def lift_pins(kit, instance, cell=None):
+    """Draw every pin of an instance's cell again in the cell it is placed in (the kit's top cell
+    by default), so that the ports of a block of sub-cells are labelled in its own top cell.
+    Returns the nets lifted, in the order found."""
+    cell = cell or kit.top
+    child = kit.layout.cell(instance.cell_index)
+    trans = instance.dcplx_trans
+    lifted = []
+    for layer in METALS:
+        try:
+            texts, pins = kit.layer(f"{layer}.text"), kit.layer(f"{layer}.pin")
+        except KitError:
+            continue
+        boxes = [shape.dbbox() for shape in child.shapes(pins).each() if shape.is_box()]
+        for shape in child.shapes(texts).each():
+            if not shape.is_text():
+                continue
+            point = shape.dtext.trans.disp.to_p()
+            found = [box for box in boxes if box.contains(point)]
+            if not found:
+                raise RouteError(f"the label {shape.dtext.string} on {layer} of {child.name} has no pin "
+                                 f"shape under it")
+            box = trans * found[0]
+            pin(kit, layer, shape.dtext.string, box.left, box.bottom, box.right, box.top, cell)
+            lifted.append(shape.dtext.string)
+    return lifted
 
 
 def nesting_depths(spans):

@@ -4,13 +4,14 @@ example block and the refusals that name what would pass."""
 import os
 import re
 import subprocess
+import tomllib
 from fractions import Fraction
 
 import klayout.db as db
 import pytest
 
-from rhomatch import capacitor, mos, route
-from rhomatch.kit import least_area, rule
+from rhomatch import capacitor, guard, mos, route
+from rhomatch.kit import layer_number, layer_table, least_area, rule
 
 from conftest import ROOT
 from layout_nets import LayoutNets
@@ -210,6 +211,9 @@ def example(tmp_path_factory):
     return LayoutNets(out), out
 
 
+PARTS = ("ratio_res", "pair", "mirror", "ratio_cap")
+
+
 def test_example_imports_the_library_alone():
     text = (ROOT / "examples" / "matched_block.py").read_text()
     imports = set(re.findall(r"^(?:from|import) (\w+)", text, re.M))
@@ -219,10 +223,9 @@ def test_example_imports_the_library_alone():
 
 def test_example_places_every_unit_in_sub_cells(example):
     nets, _ = example
-    counts = {name: len(nets.of(name)) for name in ("rppd", "cmim", "nmos", "ptap1")}
-    assert counts == {"rppd": 10, "cmim": 8, "nmos": 6, "ptap1": 6}
-    assert sorted(i.name for i in nets.instances if i.name in ("ratio_res", "pair", "ratio_cap")) == [
-        "pair", "ratio_cap", "ratio_res"]
+    counts = {name: len(nets.of(name)) for name in ("rppd", "cmim", "nmos", "pmos", "ptap1", "ntap1")}
+    assert counts == {"rppd": 10, "cmim": 8, "nmos": 6, "pmos": 7, "ptap1": 6, "ntap1": 4}
+    assert sorted(i.name for i in nets.instances if i.name in PARTS) == sorted(PARTS)
 
 
 def test_example_resistor_groups_share_a_centroid(example):
@@ -250,7 +253,8 @@ def test_example_pair_shares_a_centroid_in_a_closed_tied_ring(example):
     assert len({centroid(boxes) for boxes in groups.values()}) == 1
 
     activ = nets.region("Activ").merged()
-    rings = [polygon for polygon in activ.each() if polygon.holes() > 0]
+    rings = [polygon for polygon in activ.each() if polygon.holes() > 0
+             and polygon.to_dtype(0.001).bbox().contains(units[0].box.center())]
     assert len(rings) == 1 and rings[0].holes() == 1, "the pair's ring is not one closed loop"
     inner = db.DPolygon(list(rings[0].to_dtype(0.001).each_point_hole(0))).bbox()
     for unit in units:
@@ -260,6 +264,54 @@ def test_example_pair_shares_a_centroid_in_a_closed_tied_ring(example):
     ring_net = nets.net("Metal1", *centre(bar.parts["Metal1"][0]))
     source = nets.net("Metal1", *centre(sorted(units[0].parts["Metal1"], key=lambda b: b.left)[0]))
     assert ring_net == source == gates[0] == gates[-1]
+
+
+def test_example_mirror_shares_a_centroid_in_a_closed_ring_on_vdd(example):
+    nets, _ = example
+    units = sorted(nets.of("pmos"), key=lambda unit: unit.box.left)
+    drains = [nets.net("Metal1", *centre(sorted(unit.parts["Metal1"], key=lambda b: b.left)[1]))
+              for unit in units]
+    gates = [nets.net("GatPoly", *centre(unit.parts["GatPoly"][0])) for unit in units]
+    groups = {}
+    for unit, drain in zip(units[1:-1], drains[1:-1]):
+        groups.setdefault(drain, []).append(unit.parts["Activ"][0])
+    assert sorted(len(boxes) for boxes in groups.values()) == [1, 4]
+    assert len({centroid(boxes) for boxes in groups.values()}) == 1
+    # one gate net, which is the diode's drain
+    assert len(set(gates[1:-1])) == 1
+    diode = [drain for drain, boxes in groups.items() if len(boxes) == 1][0]
+    assert gates[1] == diode
+
+    activ = nets.region("Activ").merged()
+    rings = [polygon.to_dtype(0.001) for polygon in activ.each() if polygon.holes() > 0]
+    around = [ring for ring in rings if ring.bbox().contains(units[0].box.center())]
+    assert len(around) == 1 and around[0].holes() == 1
+    bar = [i for i in nets.of("ntap1") if around[0].bbox().contains(i.box.center())][0]
+    ring_net = nets.net("Metal1", *centre(bar.parts["Metal1"][0]))
+    source = nets.net("Metal1", *centre(sorted(units[0].parts["Metal1"], key=lambda b: b.left)[0]))
+    assert ring_net == source == gates[0] == gates[-1]
+    labels = {text.string: nets.net("Metal1", text.position().x * 0.001, text.position().y * 0.001)
+              for text in db.Texts(nets.top.begin_shapes_rec(nets.layout.find_layer(*layer_number("Metal1.text"))))
+              .each()}
+    assert labels["vdd"] == ring_net
+
+
+def gaps(boxes):
+    boxes = sorted(boxes, key=lambda box: box.left)
+    return {round(b.left - a.right, 3) for a, b in zip(boxes, boxes[1:])}
+
+
+def test_example_rows_and_rings_sit_at_the_least_values_the_library_names(example):
+    nets, _ = example
+    activ = [polygon.to_dtype(0.001) for polygon in nets.region("Activ").merged().each()]
+    for device, kind in (("nmos", "ptap1"), ("pmos", "ntap1")):
+        units = [unit.parts["Activ"][0] for unit in nets.of(device)]
+        assert gaps(units) == {mos.least_gap(device)}
+        ring = [polygon for polygon in activ if polygon.holes() == 1
+                and polygon.bbox().contains(units[0].center())][0]
+        inner = db.DPolygon(list(ring.each_point_hole(0))).bbox()
+        left = min(unit.left for unit in units)
+        assert round(left - inner.left, 3) == guard.least_clearance(kind, device)
 
 
 def test_example_capacitor_groups_share_a_centroid_with_dummies_tied(example):
@@ -280,27 +332,61 @@ def test_example_capacitor_groups_share_a_centroid_with_dummies_tied(example):
     assert tops[0] not in {net for key in groups for net in key}
 
 
-def test_example_top_cell_holds_only_its_parts(example):
+def test_example_top_cell_holds_only_its_parts_and_their_ports(example):
     _, out = example
     layout = db.Layout()
     layout.read(str(out))
     top = layout.top_cell()
-    assert all(top.shapes(index).is_empty() for index in layout.layer_indexes())
-    assert sorted(layout.cell(i.cell_index).name for i in top.each_inst()) == [
-        "pair", "ratio_cap", "ratio_res"]
+    assert sorted(layout.cell(i.cell_index).name for i in top.each_inst()) == sorted(PARTS)
+    ports = tomllib.loads((ROOT / "signoff" / "example.toml").read_text())["cell"][0]["ports"].split()
+    labels, pins, metal = [], db.Region(), db.Region()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        name = [key for key, value in layer_table().items() if value == (info.layer, info.datatype)][0]
+        shapes = top.shapes(index)
+        if name.endswith(".text"):
+            labels += [shape.text_string for shape in shapes.each()]
+        elif name.endswith(".pin"):
+            pins.insert(shapes)
+        else:
+            metal.insert(shapes)
+    # each port once on its sub-cell's pin, vss once in each part that taps the substrate
+    assert sorted(set(labels)) == sorted(ports)
+    assert sorted(labels) == sorted(ports + ["vss", "vss"])
+    assert (metal.merged() ^ pins.merged()).is_empty()
+
+
+def test_example_schematic_is_the_one_its_script_types_out(tmp_path):
+    out = tmp_path / "matched_block.spice"
+    subprocess.run(["python3", str(ROOT / "examples" / "matched_block_netlist.py"), str(out)], check=True)
+    assert out.read_text() == (ROOT / "examples" / "matched_block.spice").read_text()
+    assert out.read_text().startswith("* matched_block: typed out by examples/matched_block_netlist.py")
 
 
 # refusals name the value that passes
 
-def refused(tmp_path, what, value=0.0):
-    out, _ = run("refusals.py", tmp_path, what=what, value=value)
+def refusals(tmp_path, what, *values):
+    """What the case says for each value, drawn one after another in one KLayout run."""
+    out, _ = run("refusals.py", tmp_path, what=what, value=",".join(f"{value:g}" for value in values))
     said = [line for line in out.splitlines() if line.startswith(("refused:", "drawn"))]
-    assert len(said) == 1, out
-    return said[0]
+    assert len(said) == len(values), out
+    return said
+
+
+def refused(tmp_path, what, value=0.0):
+    return refusals(tmp_path, what, value)[0]
 
 
 @pytest.mark.parametrize("what, tight, named, least", [
     ("mos_gap", 0.5, "the least gap is 0.61 um", 0.61),
+    # the value named before, which left neighbouring pSD 0.25 um apart
+    ("pmos_gap", 0.61, "the least gap is 0.67 um", 0.67),
+    ("ring_ptap1_nmos", 0.1, "the least clearance is 0.21 um", 0.21),
+    ("ring_ntap1_pmos", 0.15, "the least clearance is 0.24 um", 0.24),
+    ("ring_ntap1_nmos", 0.21, "the least clearance is 0.55 um", 0.55),
+    ("ring_ptap1_pmos", 0.21, "the least clearance is 0.55 um", 0.55),
+    # placed at once at a gap that only route() used to refuse
+    ("cap_unrouted", 1.41, "the least gap is 1.99 um, a pitch of 3.99 um for 2 um units", 1.99),
     ("cap_gap", 1.41, "the least gap is 1.68 um, a pitch of 6.68 um for 5 um units", 1.68),
     ("cap_step", 0.7, "the least step for 0.5 um tracks is 0.71 um", 0.71),
     ("res_step", 0.7, "the least step for 0.5 um links is 0.71 um", 0.71),
@@ -308,10 +394,10 @@ def refused(tmp_path, what, value=0.0):
     ("tracks", 1.49, "a unit width of at least 1.495 um in 1 finger,", 1.495),
 ])
 def test_refusal_names_the_least_that_passes(tmp_path, what, tight, named, least):
-    message = refused(tmp_path, what, tight)
+    message, at_least, under = refusals(tmp_path, what, tight, least, round(least - 0.005, 3))
     assert message.startswith("refused:") and named in message, message
-    assert refused(tmp_path, what, least) == "drawn"
-    assert refused(tmp_path, what, round(least - 0.005, 3)).startswith("refused:")
+    assert at_least == "drawn"
+    assert under.startswith("refused:") and named in under, under
 
 
 def test_capacitor_row_box_is_its_cell_box(tmp_path):
@@ -349,3 +435,86 @@ def test_least_capacitor_gap_takes_the_wider_plate(side, plate, least):
 def test_unit_refusal_names_a_width_that_passes(width, fingers, named):
     with pytest.raises(mos.MosError, match=re.escape(named)):
         mos.check_unit("nmos", width, 0.13, fingers)
+
+
+# a ratio with one common plate
+
+def plate_nets(gds):
+    """Each group unit's (top, bottom) plate nets, the dummies left out."""
+    nets = LayoutNets(gds)
+    units = sorted(nets.of("cmim"), key=lambda unit: unit.box.left)[1:-1]
+    return [(nets.net("TopMetal1", *centre(unit.parts["TopMetal1"][0])),
+             nets.net("Metal5", unit.parts["Metal5"][0].left + 0.3, centre(unit.box)[1])) for unit in units]
+
+
+def counts(nets):
+    return sorted(nets.count(net) for net in set(nets))
+
+
+@pytest.mark.parametrize("common", ["bottom", "top"])
+def test_ratio_with_a_common_plate_reads_back_on_one_net_of_that_plate(tmp_path, common):
+    out, gds = run("common_plate.py", tmp_path, common=common)
+    plates = plate_nets(gds)
+    shared, own = (1, 0) if common == "bottom" else (0, 1)
+    assert len({pair[shared] for pair in plates}) == 1
+    assert counts([pair[own] for pair in plates]) == [2, 6]
+    assert not {top for top, _ in plates} & {bottom for _, bottom in plates}
+    other = "top" if common == "bottom" else "bottom"
+    said = words(out)
+    assert said[f"A_{common}"] == said[f"B_{common}"] and said[f"A_{other}"] != said[f"B_{other}"]
+
+
+def test_ratio_without_a_common_plate_reads_back_on_two_bottom_nets(tmp_path):
+    _, gds = run("common_plate.py", tmp_path, common="none")
+    plates = plate_nets(gds)
+    groups = {}
+    for top, bottom in plates:
+        groups.setdefault(top, set()).add(bottom)
+    assert sorted(len(members) for members in groups.values()) == [1, 1]
+    assert len({bottom for _, bottom in plates}) == 2
+    assert counts([top for top, _ in plates]) == [2, 6]
+
+
+def test_a_plate_that_the_row_has_not_is_refused(tmp_path):
+    out, _ = run("common_plate.py", tmp_path, common="middle")
+    assert "refused: no plate 'middle' to join; the plates are top, bottom" in out
+
+
+# wells of MOS rows and rings
+
+def layer_region(gds, name):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    return db.Region(top.begin_shapes_rec(layout.layer(*layer_number(name)))).merged()
+
+
+def test_pmos_row_at_its_least_gap_sits_in_one_nwell(tmp_path):
+    _, gds = run("refusals.py", tmp_path, what="pmos_gap", value=0.67)
+    well = layer_region(gds, "NWell")
+    active = layer_region(gds, "Activ")
+    assert well.count() == 1
+    assert (active - well).is_empty()
+
+
+def test_ntap1_ring_around_nmos_keeps_its_nwell_off_the_row(tmp_path):
+    _, gds = run("refusals.py", tmp_path, what="ring_ntap1_nmos", value=0.55)
+    well = layer_region(gds, "NWell")
+    nmos = layer_region(gds, "Activ").merged()
+    inside = [polygon for polygon in nmos.each() if polygon.holes() == 0]
+    assert len(inside) == 6
+    assert (db.Region(inside) & well).is_empty()
+    assert well.count() == 1 and next(well.each()).holes() == 1
+
+
+def test_pins_of_a_sub_cell_are_drawn_again_where_it_is_placed(tmp_path):
+    out, _ = run("refusals.py", tmp_path, what="lift", value=0)
+    said = words(out)
+    assert said["lifted"] == "a"
+    assert numbers(said["top_bbox"]) == pytest.approx([10.0, 5.0, 10.5, 5.5])
+    assert out.splitlines()[-1] == "drawn"
+
+
+def test_a_label_without_a_pin_shape_is_refused_when_lifted(tmp_path):
+    message = refused(tmp_path, "lift", 1)
+    assert message == "refused: the label b on Metal2 of part has no pin shape under it"

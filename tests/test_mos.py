@@ -102,3 +102,48 @@ def test_tracks_go_under_a_row_just_too_short(width, fits, tmp_path):
     assert across is fits
     # the ring keeps every track inside, under the row too
     assert ring_bottom < track_bottom
+
+
+# least gaps and clearances from the kit's rules
+
+def test_least_gap_follows_the_device_and_the_pcell_s_implant():
+    from rhomatch.mos import least_gap
+    assert least_gap("nmos") == pytest.approx(rule("Act_b") + 0.4)
+    assert least_gap("pmos") == pytest.approx(2 * rule("pSD_c") + rule("pSD_b"))
+    # a wider implant moves the pmos gap, a narrower one leaves the gate bars' need
+    assert least_gap("pmos", implant=0.2) == pytest.approx(0.71)
+    assert least_gap("pmos", implant=0.1) == pytest.approx(0.61)
+    with pytest.raises(MosError, match="no MOS device 'nfet'"):
+        least_gap("nfet")
+
+
+def test_pmos_gap_refusal_names_its_own_value():
+    with pytest.raises(MosError, match=r"pmos units .*\(pSD\.b\); the least gap is 0\.67 um"):
+        MosRow(None, "pmos", list("DABBAD"), 4.0, 0.5, 2, 0.61)
+
+
+@pytest.mark.parametrize("kind, device, least", [
+    ("ptap1", "nmos", 0.21), ("ntap1", "pmos", 0.24), ("ntap1", "nmos", 0.55), ("ptap1", "pmos", 0.55),
+])
+def test_least_clearance_of_each_ring_and_device(kind, device, least):
+    assert guard.least_clearance(kind, device) == pytest.approx(least)
+
+
+@pytest.mark.parametrize("rules, least", [
+    # the side's pSD.d sets it, then the pSD.j below the gates, then Act.b
+    ({"pSD_d": 0.4, "pSD_j": 0.3, "Act_b": 0.21}, 0.43),
+    ({"pSD_d": 0.18, "pSD_j": 0.6, "Act_b": 0.21}, 0.45),
+    ({"pSD_d": 0.18, "pSD_j": 0.3, "Act_b": 0.5}, 0.5),
+])
+def test_least_clearance_takes_whichever_rule_needs_most(monkeypatch, rules, least):
+    kit_rules = {name: rule(name) for name in ("pSD_c1", "NW_e", "pSD_c", "pSD_i", "NW_c", "M1_b", "grid")}
+    monkeypatch.setattr(guard, "rule", lambda name: dict(kit_rules, **rules)[name])
+    assert guard.least_clearance("ptap1", "nmos") == pytest.approx(least)
+
+
+@pytest.mark.parametrize("kind, device, message", [
+    ("ntap2", "nmos", "no guard ring"), ("ptap1", "nfet", "no MOS device"),
+])
+def test_least_clearance_of_an_unknown_ring_or_device_is_refused(kind, device, message):
+    with pytest.raises(guard.GuardError, match=message):
+        guard.least_clearance(kind, device)

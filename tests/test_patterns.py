@@ -1,3 +1,4 @@
+import re
 from fractions import Fraction
 
 import pytest
@@ -42,6 +43,39 @@ def test_missing_dummy_is_refused(row):
 def test_odd_split_is_refused():
     with pytest.raises(PatternError, match="odd split"):
         common_centroid_row({"A": 3, "B": 1})
+
+
+@pytest.mark.parametrize("counts, named, passes", [
+    ({"A": 1, "B": 3}, "the doubled split A 2, B 6 has", {"A": 2, "B": 6}),
+    ({"B": 3, "A": 1}, "the doubled split B 6, A 2 has", {"B": 6, "A": 2}),
+    ({"A": 5, "B": 5}, "the doubled split A 10, B 10 has", {"A": 10, "B": 10}),
+    # doubled, 22 and 22 are too many, so the least split of the same ratio is named
+    ({"A": 11, "B": 11}, "the least split of the same ratio with one centroid is A 2, B 2",
+     {"A": 2, "B": 2}),
+])
+def test_odd_split_refusal_names_a_split_that_passes(counts, named, passes):
+    with pytest.raises(PatternError, match=re.escape(named)):
+        common_centroid_row(counts)
+    check_row(common_centroid_row(passes))
+
+
+def test_odd_split_with_no_passing_ratio_says_so():
+    with pytest.raises(PatternError, match="no split of the same ratio"):
+        common_centroid_row({"A": 1, "B": 21})
+
+
+@pytest.mark.parametrize("counts, most", [
+    ({"A": 10, "B": 10}, None), ({"A": 10, "B": 12}, 20), ({"B": 12, "A": 10}, 20),
+    ({"A": 10, "B": 11}, None), ({"A": 12, "B": 11}, 21), ({"A": 21}, None), ({"A": 22}, 20),
+])
+def test_most_units_a_row_takes_is_named(counts, most):
+    if most is None:
+        sequence = common_centroid_row(counts)
+        assert len(sequence) == sum(counts.values()) + 2
+        return
+    with pytest.raises(PatternError, match=rf"^{sum(counts.values())} units are more than this row "
+                                           rf"generator arranges; it takes at most 20 units, or 21 with one odd group"):
+        common_centroid_row(counts)
 
 
 def test_shifted_groups_are_refused():

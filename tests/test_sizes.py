@@ -192,3 +192,56 @@ def test_capacitor_unit_over_the_largest_area_is_not_drawn(tmp_path):
 def test_case_script_refuses_an_unknown_row(tmp_path):
     result, out = drawn(tmp_path, row="rpoly", size=1.0)
     assert result.returncode != 0 and not out.exists()
+
+
+# sizes off the kit's grid are refused, naming the grid values either side
+
+def test_grid_values_pass_and_values_between_are_refused():
+    from rhomatch.kit import check_grid
+    check_grid(ValueError, a=3.0, b=3.005, c=-0.005, d=0.0)
+    for value, named in ((3.001, "3 um and 3.005 um"), (3.004, "3 um and 3.005 um"),
+                         (-0.002, "-0.005 um and 0 um")):
+        with pytest.raises(ValueError, match=rf"^a {value:g} um is off the 0.005 um grid; the nearest "
+                                             rf"values on it are {named}"):
+            check_grid(ValueError, a=value)
+
+
+def test_the_first_value_off_the_grid_is_named():
+    from rhomatch.kit import check_grid
+    with pytest.raises(ValueError, match="^b 1.0001 um"):
+        check_grid(ValueError, a=1.0, b=1.0001, c=2.0002)
+
+
+class Row:
+    device = "nmos"
+
+
+OFF_GRID = {
+    "resistor width": (ResistorError, lambda v: ResistorRow(None, ROW, v, 8.0, 1.0), 3.0, "width"),
+    "resistor length": (ResistorError, lambda v: ResistorRow(None, ROW, 2.0, v, 1.0), 8.0, "length"),
+    "resistor gap": (ResistorError, lambda v: ResistorRow(None, ROW, 2.0, 8.0, v), 1.0, "gap"),
+    "capacitor side": (CapacitorError, lambda v: CapacitorRow(None, ROW, v, 2.4), 5.0, "side"),
+    "capacitor gap": (CapacitorError, lambda v: CapacitorRow(None, ROW, 5.0, v), 2.0, "gap"),
+    "mos length": (MosError, lambda v: MosRow(None, "nmos", ROW, 5.0, v, 2, 0.7), 0.5, "length"),
+    "mos gap": (MosError, lambda v: MosRow(None, "nmos", ROW, 5.0, 0.5, 2, v), 1.0, "gap"),
+    "ring clearance": (guard.GuardError, lambda v: guard.around_row(None, "ptap1", Row(), None, "vss", v),
+                       0.5, "clear"),
+}
+
+
+@pytest.mark.parametrize("case", list(OFF_GRID))
+def test_a_size_off_the_grid_is_refused_on_either_side_of_a_grid_value(case):
+    error, build, value, name = OFF_GRID[case]
+    below, above = round(value - 0.001, 4), round(value + 0.001, 4)
+    for bad, named in ((below, f"{value - STEP:g} um and {value:g} um"),
+                       (above, f"{value:g} um and {value + STEP:g} um")):
+        with pytest.raises(error, match=rf"^{name} {bad:g} um is off the 0.005 um grid; the nearest "
+                                        rf"values on it are {named}"):
+            build(bad)
+
+
+def test_rppd_unit_off_the_grid_is_refused_rather_than_snapped():
+    with pytest.raises(ResistorError, match="width 3.003 um is off the 0.005 um grid; the nearest values "
+                                            "on it are 3 um and 3.005 um"):
+        check_resistors(3.003, 8.0, 1.0)
+    check_resistors(3.005, 8.0, 1.0)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
-from rhomatch.capacitor import CapacitorRow, least_gap, plate_width  # noqa: E402
+from rhomatch.capacitor import CapacitorRow, plate_edges, routed_gap  # noqa: E402
 from rhomatch.kit import CellError, Kit  # noqa: E402
 from rhomatch.resistor import ResistorRow  # noqa: E402
 
@@ -29,7 +29,7 @@ if row == "rppd":
             raise CellError(f"{layer}: {len(boxes)} shapes for {len(bodies)} units")
         words[f"space_{layer}"] = f"{min(b.left - a.right for a, b in zip(boxes, boxes[1:])) * dbu:.3f}"
 elif row == "cmim":
-    CapacitorRow(kit, list("DAD"), size, least_gap(size, plate_width(kit, size)))
+    CapacitorRow(kit, list("DAD"), size, routed_gap(size, plate_edges(kit, size)))
     plates = list(kit.shapes_of(kit.top, "MIM").merged().each())
     words["units"] = len(plates)
     words["mim_area"] = f"{max(p.area() for p in plates) * dbu * dbu:.3f}"

@@ -17,7 +17,8 @@ Two commands set up a fresh machine and run everything:
 Both install what they use on the first run (`scripts/setup.sh`: Debian packages if
 missing, a Python venv in `build/venv` with CACE, and klayout-pex in `build/kpex`). CI runs
 `.ci/run`, which installs the Debian packages that make needs, calls `make test`, runs
-`signoff run signoff/tia.toml` whole, runs the CACE table whole at tt on the schematic and
+`signoff run signoff/tia.toml` whole and `signoff run signoff/example.toml` on the
+example block of the library (below), runs the CACE table whole at tt on the schematic and
 on the extracted netlist (`make cace-runs CACE_CORNER=tt`) and prints its summaries and verdict, then
 prints `signoff/pending` and the extraction that each cell was signed off on. It prints
 the cores it had and the time of each part.
@@ -44,22 +45,32 @@ KLayout has its own Python and does not see `build/venv`, so the folder that hol
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$PWD \
       klayout -zz -r examples/matched_block.py -rd out=block.gds
 
-`examples/matched_block.py` draws a 1:3 rppd pair, a common-centroid nmos pair in a p+ ring
-and a 1:2 cap_cmim pair with the library alone, each into a sub-cell of its own, and places
-them side by side. The tests run it and read its GDS back. The steps for each part are:
+`examples/matched_block.py` draws a 1:3 rppd pair, a common-centroid nmos pair in a p+
+ring, a 1:4 pmos mirror in an n+ ring and a 1:2 cap_cmim pair with the library alone, each
+into a sub-cell of its own, places them side by side and draws each sub-cell's pins again
+in the top cell as its ports (`route.lift_pins`). Its MOS rows and rings sit at the least
+gap and clearance that the library names. The tests run it and read its GDS back, and
+`signoff run signoff/example.toml` signs it off against its schematic
+(`examples/matched_block.spice`, typed out by `examples/matched_block_netlist.py`) with
+DRC, LVS, extraction and a bench of the four ratios (`examples/matched_block_ratios.sp`).
+The steps for each part are:
 
-| Part | Place | Route | Tie |
-| --- | --- | --- | --- |
-| rppd row | `ResistorRow(kit, sequence, width, length, gap, cell=...)` | `route_series()`: series chains, chain ends led out | `tie_dummies(y)` to a tap's Metal1 at y |
-| cap_cmim row | `CapacitorRow(kit, sequence, side, gap, cell=...)` | `route()`: plate stacks and one track per group and plate | `tie_dummies(y)` |
-| MOS row | `MosRow(kit, device, sequence, width, length, fingers, gap, cell=...)` | `wire(nets, rail)`: source, drain and gate tracks | dummies on the rail by `wire` |
-| ring or tap | `guard.around_row(kit, kind, row, tracks, rail, clear)`, `guard.ring(...)`, `guard.strip(...)` | | `around_row` ties the ring to the rail's track |
+| Part | Place | Route | Tie | Least gap or clearance |
+| --- | --- | --- | --- | --- |
+| rppd row | `ResistorRow(kit, sequence, width, length, gap, cell=...)` | `route_series()`: series chains, chain ends led out | `tie_dummies(y)` to a tap's Metal1 at y | 0.82 um (`resistor.least_gap()`) |
+| cap_cmim row | `CapacitorRow(kit, sequence, side, gap, cell=...)` | `route()`: plate stacks and one track per group and plate; `route(common="bottom")` joins that plate of every group on one track | `tie_dummies(y)` | the gap that its routing takes: 1.99 um for 2 um units, 1.68 um for 5 um (`capacitor.routed_gap`) |
+| MOS row | `MosRow(kit, device, sequence, width, length, fingers, gap, cell=...)` | `wire(nets, rail)`: source, drain and gate tracks | dummies on the rail by `wire` | nmos 0.61 um, pmos 0.67 um (`mos.least_gap(device)`) |
+| ring or tap | `guard.around_row(kit, kind, row, tracks, rail, clear)`, `guard.ring(...)`, `guard.strip(...)` | | `around_row` ties the ring to the rail's track | ptap1 around nmos 0.21 um, ntap1 around pmos 0.24 um, either around the other device 0.55 um (`guard.least_clearance(kind, device)`) |
 
-Sequences come from `rhomatch.patterns.common_centroid_row`. Every row and ring has a
-`bbox` (a `klayout.db.DBox` in um) of all it has drawn, and `Kit.cell(name)` makes a
-sub-cell to draw into. A size the kit or the routing can't take is refused with the least
-value that would pass, for example "the least gap is 0.61 um" for a MOS row. The routing of
-each array is described in `doc/design.rst` (The library's rows).
+Sequences come from `rhomatch.patterns.common_centroid_row`, which arranges at most 20
+units, or 21 with one odd group. Every row and ring has a `bbox` (a `klayout.db.DBox` in
+um) of all it has drawn, and `Kit.cell(name)` makes a sub-cell to draw into. A pmos row
+sits in one NWell of its own. A size the kit or the routing can't take is refused with a
+value that would pass, for example "the least gap is 0.67 um" for a pmos row, or "the
+doubled split A 2, B 6 has" for a split of A 1 and B 3 that has no common centroid. A
+size off the kit's 5 nm grid is refused with the grid values either side of it, since
+snapping it would change the device. The routing of each array and where each least
+value comes from are described in `doc/design.rst` (The library's rows).
 
 ## Tools the project needs
 
@@ -88,9 +99,9 @@ These come with the machine and are not installed by the project, except klayout
 | `cace/` | the CACE table `tia.yaml`, typed out from the locked limits by `python3 -m tia.cace table`, and the testbenches (`templates/tb_*.sch`), which carry CACE's placeholders |
 | `benches/` | signoff's ngspice decks, which make writes from the testbenches (not committed) |
 | `doc/datasheet.rst` | the datasheet, written by `make datasheet`, with its plots in `doc/datasheet/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the TIA's and the example block's), the locked limits and the pending list |
 | `tests/` | pytest tests, cases written by the project (`cases/`), files taken from tool runs (`fixtures/`) and the fault patches (`faults/`) |
-| `examples/` | a block drawn with the library alone, as a user of the library would write it |
+| `examples/` | a block drawn with the library alone, as a user of the library would write it, with its typed-out schematic and the bench of its ratios |
 | `rhomatch/tables/` | gm/ID tables of the kit's lv devices, written by `make tables` |
 | `scripts/`, `probes/` | set-up, sizing calculations, the extraction table from a signoff run, and short ngspice runs behind figures in the docs |
 
