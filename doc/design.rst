@@ -897,7 +897,8 @@ at tt, ss_hot and ff_cold, each held to within 1 % of its unit count.
      - 1 V at 1 MHz on both top plates, bottom plates' currents
      - 1.9869 to 1.9892
 
-The figures are from ``signoff run signoff/example.toml`` in RUNREF. With the
+The figures are from ``signoff run signoff/example.toml`` in the clean-clone CI run at
+f08bdc0 on eight cores. With the
 wiring extracted the resistor ratio is 0.5 % short of 3 and the capacitor ratio 0.6 %
 short of 2. Neither has been traced to its wires yet.
 

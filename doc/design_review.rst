@@ -671,7 +671,15 @@ signoff/example.toml`` in CI, so the kit's deck and LVS hold the least values on
 landing. signoff does not take an analog configuration without a
 specification row measured by a bench, so the example has one: the four ratios its parts
 are drawn for, on the extracted netlist at three corners (design description, The
-library's rows). RUNTIMES
+library's rows).
+
+In the clean-clone CI run at f08bdc0 on eight cores (``CI=true HOME=$(mktemp -d) bash
+.ci/run``, rc 0) the parts took 359 s for ``make test`` (655 tests), 678 s for
+``signoff run signoff/tia.toml``, 8 s for ``signoff run signoff/example.toml`` (drc, lvs,
+pex and spec PASS, SIGNOFF PASS) and 86 s for CACE at tt, 1131 s in all. signoff's
+figures of the TIA equal those before the repair (Zt 3379.342 ohm, f3db 787.63 MHz,
+offset 9.970 mV, systematic offset 0.1049 mV, tia_bias's wiring 124.68 fF), and the
+fault ground_strap stays not caught.
 
 CI on a two-core machine
 ------------------------

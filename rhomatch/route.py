@@ -79,11 +79,11 @@ def pin(kit, layer, net, left, bottom, right, top, cell=None):
     return drawn
 
 
-def lift_pins(kit, instance, cell=None):
-    """Draw every pin of an instance's cell again in the cell it is placed in (the kit's top cell
-    by default), so that the ports of a block of sub-cells are labelled in its own top cell.
-    Returns the nets lifted, in the order found."""
-    cell = cell or kit.top
+def lift_pins(kit, instance):
+    """Draw every pin of an instance's cell again in the cell that holds the instance, so that
+    the ports of a block of sub-cells are labelled in its own top cell. Returns the nets lifted,
+    in the order found."""
+    cell = instance.parent_cell
     child = kit.layout.cell(instance.cell_index)
     trans = instance.dcplx_trans
     lifted = []
