@@ -898,9 +898,8 @@ at tt, ss_hot and ff_cold, each held to within 1 % of its unit count.
      - 1.9869 to 1.9892
 
 The figures are from ``signoff run signoff/example.toml`` in the clean-clone CI run at
-f08bdc0 on eight cores. With the
-wiring extracted the resistor ratio is 0.5 % short of 3 and the capacitor ratio 0.6 %
-short of 2. Neither has been traced to its wires yet.
+f08bdc0 on eight cores. With the wiring extracted the resistor ratio is 0.5 % short of 3
+and the capacitor ratio 0.6 % short of 2. Neither has been traced to its wires yet.
 
 .. list-table::
    :header-rows: 1
@@ -1075,7 +1074,7 @@ edge: nmos rows 0.21 um apart were clean too, at 4 um in two fingers 0.5 um long
 
 The ntap1 ring around pmos was clean in the deck at 0.21 um, but LVS was not. Magic
 reads P+ diffusion that overlaps a narrow nBuLay region as the emitter of a pnpMPA, and
-the ntap1 PCell draws nBuLay 0.24 um inside its active area. The example's mirror at
+the ntap1 PCell draws nBuLay 0.24 um past its active area, into the ring. The example's mirror at
 0.235 um failed signoff's lvs with one pnpMPA in the layout, and passed at 0.24 um.
 
 A pmos row draws one NWell over all its units. The PCell's own wells end NW.c past each

@@ -606,9 +606,10 @@ them are the pmos rows' common NWell boxes, which lie inside the NWell of their 
      - ``guard.least_clearance(kind, device)`` from the rules and the PCells'
        layers: ptap1 around nmos 0.21 um, ntap1 around pmos 0.24 um, either
        around the other device 0.55 um; ``around_row`` refuses less, naming
-       it. The review's 0.21 um for pmos was clean in DRC but not in LVS:
-       Magic reads the mirror's P+ over the ring's nBuLay as a pnpMPA (one in
-       the layout at 0.235 um, none at 0.24 um). An ntap1 ring now draws its
+       it. The 0.21 um that the review found clean for pmos passes the deck
+       but not LVS: Magic reads the mirror's P+ over the ring's nBuLay as a
+       pnpMPA (one in the layout at 0.235 um, none at 0.24 um). An ntap1 ring
+       now draws its
        common NWell only around pmos.
      - test_refusal_names_the_least_that_passes (four ring cases, each drawn
        at its value and refused 5 nm under it),
