@@ -674,13 +674,37 @@ specification row measured by a bench, so the example has one: the four ratios i
 are drawn for, on the extracted netlist at three corners (design description, The
 library's rows).
 
-In the clean-clone CI run at f08bdc0 on eight cores (``CI=true HOME=$(mktemp -d) bash
-.ci/run``, rc 0) the parts took 359 s for ``make test`` (655 tests), 678 s for
-``signoff run signoff/tia.toml``, 8 s for ``signoff run signoff/example.toml`` (drc, lvs,
-pex and spec PASS, SIGNOFF PASS) and 86 s for CACE at tt, 1131 s in all. signoff's
-figures of the TIA equal those before the repair (Zt 3379.342 ohm, f3db 787.63 MHz,
-offset 9.970 mV, systematic offset 0.1049 mV, tia_bias's wiring 124.68 fF), and the
-fault ground_strap stays not caught.
+The clean-clone CI runs of the repair (``CI=true HOME=$(mktemp -d) bash .ci/run``, with
+``shared/`` beside the clone, two cores by ``taskset -c 0,1``) both passed. Times are
+those that ``.ci/run`` prints, in seconds. Between f08bdc0 and 7443282 only
+``route.lift_pins`` changed, to draw into the cell that holds the instance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18
+
+   * - Part
+     - eight cores, f08bdc0
+     - two cores, 7443282
+   * - ``make test`` (set-up, builds, 655 tests)
+     - 359
+     - 443 (pytest 245)
+   * - ``signoff run signoff/tia.toml``
+     - 678 (spec 355, faults 321)
+     - 1484 (spec 1087, faults 397)
+   * - ``signoff run signoff/example.toml``
+     - 8, SIGNOFF PASS
+     - 13, SIGNOFF PASS
+   * - CACE at tt
+     - 86
+     - 127
+   * - whole run
+     - 1131 (18 min 51 s)
+     - 2067 (34 min 27 s)
+
+signoff's figures of the TIA in both runs equal those before the repair (Zt 3379.342 ohm,
+f3db 787.63 MHz, offset 9.970 mV, systematic offset 0.1049 mV, tia_bias's wiring
+124.68 fF), and the fault ground_strap stays not caught.
 
 CI on a two-core machine
 ------------------------

@@ -30,9 +30,10 @@ signoff run's `report.json`; RUN names that run.
 Builds run side by side on the cores that the process may use, and so do the project's own
 ngspice runs, each with one thread. CI must finish within 60 minutes on eight cores or on
 two, and should stay under 40. On this machine's eight cores (clean clone at commit
-c1bcf9f) it took 18 min 34 s: 341 s for `make test`, 691 s for signoff and 82 s for CACE at
-tt. On two of its cores (`taskset -c 0,1`, clean clone at commit 82d162b) it took
-35 min 9 s: 454 s, 1539 s and 116 s. The runs are listed in `doc/design_review.rst` (CI on
+f08bdc0) it took 18 min 51 s: 359 s for `make test`, 678 s for the TIA's signoff, 8 s for
+the example's and 86 s for CACE at tt. On two of its cores (`taskset -c 0,1`, clean clone
+at commit 7443282) it took 34 min 27 s: 443 s, 1484 s, 13 s and 127 s. The runs are listed
+in `doc/design_review.rst` (Review of the library at its limits, and CI on
 a two-core machine).
 
 ## Using the library in your own block
