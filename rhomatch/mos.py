@@ -1,10 +1,9 @@
 """Rows of equal MOS units from the kit's nmos and pmos PCells, with dummies and over-device tracks."""
 
-import math
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import check_finite, check_grid, grid, rule, snap, um
+from .kit import check_finite, check_grid, grid, nearest_on_grid, on_grid, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -94,9 +93,8 @@ def check_unit(device, width, length, fingers):
         raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, under the kit's {rule('Act_a')} um; "
                        f"the least width in {_fingers(fingers)} is {snap(rule('Act_a') * fingers):g} um")
     # the kit's PCell draws a finger off the grid without contacts
-    if abs(round(finger / grid()) * grid() - finger) > 1e-9:
-        below = math.floor(round(finger / grid(), 6)) * grid() * fingers
-        above = math.ceil(round(finger / grid(), 6)) * grid() * fingers
+    if not on_grid(finger):
+        below, above = (value * fingers for value in nearest_on_grid(finger))
         raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, off the {grid()} um grid; "
                        f"the nearest widths are {snap(below):g} um and {snap(above):g} um")
     check_grid(MosError, length=length)
