@@ -10,15 +10,16 @@ NETLISTS := tia_feedback tia_input_pair tia_load_mirror tia_bias tia
 SUBCELLS := $(filter-out tia,$(NETLISTS))
 BENCHES := ac noise step supply offset
 CONFIGS := tia example
-LIBRARY := $(wildcard rhomatch/*.py)
+# the LEF writer reads GDS and draws none
+LIBRARY := $(filter-out rhomatch/lef.py,$(wildcard rhomatch/*.py))
 DESIGN := $(wildcard tia/*.py)
 # builds run side by side on the cores that this process may use (nproc counts its affinity)
 JOBS := $(shell nproc)
 
-.PHONY: all gds netlist benches pex example signoff test setup clean sizing tables report cace-runs datasheet
+.PHONY: all gds netlist benches pex example lef models va-fit va-report signoff test setup clean sizing tables report cace-runs datasheet
 .DELETE_ON_ERROR:
 
-all: gds netlist benches pex example
+all: gds netlist benches pex example lef models
 
 setup: build/venv/.done
 
@@ -40,6 +41,33 @@ build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY) $(DESIGN)
 
 # the top cell reads its sub-cells' GDS
 build/gds/tia.gds: $(SUBCELLS:%=build/gds/%.gds)
+
+# the TIA's abstract, from its GDS and the port order of its netlist; lef/tia.lef is the
+# committed copy that signoff compares with this one
+lef: build/lef/tia.lef
+
+build/lef/tia.lef: build/gds/tia.gds build/netlist/tia.spice rhomatch/lef.py | build/venv/.done
+	@mkdir -p $(@D)
+	$(PYTHON) -m rhomatch.lef build/gds/tia.gds tia $@ --netlist build/netlist/tia.spice \
+	  --power vdd --ground vss
+
+# the TIA's Verilog-A model, compiled for ngspice; python3 -m tia.vamodel fit writes its
+# parameters from the extracted netlist, and tests/test_vamodel.py checks it against that netlist
+models: build/models/tia.osdi
+
+build/models/tia.osdi: models/tia.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the model's parameters, one card a corner, from the benches on the extracted netlist; by hand,
+# after a change to the design, like make sizing
+va-fit: setup benches build/pex/tia.spice
+	$(PYTHON) -m tia.vamodel fit
+	$(MAKE) models
+
+# the model against the extracted netlist at every corner, as a table for doc/design.rst; RUN names the run
+va-report: setup benches models build/pex/tia.spice
+	$(PYTHON) -m tia.vamodel check --rst doc/vamodel.rst --run "$(RUN)"
 
 # the README's example block, run as a user of the library runs it, and its typed-out schematic
 example: build/example/matched_block.gds examples/matched_block.spice
@@ -130,5 +158,5 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 clean:
-	rm -rf build/gds build/netlist build/pex build/signoff build/example
+	rm -rf build/gds build/netlist build/pex build/signoff build/example build/lef build/models
 	rm -f $(BENCHES:%=benches/%.sp)

@@ -1551,8 +1551,8 @@ star point on the block's axis, from which the two halves are fed through mirror
 straps. That shape is the only LEF pin of each supply, and the extraction port sits
 on it, so the offset does not depend on where the user connects. The top cell draws
 the two star points (Whole TIA layout, Supply and ground straps), and they are its
-only supply pins. The LEF, where they must also be the only pin shapes, comes with the
-views.
+only supply pins. In ``lef/tia.lef`` each of them is the one pin shape of its supply,
+and ``rhomatch.lef`` refuses a supply drawn as more than one (Views, LEF abstract).
 
 Output common mode
 ------------------
@@ -1638,3 +1638,162 @@ summaries and its verdict (``python3 -m tia.datasheet --verdict tt``, which read
 summaries with the datasheet's own reader and fails CI on one it can't read whole; a
 failing row is printed, as the datasheet's verdict was), and ``make datasheet`` runs all
 seven corners and writes the datasheet (design review, CI on a two-core machine).
+
+Views
+-----
+
+A user of the TIA gets three views besides the schematic and the GDS: the xschem symbol,
+the LEF abstract and a behavioural Verilog-A model.
+
+Symbol
+~~~~~~
+
+``xschem/tia.sym`` is drawn in the style of the kit's own symbols: lines on layer 4, pin
+boxes on layer 5, pin names in 0.15 text on layer 7, and ``@name`` and ``@symname`` in
+0.2 text. The body is an amplifier outline with an arrow on each input, since the inputs
+take current. We left off + and - marks because inp drives outp through an inverting
+stage, and a mark would contradict the net names. The pins come in the port table's
+order, and that order becomes the ``.subckt tia`` line of every netlist of the TIA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Place
+   * - inp, inn
+     - in
+     - left
+   * - outp, outn
+     - out
+     - right
+   * - vdd
+     - inout
+     - top
+   * - vss
+     - inout
+     - bottom
+
+``tests/cases/tia_symbol_tb.sch`` places the symbol once with a label on each pin.
+``tests/test_symbol.py`` netlists it with xschem and ``tia.views.check_port_order``
+requires its instance line to wire the nets in the order of ``.subckt tia`` in
+``build/netlist/tia.spice``, which must also be the ports of the tia cell in
+``signoff/tia.toml``. A copy of the symbol with outp and outn swapped
+(``tests/cases/symbol_pins_swapped.patch``) fails with both orders named.
+
+LEF abstract
+~~~~~~~~~~~~
+
+``make lef`` writes ``build/lef/tia.lef`` with ``rhomatch.lef`` from the GDS and the port
+list of ``build/netlist/tia.spice``, and ``lef/tia.lef`` is the committed copy. signoff
+compares the two (``[[rebuilt]]``) and checks the committed one against the layout (its
+lef check: size, pins on their own nets, all metal covered).
+
+The LEF keeps the GDS coordinates. The block spans x from -28.65 um to 28.65 um, so
+``ORIGIN 28.650 0.000`` moves its lower left corner to the placement point and
+``FOREIGN tia -28.650 0.000`` says where that corner lies in the GDS. signoff's lef check
+does not read the FOREIGN point, so it was checked with KLayout's LEF/DEF reader instead.
+A DEF with tia placed at (100, 50) put the GDS exactly on the placement, while
+``FOREIGN tia 0 0`` put it 28.65 um to the left.
+
+The pins are the labelled pin shapes of the top cell. inp, inn, outp and outn are Metal3
+pads on the columns of the halves. vss is the Metal4 pad and vdd the Metal5 pad of the two
+star points on the block's axis, and each is the only pin shape of its supply, so both
+halves return through equal paths wherever the user connects (design review, second
+review, case 1). The writer refuses a supply with more or fewer than one pin shape, and
+refuses a port without a pin or a pin that is not a port.
+
+Metal1 and Metal2, the layers below the lowest pin, are obstructed over the whole block.
+They hold the devices' own straps, and a wire threaded through their gaps would couple
+unequally into the matched pairs. From Metal3 up the obstruction is the exact metal with
+each pin shape left open, so the pins can be reached from the layer above. The file holds
+157 rectangles in about 7 KB.
+
+Verilog-A model
+~~~~~~~~~~~~~~~
+
+``models/tia.va`` models each half as the transistor TIA's own loop: a transconductance
+``gm`` into ``rout`` and ``cout`` at the output, the input capacitance ``cin``, and ``rf``
+in parallel with ``cf`` from the output back to the input. The photodiode and the load
+that the user connects close the loop, so the model gives the two poles and the peaking
+of the block for the source it is used with, and not only for the bench's 200 fF. The
+output common mode ``vocm`` is the DC level of both input and output, and ``idd`` is the
+supply current. Each half has a white noise current at its input (``noise_input``, mostly
+the thermal noise of Rf) and one at its output (``noise_output``, the channel noise of the
+input device and the load). The loop refers the output one to the input through the
+input node's capacitance, so the input-referred noise current is white plus a term in f
+squared, and that term follows the photodiode the user connects.
+
+``make models`` compiles the model with OpenVAF into ``build/models/tia.osdi``. A deck
+uses it through one card a corner, with the .osdi loaded in its ``.spiceinit``
+(``osdi build/models/tia.osdi``; ``rhomatch.spice.run`` writes the line when given
+``osdi=``)::
+
+    .include models/tia_corners.spice
+    Ntia inp inn outp outn vdd vss tia_tt
+
+``make va-fit`` runs the ac and noise benches on the extracted netlist
+(``build/pex/tia.spice``) at each of the seven corners and fits one card per corner
+(``python3 -m tia.vamodel fit``). At DC all of the input current flows through Rf, so
+``rf`` is the input voltage minus the output voltage per ampere, and the two DC voltages
+tie ``gm`` to ``rout``. ``rout``, ``cin``, ``cout`` and ``cf`` then come from a
+least-squares fit of the complex Zt and input impedance from 1 MHz to twice the -3 dB
+frequency. The two noise currents are then a linear least-squares fit of the noise
+bench's input-referred density from 3 MHz up, which leaves out the MOS flicker noise
+below. At tt the fit gives gm 5.11 mS, rout 2.86 kOhm, rf 4.33 kOhm, cf 21.3 fF, cin
+43.9 fF and cout 84.6 fF, and noise currents of 4.45e-24 A2/Hz at the input (4kT/Rf is
+3.83e-24 A2/Hz) and 1.57e-22 A2/Hz at the output. The tt card is also written into the
+model as its defaults, and ``models/tia_fit.toml`` records each corner's extracted figures
+and the figures of the fitted loop.
+
+The check (``tia.vamodel.check``, run by ``tests/test_vamodel.py`` in CI and by
+``make va-report``) runs the same ac and noise benches on the compiled model and on the
+extracted netlist at every corner and compares six figures. It names the corners of
+least bandwidth (ss_hot) and most peaking (ss_cold) among them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tolerance
+   * - abs(Zt) at 1 MHz
+     - 1 %
+   * - -3 dB frequency
+     - 2 %
+   * - peaking
+     - 0.1 dB
+   * - integrated input noise, 10 kHz to 700 MHz
+     - 3 %
+   * - output common mode
+     - 5 mV
+   * - supply current
+     - 1 %
+
+The fit lands within 0.02 % of the -3 dB frequency and 0.005 dB of the peaking at every
+corner, so these bounds are tighter than a behavioural model usually gets. We chose them
+to see a pole moved by 20 %. Three test bugs (``tests/cases/va_*.patch``), each applied
+to a copy of the model, fail the check at tt, ss_hot and ss_cold. At tt a doubled Rf gives
+7926 ohm against 3871 ohm. 20 % more capacitance on each input node, with the photodiode,
+gives 885.4 MHz against 970.8 MHz. 20 % more on each output node, with the load, gives
+935.8 MHz (3.6 %) and 0.359 dB against 0.165 dB, which a 5 % bound on the -3 dB frequency
+would have passed. The check also fails on a missing .osdi, a missing transistor netlist
+and an ac output without one of its figures. ``tests/test_vamodel.py`` also holds the tt
+card to a nodal analysis typed out in the test, and the compiled model to the fit's own
+loop at every corner.
+
+The same test runs the ac and noise benches at tt with the photodiode changed to 100 fF
+and to 400 fF, which the fit never saw, and holds the model to the transistors with the
+tolerances above. The -3 dB frequency then agrees within 0.06 % (1218 MHz and 698 MHz),
+and the integrated noise within 1.1 % and 2.4 %.
+
+Note that OpenVAF compiled an earlier form of the model wrongly. That form had the input
+noise as one contribution of ``white_noise`` plus ``flicker_noise`` between inp and inn.
+When both halves also carried the same compound capacitance, such as
+``(1.2 * cout + 10e-15) * ddt(V(outp, vss))``, each input node came out with about 1 F
+and Zt read 1.3 uOhm at 1 MHz. With only one half changed, with either noise term alone,
+or with the two capacitance terms written apart, it compiled correctly, and the present
+model compiles the compound form correctly too. The test bugs write the terms apart all
+the same, and the test of the compiled model against the fit's loop would show such a
+fault.
+
+.. include:: vamodel.rst

@@ -174,9 +174,11 @@ design starts and not where it ends.
        Only that shape is the LEF pin, and the extraction port sits on it, so
        both halves return through equal paths wherever the user connects.
      - The top cell draws both star points on the axis, and they are its
-       only supply pins (design description, Whole TIA layout). That they are
-       the LEF's only pin shapes comes with the LEF, and the case stays listed
-       in signoff/pending (``rhomatch:design_review:vss_star_point``).
+       only supply pins (design description, Whole TIA layout). In
+       ``lef/tia.lef`` each is the one pin shape of its supply, and
+       ``rhomatch.lef`` refuses a supply of more or fewer shapes;
+       tests/test_lef.py holds both, and signoff's lef and rebuilt checks
+       pass on the LEF (design description, Views).
    * - 2
      - No row holds the output common mode of 0.55 V to 0.8 V that the port
        table promises.

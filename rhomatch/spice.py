@@ -59,23 +59,31 @@ def header(corner):
     return "\n".join(lines)
 
 
-def spiceinit(folder, name=".spiceinit"):
+def spiceinit(folder, name=".spiceinit", osdi=()):
     """The kit's .spiceinit with one thread a run, written into folder; returns its path.
 
     Every ngspice run of the project takes its .spiceinit from here: rhomatch.spice.run,
     tia.cace for CACE and its plain runner, and the probes' shell scripts through
-    `python3 -m rhomatch.spice spiceinit FOLDER`.
+    `python3 -m rhomatch.spice spiceinit FOLDER`. Each compiled Verilog-A model in osdi is
+    loaded there, before the deck is read.
     """
     kit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
     try:
         text = kit.read_text()
     except FileNotFoundError:
         raise SpiceError(f"the kit's {kit} is missing") from None
+    loads = []
+    for model in osdi:
+        model = Path(model).resolve()
+        if not model.is_file():
+            raise SpiceError(f"compiled model {model} is missing; run make models")
+        loads.append(f"osdi {model}")
     path = Path(folder) / name
     path.parent.mkdir(parents=True, exist_ok=True)
     if text and not text.endswith("\n"):
         text += "\n"
-    path.write_text(text + f"* one thread a run (written by rhomatch.spice)\n{ONE_THREAD}\n")
+    text += f"* one thread a run (written by rhomatch.spice)\n{ONE_THREAD}\n"
+    path.write_text(text + "".join(f"{line}\n" for line in loads))
     return path
 
 
@@ -113,17 +121,18 @@ def bounded(deck, points=POINTS):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, points=POINTS):
+def run(deck, folder, points=POINTS, osdi=()):
     """Run deck (text) in folder with the kit's .spiceinit and one thread; returns what ngspice printed.
 
     An analysis that would take more than points points is stopped there, and the run fails
-    with the bound named. No run is limited by seconds.
+    with the bound named. No run is limited by seconds. osdi names compiled Verilog-A models
+    that the deck instantiates.
     """
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, osdi=osdi)
     (folder / "deck.sp").write_text(bounded(deck, points))
     env = dict(os.environ, PDK=KIT_NAME, PDK_ROOT=str(kit_root().parent))
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)

@@ -62,9 +62,10 @@ def figures(output):
     return found
 
 
-def run(bench, corner, netlist, folder, need=()):
-    """Run a bench at a corner; returns its figures, and fails if one of need is missing."""
-    output = spice.run(deck(bench, corner, netlist), folder)
+def run(bench, corner, netlist, folder, need=(), osdi=()):
+    """Run a bench at a corner; returns its figures, and fails if one of need is missing.
+    osdi names compiled Verilog-A models that the netlist instantiates."""
+    output = spice.run(deck(bench, corner, netlist), folder, osdi=osdi)
     values = figures(output)
     missing = [name for name in need if name not in values]
     if missing:

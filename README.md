@@ -73,6 +73,12 @@ size off the kit's 5 nm grid is refused with the grid values either side of it, 
 snapping it would change the device. The routing of each array and where each least
 value comes from are described in `doc/design.rst` (The library's rows).
 
+`python3 -m rhomatch.lef GDS CELL OUT --netlist NETLIST --power vdd --ground vss` writes a
+block's LEF abstract from its GDS. The pins are the labelled pin shapes of the top cell, in
+the order and with the directions of the netlist's `.subckt`, and every other piece of metal
+is under an obstruction. A supply named by `--power` or `--ground` must be one pin shape,
+so a block that feeds matched halves from a star point can't be offered a second feed.
+
 ## Tools the project needs
 
 | Tool | Use |
@@ -81,6 +87,7 @@ value comes from are described in `doc/design.rst` (The library's rows).
 | KLayout | the cell scripts in `cells/`, run as `klayout -zz -r` with the kit's PCells |
 | xschem | schematics in `xschem/`, netlisted for LVS with the project's `xschemrc` |
 | ngspice | benches and the project's own checks |
+| OpenVAF | `make models`: the TIA's Verilog-A model (`models/tia.va`) compiled to `build/models/tia.osdi`, which ngspice loads |
 | CACE | the datasheet: `cace/tia.yaml` drives the same testbenches as signoff, on the schematic and on the extracted netlist. Pinned (2.13.0) in `pyproject.toml` and installed into `build/venv` by `scripts/setup.sh`; where it does not install, the plain ngspice runner of `tia.cace` runs the same table and the datasheet says so. |
 | klayout-pex | `make pex`: every cell's extraction with wire resistance (2.5D engine, RC mode), reconciled by `rhomatch.kpex`; sign-off runs on it. Pinned in `scripts/setup.sh` and installed in its own venv, as it needs Python 3.12 or later. |
 | Magic, Netgen | used by `signoff` for LVS, and for the extraction that klayout-pex's is compared with and that a cell falls back to |
@@ -100,6 +107,8 @@ These come with the machine and are not installed by the project, except klayout
 | `cace/` | the CACE table `tia.yaml`, typed out from the locked limits by `python3 -m tia.cace table`, and the testbenches (`templates/tb_*.sch`), which carry CACE's placeholders |
 | `benches/` | signoff's ngspice decks, which make writes from the testbenches (not committed) |
 | `doc/datasheet.rst` | the datasheet, written by `make datasheet`, with its plots in `doc/datasheet/` |
+| `lef/tia.lef` | the TIA's LEF abstract, written by `make lef` from the GDS; signoff compares it with the one just built |
+| `models/` | the TIA's Verilog-A model, its `.model` card for each corner and the record of its fit, written by `make va-fit` from the extracted netlist |
 | `signoff/` | the sign-off configurations (the TIA's and the example block's), the locked limits and the pending list |
 | `tests/` | pytest tests, cases written by the project (`cases/`), files taken from tool runs (`fixtures/`) and the fault patches (`faults/`) |
 | `examples/` | a block drawn with the library alone, as a user of the library would write it, with its typed-out schematic and the bench of its ratios |
