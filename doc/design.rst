@@ -1740,11 +1740,12 @@ tie ``gm`` to ``rout``. ``rout``, ``cin``, ``cout`` and ``cf`` then come from a
 least-squares fit of the complex Zt and input impedance from 1 MHz to twice the -3 dB
 frequency. The two noise currents are then a linear least-squares fit of the noise
 bench's input-referred density from 3 MHz up, which leaves out the MOS flicker noise
-below. At tt the fit gives gm 5.11 mS, rout 2.86 kOhm, rf 4.33 kOhm, cf 21.3 fF, cin
-43.9 fF and cout 84.6 fF, and noise currents of 4.45e-24 A2/Hz at the input (4kT/Rf is
-3.83e-24 A2/Hz) and 1.57e-22 A2/Hz at the output. The tt card is also written into the
-model as its defaults, and ``models/tia_fit.toml`` records each corner's extracted figures
-and the figures of the fitted loop.
+below. The committed cards were fitted to the extraction that commit 3236d32 builds. At
+tt they give gm 5.11 mS, rout 2.86 kOhm, rf 4.33 kOhm, cf 21.3 fF, cin 43.9 fF and cout
+84.6 fF, and noise currents of 4.45e-24 A2/Hz at the input (4kT/Rf is 3.83e-24 A2/Hz) and
+1.57e-22 A2/Hz at the output. The tt card is also written into the model as its defaults,
+and ``models/tia_fit.toml`` records each corner's extracted figures and the figures of the
+fitted loop. The fit found the same cards again from the same extraction.
 
 The check (``tia.vamodel.check``, run by ``tests/test_vamodel.py`` in CI and by
 ``make va-report``) runs the same ac and noise benches on the compiled model and on the
@@ -1771,7 +1772,9 @@ least bandwidth (ss_hot) and most peaking (ss_cold) among them.
 
 The fit lands within 0.02 % of the -3 dB frequency and 0.005 dB of the peaking at every
 corner, so these bounds are tighter than a behavioural model usually gets. We chose them
-to see a pole moved by 20 %. Three test bugs (``tests/cases/va_*.patch``), each applied
+to see a pole moved by 20 %. The figures of this paragraph and the next come from
+``tests/test_vamodel.py`` run again with ``-s`` in the build of the clean-clone CI run at
+commit 3236d32. Three test bugs (``tests/cases/va_*.patch``), each applied
 to a copy of the model, fail the check at tt, ss_hot and ss_cold. At tt a doubled Rf gives
 7926 ohm against 3871 ohm. 20 % more capacitance on each input node, with the photodiode,
 gives 885.4 MHz against 970.8 MHz. 20 % more on each output node, with the load, gives

@@ -1,4 +1,4 @@
-.. list-table:: Model and extracted transistor netlist (make va-report on the working tree before the commit)
+.. list-table:: Model and extracted transistor netlist (clean-clone CI run at commit 3236d32 on eight cores, then make va-report in its build)
    :header-rows: 1
 
    * - Corner

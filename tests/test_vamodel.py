@@ -97,7 +97,7 @@ def test_model_follows_another_photodiode(photodiode, tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "BENCHES", decks)
     transistors = vamodel.transistor_runs(vamodel.NETLIST, tmp_path / "transistors", ["tt"])
     rows, _ = vamodel.check(folder=tmp_path, corners=["tt"], transistors=transistors)
-    print(vamodel.table(rows, ("tt", "tt")))
+    print(vamodel.table(rows, (None, None)))
     assert vamodel.failures(rows) == []
 
 
@@ -276,6 +276,10 @@ def test_figures_of_follows_the_ac_bench():
     assert figures["f3db_mhz"] == pytest.approx(550.0)
     with pytest.raises(vamodel.ModelError, match="never falls"):
         vamodel.figures_of([1.0, 0.9, 0.8], [1, 2, 3])
+    with pytest.raises(vamodel.ModelError, match="differ in length"):
+        vamodel.figures_of([1.0, 0.5], [1, 2, 3])
+    with pytest.raises(vamodel.ModelError, match="fewer than two"):
+        vamodel.figures_of([1.0], [1])
 
 
 def test_columns_that_cant_be_read_fail(tmp_path):

@@ -95,8 +95,10 @@ def frequencies(start=SWEEP[0], stop=SWEEP[1], per_decade=SWEEP[2]):
 
 def figures_of(magnitudes, grid):
     """zt_ohm, peaking_db and f3db_mhz as the ac bench measures them from |Zt| on grid."""
-    if len(magnitudes) != len(grid) or len(grid) < 2:
+    if len(magnitudes) != len(grid):
         raise ModelError("the response and its frequencies differ in length")
+    if len(grid) < 2:
+        raise ModelError("the response holds fewer than two frequencies")
     decibels = [20 * math.log10(value) for value in magnitudes]
     reference = decibels[0]
     cut = reference - 3
