@@ -708,6 +708,40 @@ signoff's figures of the TIA in both runs equal those before the repair (Zt 3379
 f3db 787.63 MHz, offset 9.970 mV, systematic offset 0.1049 mV, tia_bias's wiring
 124.68 fF), and the fault ground_strap stays not caught.
 
+CI with the views
+-----------------
+
+The symbol, the LEF and the Verilog-A model (design description, Views) add the LEF's
+build, the model's compilation and 51 tests. The clean-clone CI runs after them
+passed on eight cores and on two. Between 3236d32 and b5c1218 only the docs, one
+message of ``tia.vamodel`` and its tests changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18
+
+   * - Part
+     - eight cores, 3236d32
+     - two cores, b5c1218
+   * - ``make test`` (set-up, builds, 706 tests)
+     - 385 (pytest 255)
+     - 456 (pytest 298)
+   * - ``signoff run signoff/tia.toml``
+     - 590 (spec 287, faults 302)
+     - 1269 (spec 982, faults 286)
+   * - ``signoff run signoff/example.toml``
+     - 10, SIGNOFF PASS
+     - 11, SIGNOFF PASS
+   * - CACE at tt
+     - 78
+     - 94
+   * - whole run
+     - 1063 (17 min 43 s)
+     - 1830 (30 min 30 s)
+
+signoff's lef and rebuilt checks passed in both, and its figures of the TIA equal those
+of the repair's runs above. The fault ground_strap stays not caught.
+
 CI on a two-core machine
 ------------------------
 

@@ -30,11 +30,10 @@ signoff run's `report.json`; RUN names that run.
 Builds run side by side on the cores that the process may use, and so do the project's own
 ngspice runs, each with one thread. CI must finish within 60 minutes on eight cores or on
 two, and should stay under 40. On this machine's eight cores (clean clone at commit
-f08bdc0) it took 18 min 51 s: 359 s for `make test`, 678 s for the TIA's signoff, 8 s for
-the example's and 86 s for CACE at tt. On two of its cores (`taskset -c 0,1`, clean clone
-at commit 7443282) it took 34 min 27 s: 443 s, 1484 s, 13 s and 127 s. The runs are listed
-in `doc/design_review.rst` (Review of the library at its limits, and CI on
-a two-core machine).
+3236d32) it took 17 min 43 s: 385 s for `make test`, 590 s for the TIA's signoff, 10 s for
+the example's and 78 s for CACE at tt. On two of its cores (`taskset -c 0,1`, clean clone
+at commit b5c1218) it took 30 min 30 s: 456 s, 1269 s, 11 s and 94 s. The runs are listed
+in `doc/design_review.rst` (CI with the views, and CI on a two-core machine).
 
 ## Using the library in your own block
 
