@@ -323,6 +323,9 @@ def test_bench_loads(tmp_path):
         vamodel.bench_loads(deck)
     with pytest.raises(vamodel.ModelError, match="missing"):
         vamodel.bench_loads(tmp_path / "none.sp")
+    deck.write_text((bench.BENCHES / "ac.sp").read_text().replace("cpdp inp 0 200f", "cpdp inp 0 2x0f"))
+    with pytest.raises(vamodel.ModelError, match="cpdp"):
+        vamodel.bench_loads(deck)
 
 
 def test_model_netlist_needs_a_card(tmp_path):

@@ -20,6 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from rhomatch import spice
+from rhomatch.kpex import KpexError, number_of
 from tia import bench
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -55,13 +56,6 @@ class ModelError(RuntimeError):
 
 # bench loads
 
-def farads(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnu]?)", text.strip().lower())
-    if match is None:
-        raise ModelError(f"capacitance {text!r} can't be read")
-    return float(match.group(1)) * {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[match.group(2)]
-
-
 def bench_loads(deck=bench.BENCHES / "ac.sp"):
     """The photodiode and load capacitance on one half in the ac bench, in F."""
     try:
@@ -73,7 +67,10 @@ def bench_loads(deck=bench.BENCHES / "ac.sp"):
         match = re.search(rf"^{name}\s+{node}\s+0\s+(\S+)", text, re.M | re.I)
         if match is None:
             raise ModelError(f"{deck} has no capacitor {name} from {node} to ground")
-        found[name] = farads(match.group(1))
+        try:
+            found[name] = number_of(match.group(1))
+        except KpexError as error:
+            raise ModelError(f"{deck}: {name}: {error}") from None
     return found["cpdp"], found["cloadp"]
 
 

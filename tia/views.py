@@ -6,6 +6,7 @@ import subprocess
 from pathlib import Path
 
 from rhomatch.kit import KIT_NAME, KitError, kit_root
+from rhomatch.kpex import KpexError, statements
 from rhomatch.netlist import NetlistError, check_subckt
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -53,24 +54,14 @@ def _read(path, what):
         raise ViewError(f"{what} {path} can't be read: {error}") from None
 
 
-def _cards(text):
-    """The netlist's lines with continuations joined and comments dropped."""
-    cards = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and cards:
-            cards[-1] += " " + stripped[1:]
-        else:
-            cards.append(stripped)
-    return cards
-
-
 def instance_nets(path, cell=CELL):
     """The nets of the one instance of cell in a testbench netlist, in the order written."""
+    try:
+        cards = [card for _, card in statements(_read(path, "testbench netlist"))]
+    except KpexError as error:
+        raise ViewError(f"{path}: {error}") from None
     found = []
-    for card in _cards(_read(path, "testbench netlist")):
+    for card in cards:
         words = [word for word in card.split() if "=" not in word]
         if len(words) > 1 and words[0][0] in "xX" and words[-1] == cell:
             found.append(words[1:-1])
