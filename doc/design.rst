@@ -1033,9 +1033,15 @@ least value at the value named and 5 nm under it.
      - 0.55 um
      - NW.f (0.24 um) from the row's NWell, drawn NW.c (0.31 um) past its
        active area
+   * - MOS finger width that the PCell leaves without contacts
+     - the nearest contacted widths (0.88 um and 0.92 um for 0.9 um in four fingers)
+     - the PCell's contact heads (below)
    * - MOS row whose source and drain tracks don't fit across the unit
-     - the least finger width for them (1.495 um for three tracks)
+     - the least unit width for them (1.495 um in one finger for three tracks)
      - Mn.a and 0.3 um between tracks, or ``below=True``
+   * - MOS row wider than its ``most_width``
+     - the width the row needs
+     -
    * - cap_cmim gap
      - 1.41 um, or what the routing takes (1.68 um for 5 um units, 1.99 um for 2 um)
      - Mim.c and Mn.b between the Metal5 plates, TM1.b between the TopMetal1
@@ -1045,18 +1051,56 @@ least value at the value named and 5 nm under it.
      - Mn.b
    * - a size off the 5 nm grid (widths, lengths, sides, gaps, clearances, track
        steps and widths)
-     - the grid values either side (3 um and 3.005 um for 3.003 um)
+     - the grid values either side (3 um and 3.005 um for 3.003 um), or the one
+       of them that the kit's limits take
      - the kit's grid; a snapped size would change the device or the spacing
+   * - a place off the 5 nm grid (a row's ``left``, ``bottom`` or ``centre``, a
+       ring's or tap's edges, the ``y`` of ``tie_dummies``, ``Kit.place``)
+     - the grid values either side (20.995 um and 21 um for 20.999 um)
+     - every shape of what is placed there would be off the grid (768 off-grid
+       markers for a 2:2 rppd row at 0.001 um)
    * - a split with more than one odd group
-     - the doubled split (A 2, B 6 for A 1, B 3), or the least split of the same
-       ratio where the doubled one is too large
-     - one centroid for every group needs even counts but for at most one
+     - the doubled split (A 2, B 6 for A 1, B 3), the least split of the same
+       ratio where the doubled one is too large, or else a row of the counts
+       asked for whose groups share one centroid without the row reading the same
+       from both ends (``patterns.one_centroid_row``)
+     - a row that reads the same from both ends has room for one odd group, in
+       its middle
+   * - a sequence given to a row whose groups do not share a centroid
+     - a row of the same counts that has one
+     - ``patterns.check_row``
    * - a sequence past the generator's reach
      - 20 units, or 21 with one odd group
      - each half of the row is searched whole, up to ten units
    * - a group's nets without a terminal
      - ``MosError`` naming the terminal, instead of a bare ``KeyError``
      -
+
+A size is checked against its least and largest values before the grid, so the grid
+values that a refusal names pass those checks too. The review of a third block had an nmos
+gap of 0.582 um refused with 0.58 um and 0.585 um, both under the least gap of 0.61 um,
+which is now named instead. A value off the grid by floating-point rounding alone (0.1 +
+0.2) is on it.
+
+Narrow MOS units follow the kit's PCell. Its source and drain heads need 0.3 um of active
+area across a contact (Cnt.c, Cnt.a and Cnt.c). A narrower finger gets heads 0.3 um high,
+with its channel centred on them by an offset that the PCell rounds down to the grid. An
+odd number of grid steps under 0.3 um leaves that offset half a step short, the heads
+come out 5 nm short of a contact and the PCell draws none, so every source and drain is
+open while DRC stays clean. ``mos.contacted`` gives the rule (0.15, 0.16 and 0.22 um are
+contacted, 0.155 and 0.225 um are not), ``check_unit`` refuses the rest naming the
+nearest contacted widths, and a row confirms from the PCell it placed that every column
+holds a contact. The centred channel also ends its gates below the row's gate bar (35 nm
+short at 0.15 um, 10 nm at 0.2 um, joined from 0.22 um up), so the row draws each finger's
+poly up to the bar where it falls short. ``tests/test_mos_sweep.py`` draws every finger
+width from 0.15 um to 0.5 um in 5 nm steps, nmos and pmos, in one and in four fingers,
+with the tracks under the row and across it (580 rows in one GDS, each in its ring). Of
+these 228 are drawn and 352 refused (120 for open contacts, 232 for tracks that do not
+fit across the unit). The kit's net-only extraction finds every drawn unit's gate, source
+and drain on its own net with its whole width, every dummy on the rail and every bulk
+tied to the rail through its ring, and the kit's DRC deck finds nothing. With the
+library as it was before (e30bb3b) the same sweep gave 840 devices with an open gate in
+the extraction, and 1176 Gat.b and 840 Gat.e markers.
 
 A clearance is taken from the units' active area to the ring's at the sides, and from
 the row's poly ends (nmos) or NWell (pmos) to the ring below, and ``guard.least_clearance``

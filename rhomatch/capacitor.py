@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 import math
 
 from . import route
-from .kit import check_finite, check_grid, grid, rule, snap, um
+from .kit import check_finite, check_grid, grid, number, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row, groups_of
 
 PLATES = ("top", "bottom")
@@ -30,7 +30,8 @@ def least_side():
 
 
 def least_gap(side=None, plate=None):
-    """Least gap between the MIM edges of neighbouring units.
+    """Least gap between the MIM edges of neighbouring units that the kit's rules allow, before
+    routing. A routed row needs more on most sizes (routed_gap), and CapacitorRow refuses less.
 
     Both Metal5 plates reach Mim.c past the MIM and need Mn.b between them. The PCell's
     TopMetal1 plate, plate um wide when that is given, grows past the MIM on large units
@@ -42,19 +43,24 @@ def least_gap(side=None, plate=None):
     return snap(least)
 
 
+def largest_side():
+    """Largest square unit on the grid within the kit's largest MIM area (Mim.g)."""
+    return round(math.floor(round(math.sqrt(rule("Mim_g")) / grid(), 6)) * grid(), 6)
+
+
 def check_side(side):
     check_finite(CapacitorError, side=side)
-    check_grid(CapacitorError, side=side)
-    if snap(side) * snap(side) > rule("Mim_g") + 1e-9:
+    if side > largest_side() + 1e-9:
         raise CapacitorError(f"cap_cmim of {side} um square is over the kit's largest MIM area "
-                             f"{rule('Mim_g'):g} um2 (Mim.g); the largest side is "
-                             f"{math.floor(round(math.sqrt(rule('Mim_g')) / grid(), 6)) * grid():g} um")
-    if side < rule("Mim_a"):
-        raise CapacitorError(f"cap_cmim side {side} is below the kit's minimum {rule('Mim_a')}; "
-                             f"the least side is {least_side():g} um")
-    if side * side < rule("Mim_f"):
-        raise CapacitorError(f"cap_cmim of {side} um square is below the kit's least area {rule('Mim_f')} um2; "
-                             f"the least side is {least_side():g} um")
+                             f"{number(rule('Mim_g'))} um2 (Mim.g); the largest side is "
+                             f"{number(largest_side())} um")
+    if side < rule("Mim_a") - 1e-9:
+        raise CapacitorError(f"cap_cmim side {number(side)} um is below the kit's least {number(rule('Mim_a'))} um (Mim.a); "
+                             f"the least side is {number(least_side())} um")
+    if side * side < rule("Mim_f") - 1e-9:
+        raise CapacitorError(f"cap_cmim of {number(side)} um square is below the kit's least area "
+                             f"{number(rule('Mim_f'))} um2 (Mim.f); the least side is {number(least_side())} um")
+    check_grid(CapacitorError, bounds={"side": (least_side(), largest_side())}, side=side)
 
 
 def plate_edges(kit, side):
@@ -86,12 +92,12 @@ def check_units(side, gap, left=0.0, bottom=0.0, edges=None):
     """
     check_finite(CapacitorError, side=side, gap=gap, left=left, bottom=bottom)
     check_side(side)
-    check_grid(CapacitorError, gap=gap)
     least = least_gap(side) if edges is None else routed_gap(side, edges)
     if gap < least - 1e-9:
-        raise CapacitorError(f"gap {gap} um leaves the plates or their tabs closer than the kit allows "
-                             f"(Mn.b on Metal5, TM1.b on TopMetal1); the least gap is {least:g} um, a pitch "
-                             f"of {snap(side + least):g} um for {side:g} um units")
+        raise CapacitorError(f"gap {number(gap)} um leaves the plates or their tabs closer than the kit allows "
+                             f"(Mn.b on Metal5, TM1.b on TopMetal1); the least gap is {number(least)} um, a pitch "
+                             f"of {number(snap(side + least))} um for {number(side)} um units")
+    check_grid(CapacitorError, gap=gap, left=left, bottom=bottom)
 
 
 @dataclass
@@ -189,13 +195,17 @@ class CapacitorRow(UnitRow):
         the track. Dummies keep their stacks for tie_dummies. Returns a Routing.
         """
         check_finite(CapacitorError, step=step, width=width)
-        check_grid(CapacitorError, step=step, width=width)
         if common is not None and common not in PLATES:
             raise CapacitorError(f"no plate {common!r} to join; the plates are {', '.join(PLATES)}")
+        if width < rule("Mn_a") - 1e-9:
+            raise CapacitorError(f"track width {number(width)} um is under the kit's {number(rule('Mn_a'))} um (Mn.a); "
+                                 f"the least track width is {number(rule('Mn_a'))} um")
+        check_grid(CapacitorError, width=width)
         least_step = snap(width + rule("Mn_b"))
         if step < least_step - 1e-9:
-            raise CapacitorError(f"track step {step} um leaves tracks closer than Mn.b; the least step "
-                                 f"for {width:g} um tracks is {least_step:g} um")
+            raise CapacitorError(f"track step {number(step)} um leaves tracks closer than Mn.b; the least step "
+                                 f"for {number(width)} um tracks is {number(least_step)} um")
+        check_grid(CapacitorError, step=step)
         dbu = self.kit.layout.dbu
         plate_bottom = self.kit.shapes_of(self.units[0].instance.cell, "TopMetal1").bbox().bottom * dbu
         tab_left, tab_right = tab_span(self.edges)
@@ -271,6 +281,7 @@ class CapacitorRow(UnitRow):
         """Join both plates of every dummy on Metal4 at its stacks and carry them on Metal1 to y,
         where the caller's rail has its Metal1, reach um outside the dummy's bottom plate."""
         check_finite(CapacitorError, y=y, reach=reach)
+        check_grid(CapacitorError, y=y, reach=reach)
         if self.routing is None:
             raise CapacitorError("the row's stacks are drawn by route(); call it before tie_dummies")
         centre = (self.left + self.right) / 2

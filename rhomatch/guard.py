@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import check_finite, check_grid, grid, rule, snap, um
+from .kit import check_finite, check_grid, grid, number, rule, snap, um
 from .mos import DEVICES, GATE_TRACK_WIDTH, POLY_OVERHANG, WELL_OVERHANG
 
 # bar width of each kind; an ntap1 narrower than 1 um fails NBL.a with its buried layer
@@ -45,6 +45,7 @@ def ring(kit, kind, left, bottom, right, top, well=True, cell=None):
     if right - left <= 0 or top - bottom <= 0:
         raise GuardError(f"guard ring around an empty region ({left}, {bottom}, {right}, {top}); "
                          f"right must be above left and top above bottom")
+    check_grid(GuardError, left=left, bottom=bottom, right=right, top=top)
     bar = BAR[kind]
     left, bottom, right, top = snap(left), snap(bottom), snap(right), snap(top)
     outer_left, outer_right = left - bar, right + bar
@@ -132,15 +133,17 @@ def around_row(kit, kind, row, tracks, rail, clear):
     the row was wired with.
     """
     check_finite(GuardError, clear=clear)
-    check_grid(GuardError, clear=clear)
     least = least_clearance(kind, row.device)
     if clear < least - 1e-9:
-        raise GuardError(f"clearance {clear:g} um from the {row.device} row to its {kind} ring is under what "
-                         f"the kit's rules allow; the least clearance is {least:g} um")
+        raise GuardError(f"clearance {number(clear)} um from the {row.device} row to its {kind} ring is under what "
+                         f"the kit's rules allow; the least clearance is {number(least)} um")
+    check_grid(GuardError, clear=clear)
     below = WELL_OVERHANG if row.device == "pmos" else POLY_OVERHANG
     # tracks that run under a short row stay inside the ring too
     bottom = min([row.bottom - below] + [y - tracks.width / 2 for y in tracks.channel.values()])
-    closed = ring(kit, kind, row.left - clear, bottom - clear, row.right + clear, tracks.top + clear,
+    # the row's edges are on the grid, a track's edge under it may be half a step off
+    closed = ring(kit, kind, snap(row.left - clear), snap(bottom - clear), snap(row.right + clear),
+                  snap(tracks.top + clear),
                   well=row.device == "pmos", cell=row.cell)
     y = tracks.y(rail)
     width = tracks.width if rail in tracks.channel else GATE_TRACK_WIDTH
@@ -164,8 +167,9 @@ def strip(kit, kind, left, bottom, right, top, cell=None):
     check_finite(GuardError, left=left, bottom=bottom, right=right, top=top)
     least = BAR[kind]
     if top - bottom < least - 1e-9 or right - left < least - 1e-9:
-        raise GuardError(f"a {kind} tap of {right - left:g} um by {top - bottom:g} um is too small; "
-                         f"it needs {least:g} um each way")
+        raise GuardError(f"a {kind} tap of {number(right - left)} um by {number(top - bottom)} um is too small; "
+                         f"it needs {number(least)} um each way")
+    check_grid(GuardError, left=left, bottom=bottom, right=right, top=top)
     draw = route.Drawing(kit, cell)
     draw.place(kit.pcell(kind, w=um(right - left), l=um(top - bottom)), snap(left), snap(bottom))
     inset = METAL_INSET[kind]

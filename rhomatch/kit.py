@@ -105,6 +105,12 @@ def check_finite(error, **values):
             raise error(f"{name} must be a finite number of um, got {value!r}")
 
 
+def number(value):
+    """A length in um as text, to the nm and without trailing zeros (1000.005, not 1000)."""
+    text = f"{round(value, 6):.6f}".rstrip("0").rstrip(".")
+    return "0" if text == "-0" else text
+
+
 def on_grid(value):
     return abs(round(value / grid()) * grid() - value) < 1e-9
 
@@ -115,14 +121,28 @@ def nearest_on_grid(value):
     return (round(math.floor(round(steps, 6)) * grid(), 6), round(math.ceil(round(steps, 6)) * grid(), 6))
 
 
-def check_grid(error, **values):
-    """Refuse, with the error class given, any size off the kit's grid, naming the nearest values
-    on it. A size snapped in silence would change the device or the spacing asked for."""
+def check_grid(error, bounds=None, **values):
+    """Refuse, with the error class given, any size or place off the kit's grid, naming the nearest
+    values on it. A size snapped in silence would change the device or the spacing asked for, and a
+    place off the grid puts every shape of what is placed there off it.
+
+    A value within floating-point rounding of a grid value is on the grid. Callers check a size
+    against its least and largest values first, and bounds ({name: (least, most)}, either may be
+    None) keeps the grid values named within those that are not themselves on the grid.
+    """
     for name, value in values.items():
-        if not on_grid(value):
-            below, above = nearest_on_grid(value)
-            raise error(f"{name} {value:g} um is off the {grid():g} um grid; the nearest values on it "
-                        f"are {below:g} um and {above:g} um")
+        if on_grid(value):
+            continue
+        least, most = (bounds or {}).get(name, (None, None))
+        named = [near for near in nearest_on_grid(value)
+                 if (least is None or near >= least - 1e-9) and (most is None or near <= most + 1e-9)]
+        if len(named) == 2:
+            words = f"the nearest values on it are {number(named[0])} um and {number(named[1])} um"
+        elif named:
+            words = f"the nearest value on it that the kit takes is {number(named[0])} um"
+        else:
+            words = "no value on it lies within the kit's limits there"
+        raise error(f"{name} {value!r} um is off the {number(grid())} um grid; {words}")
 
 
 # least areas of the metals, as the kit's rules name them; the kit gives none for the top metals
@@ -195,13 +215,18 @@ class Kit:
         return self.layout.create_cell(name)
 
     def place(self, cell, x, y, parent=None):
-        """Place cell with its origin at (x, y) um, unrotated, into parent (the top cell by default)."""
+        """Place cell with its origin at (x, y) um, unrotated, into parent (the top cell by default).
+        A place off the grid is refused, naming the grid values either side."""
+        check_finite(KitError, x=x, y=y)
+        check_grid(KitError, x=x, y=y)
+        x, y = snap(x), snap(y)
         parent = parent or self.top
         trans = self.db.DCplxTrans(1.0, 0, False, x, y)
         return parent.insert(self.db.DCellInstArray(cell.cell_index(), trans))
 
     def shapes_of(self, cell, name):
-        """Region (um) of a layer in a cell, hierarchy flattened."""
+        """Region of a layer in a cell, hierarchy flattened, in database units (1 nm); multiply
+        by layout.dbu for um."""
         region = self.db.Region(cell.begin_shapes_rec(self.layer(name)))
         return region
 

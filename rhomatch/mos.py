@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import check_finite, check_grid, grid, nearest_on_grid, on_grid, rule, snap, um
+from .kit import check_finite, check_grid, grid, nearest_on_grid, number, on_grid, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
@@ -37,6 +37,40 @@ def least_finger(count):
     while snap((finger - grid()) / count - TRACK_GAP) >= rule("Mn_a") - 1e-9:
         finger = snap(finger - grid())
     return finger
+
+
+def contact_head():
+    """Least active width across a contact (Cnt.c either side of a Cnt.a cut). A narrower finger
+    gets heads of this width at its source and drain, with its channel centred between them."""
+    return snap(2 * rule("Cnt_c") + rule("Cnt_a"))
+
+
+def contacted(finger):
+    """True when the kit's PCell draws the source and drain contacts of a finger this wide.
+
+    Under the contact head the PCell centres the channel on the head by an offset that it rounds
+    down to the grid, and when that offset is half a grid step the head comes out one step short
+    and holds no contact. So a narrower finger is contacted only an even number of grid steps
+    under the head (0.15, 0.16 and 0.17 um are, 0.155 and 0.225 um are not).
+    """
+    if finger >= contact_head() - 1e-9:
+        return True
+    return round((contact_head() - finger) / grid()) % 2 == 0
+
+
+def nearest_contacted(finger):
+    """The finger widths on the grid, at least Act.a and contacted, nearest below and above finger.
+    Below is None when there is none."""
+    step = grid()
+    least = rule("Act_a")
+    below, above = nearest_on_grid(finger)
+    if below == above:
+        below, above = snap(finger - step), snap(finger + step)
+    while below >= least - 1e-9 and not contacted(below):
+        below = snap(below - step)
+    while not contacted(above):
+        above = snap(above + step)
+    return (below if below >= least - 1e-9 else None), above
 
 
 def _fingers(count):
@@ -82,31 +116,78 @@ class MosUnit:
         raise MosError(f"a MOS unit has no terminal {terminal!r}")
 
 
+def _widths(fingers, below, above):
+    """Words naming the unit widths of the finger widths below and above (below may be None)."""
+    named = [f"{number(snap(value * fingers))} um" for value in (below, above) if value is not None]
+    if not named:
+        return f"no width near it is contacted in {_fingers(fingers)}"
+    if len(named) == 1:
+        return f"the nearest width that it contacts in {_fingers(fingers)} is {named[0]}"
+    return f"the nearest widths that it contacts in {_fingers(fingers)} are {named[0]} and {named[1]}"
+
+
 def check_unit(device, width, length, fingers):
+    """Refuse a unit that the kit's PCell can't draw with every terminal connected. width is the
+    unit's whole channel width, over all its fingers."""
     if device not in DEVICES:
         raise MosError(f"no MOS device {device!r}; the rows take {', '.join(DEVICES)}")
-    if not isinstance(fingers, int) or fingers < 1:
-        raise MosError(f"a unit needs a whole number of fingers, got {fingers!r}")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise MosError(f"a unit needs a whole number of fingers, got {fingers!r}; give it as an int, such as 2")
     check_finite(MosError, width=width, length=length)
     finger = width / fingers
     if finger < rule("Act_a") - 1e-9:
-        raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, under the kit's {rule('Act_a')} um; "
-                       f"the least width in {_fingers(fingers)} is {snap(rule('Act_a') * fingers):g} um")
-    # the kit's PCell draws a finger off the grid without contacts
+        raise MosError(f"{number(width)} um in {_fingers(fingers)} gives {number(finger)} um a finger, under the kit's "
+                       f"{number(rule('Act_a'))} um (Act.a); the least width in {_fingers(fingers)} is "
+                       f"{number(snap(rule('Act_a') * fingers))} um")
     if not on_grid(finger):
-        below, above = (value * fingers for value in nearest_on_grid(finger))
-        raise MosError(f"{width} um in {fingers} fingers gives {finger:g} um, off the {grid()} um grid; "
-                       f"the nearest widths are {snap(below):g} um and {snap(above):g} um")
-    check_grid(MosError, length=length)
+        raise MosError(f"{number(width)} um in {_fingers(fingers)} gives {number(finger)} um a finger, off the "
+                       f"{number(grid())} um grid, which the kit's PCell would draw off the grid or without "
+                       f"contacts; {_widths(fingers, *nearest_contacted(finger))}")
+    if not contacted(finger):
+        raise MosError(f"{number(width)} um in {_fingers(fingers)} gives {number(finger)} um a finger, which the kit's "
+                       f"PCell draws without source and drain contacts; "
+                       f"{_widths(fingers, *nearest_contacted(finger))}")
     if length < rule("Gat_a") - 1e-9:
-        raise MosError(f"gate length {length} um is under the kit's {rule('Gat_a')} um")
+        raise MosError(f"gate length {number(length)} um is under the kit's {number(rule('Gat_a'))} um (Gat.a); "
+                       f"the least length is {number(rule('Gat_a'))} um")
+    check_grid(MosError, length=length)
+
+
+def _open_columns(kit, unit_cell):
+    """Source and drain columns of a unit that hold no contact."""
+    contacts = kit.shapes_of(unit_cell, "Cont")
+    columns = kit.shapes_of(unit_cell, "Metal1").merged()
+    return [column for column in columns.each() if contacts.interacting(kit.db.Region(column)).is_empty()]
+
+
+def _check_contacts(kit, device, unit_cell, width, length, fingers):
+    """Refuse a unit whose PCell left a source or drain column without contacts, naming the
+    nearest widths that the PCell contacts, as drawn by it."""
+    if not _open_columns(kit, unit_cell):
+        return
+    finger = width / fingers
+    found = []
+    for direction in (-1, 1):
+        value = snap(finger + direction * grid())
+        while value >= rule("Act_a") - 1e-9 and value <= finger + 2 * contact_head():
+            trial = kit.pcell(device, w=um(value * fingers), l=um(length), ng=fingers)
+            if not _open_columns(kit, trial):
+                break
+            value = snap(value + direction * grid())
+        else:
+            value = None
+        found.append(value)
+    raise MosError(f"{number(width)} um in {_fingers(fingers)} gives {number(finger)} um a finger, which the kit's PCell "
+                   f"draws without source and drain contacts; {_widths(fingers, *found)}")
 
 
 class MosRow(UnitRow):
     """Equal MOS units side by side, one orientation, in the order of a checked sequence.
 
-    Every unit is its own PCell instance, so no diffusion is shared between groups. The row
-    starts at left, or is centred on centre when that is given.
+    width is a unit's whole channel width, the sum of its fingers' widths, as the kit's PCell
+    takes it (4 um in 2 fingers is two fingers of 2 um). Every unit is its own PCell instance,
+    so no diffusion is shared between groups. The row starts at left, or is centred on centre
+    when that is given (to within half a grid step), with its active area from bottom up.
     """
 
     def __init__(self, kit, device, sequence, width, length, fingers, gap, left=0.0, bottom=0.0,
@@ -120,7 +201,7 @@ class MosRow(UnitRow):
         places.update({name: value for name, value in (("most_width", most_width), ("centre", centre))
                        if value is not None})
         check_finite(MosError, **places)
-        check_grid(MosError, gap=gap)
+        check_grid(MosError, **{name: places[name] for name in ("left", "bottom", "centre") if name in places})
         implant = None
         if kit is not None:
             unit_cell = kit.pcell(device, w=um(width), l=um(length), ng=fingers)
@@ -131,8 +212,11 @@ class MosRow(UnitRow):
         if gap < least - 1e-9:
             reason = ("the gate bars" if device == "nmos" else
                       "the gate bars and the pSD of neighbouring units (pSD.b)")
-            raise MosError(f"gap {gap} um between {device} units leaves too little room for {reason}; "
-                           f"the least gap is {least:g} um")
+            raise MosError(f"gap {number(gap)} um between {device} units leaves too little room for {reason}; "
+                           f"the least gap is {number(least)} um")
+        check_grid(MosError, gap=gap)
+        if kit is not None:
+            _check_contacts(kit, device, unit_cell, width, length, fingers)
         self.kit = kit
         self.device = device
         self.sequence = list(sequence)
@@ -144,12 +228,14 @@ class MosRow(UnitRow):
         self.active_height = snap(active.height() * dbu)
         span = snap(len(sequence) * (self.unit_width + gap) - gap)
         if most_width is not None and span > snap(most_width):
-            raise MosError(f"{len(sequence)} units of {self.unit_width} um need {span} um, "
-                           f"wider than the {most_width} um given")
+            raise MosError(f"{len(sequence)} units of {number(self.unit_width)} um of active area at a {number(gap)} um gap "
+                           f"need {number(span)} um, wider than the {number(most_width)} um given; they fit in a "
+                           f"most_width of {number(span)} um")
         metal = kit.shapes_of(unit_cell, "Metal1").merged()
         columns = sorted(shape.bbox().center().x * dbu for shape in metal.each())
-        gates = sorted(((shape.bbox().left * dbu, shape.bbox().right * dbu)
-                        for shape in kit.shapes_of(unit_cell, "GatPoly").merged().each()))
+        poly = kit.shapes_of(unit_cell, "GatPoly").merged()
+        gates = sorted(((shape.bbox().left * dbu, shape.bbox().right * dbu) for shape in poly.each()))
+        self.gate_top = poly.bbox().top * dbu
         if len(columns) != fingers + 1 or len(gates) != fingers:
             raise MosError(f"the kit's {device} PCell drew {len(columns)} columns and {len(gates)} gates "
                            f"for {fingers} fingers")
@@ -181,7 +267,14 @@ class MosRow(UnitRow):
 
     def _gate_contact(self, unit):
         first, last = unit.fingers[0][0], unit.fingers[-1][1]
-        self.draw.box("GatPoly", first, self.top + BAR_RISE, last, self.top + BAR_RISE + BAR_HEIGHT)
+        bar = snap(self.top + BAR_RISE)
+        self.draw.box("GatPoly", first, bar, last, bar + BAR_HEIGHT)
+        # Under the contact head the PCell centres a narrow channel on the head, so its gates end
+        # below the bar (35 nm at 0.15 um) and are carried up to it.
+        reach = snap(self.bottom + self.gate_top)
+        if reach < bar:
+            for left, right in unit.fingers:
+                self.draw.box("GatPoly", left, reach, right, bar)
         self.draw.via("GatPoly", "Metal1", unit.x, self.pad_y, columns=2, rows=1)
 
     @property
@@ -260,9 +353,10 @@ class MosRow(UnitRow):
             first = self.bottom
         if width < rule("Mn_a"):
             least = snap(least_finger(len(channel)) * self.fingers)
-            raise MosError(f"{len(channel)} tracks do not fit on {self.active_height} um of active area; "
-                           f"they need a unit width of at least {least:g} um in {_fingers(self.fingers)}, "
-                           f"or the tracks under the row (below=True)")
+            raise MosError(f"{len(channel)} source and drain tracks do not fit over a {number(self.width)} um unit "
+                           f"in {_fingers(self.fingers)}, whose active area is {number(self.active_height)} um high; "
+                           f"a unit of {number(least)} um in {_fingers(self.fingers)} carries them, or they can run "
+                           f"under the row (below=True)")
         x_from, x_to = snap(self.left - reach[0]), snap(self.right + reach[1])
         tracks = Tracks(x_from, x_to, width, draw=self.draw)
         for k, net in enumerate(channel):

@@ -5,6 +5,7 @@ from fractions import Fraction
 
 DUMMY = "D"
 MOST_HALF = 10           # units in each half of a row that common_centroid_row arranges
+SEARCH_STEPS = 200000    # places tried by one_centroid_row before it gives up
 
 
 class PatternError(ValueError):
@@ -74,19 +75,80 @@ def _split(counts):
     return ", ".join(f"{name} {count}" for name, count in counts.items())
 
 
+def one_centroid_row(counts):
+    """A row of these counts whose groups share one centroid without the row reading the same
+    from both ends, with a dummy at each end, or None where there is none.
+
+    Every group's positions must add up to its count times the row's middle, which needs an odd
+    total where two or more groups are odd. The search fills the places left to right, keeping
+    each group's sum within what its remaining units can still reach, and takes rows of up to
+    the generator's most units. It gives up after SEARCH_STEPS places tried.
+    """
+    total = sum(counts.values())
+    if total > _most(1):
+        return None
+    names = list(counts)
+    targets = {}
+    for name in names:
+        needed = Fraction(counts[name] * (total - 1), 2)
+        if needed.denominator != 1:
+            return None
+        targets[name] = int(needed)
+    row = []
+    left = dict(counts)
+    sums = dict.fromkeys(names, 0)
+    tried = [0]
+
+    def reachable(place):
+        for name in names:
+            remaining, need = left[name], targets[name] - sums[name]
+            low = sum(range(place, place + remaining))
+            high = sum(range(total - remaining, total))
+            if not low <= need <= high:
+                return False
+        return True
+
+    def fill(place):
+        if place == total:
+            return True
+        for name in names:
+            if not left[name] or tried[0] >= SEARCH_STEPS:
+                continue
+            tried[0] += 1
+            left[name] -= 1
+            sums[name] += place
+            row.append(name)
+            if reachable(place + 1) and fill(place + 1):
+                return True
+            row.pop()
+            sums[name] -= place
+            left[name] += 1
+        return False
+
+    if not fill(0):
+        return None
+    return [DUMMY] + row + [DUMMY]
+
+
 def _passing_split(counts):
-    """Words naming a split of the same ratio that common_centroid_row takes."""
+    """Words naming a split of the same ratio that common_centroid_row takes, or a row of these
+    counts with one centroid that check_row takes."""
     doubled = {name: 2 * count for name, count in counts.items()}
     if sum(doubled.values()) <= _most(0):
-        return f"the doubled split {_split(doubled)} has"
+        return f"the doubled split {_split(doubled)} has no odd group, and this generator arranges it"
     common = math.gcd(*counts.values())
     least = {name: count // common for name, count in counts.items()}
     if sum(1 for count in least.values() if count % 2) > 1:
         least = {name: 2 * count for name, count in least.items()}
     if sum(least.values()) <= _most(sum(1 for count in least.values() if count % 2)):
         return (f"the doubled split is more than the {_most(0)} units this generator arranges, and the "
-                f"least split of the same ratio with one centroid is {_split(least)}")
-    return f"no split of the same ratio with one centroid is within the {_most(0)} units this generator arranges"
+                f"least split of the same ratio that it arranges is {_split(least)}")
+    row = one_centroid_row(counts)
+    if row is not None:
+        return (f"the doubled split is more than the {_most(0)} units this generator arranges, but the row "
+                f"{' '.join(row)} has one centroid, and a row given as that sequence is taken")
+    return (f"no split of the same ratio is within the {_most(0)} units this generator arranges, and no row "
+            f"of these counts with one centroid was found")
 
 
 def common_centroid_row(counts, dummies=1):
@@ -107,8 +169,9 @@ def common_centroid_row(counts, dummies=1):
         raise PatternError("a matched row needs a dummy at each end")
     odd = sorted(name for name, count in counts.items() if count % 2)
     if len(odd) > 1:
-        raise PatternError(f"odd split: groups {', '.join(odd)} have odd unit counts ({_split(counts)}), "
-                           f"so no row has one centroid; {_passing_split(counts)}")
+        raise PatternError(f"odd split: groups {', '.join(odd)} have odd unit counts ({_split(counts)}), and a "
+                           f"row of this generator reads the same from both ends, so it has room for one odd "
+                           f"group in its middle; {_passing_split(counts)}")
     total = sum(counts.values())
     if total > _most(len(odd)):
         raise PatternError(f"{total} units are more than this row generator arranges; it takes at most "
@@ -119,6 +182,18 @@ def common_centroid_row(counts, dummies=1):
     sequence = [DUMMY] * dummies + row + [DUMMY] * dummies
     check_row(sequence)
     return sequence
+
+
+def _passing_row(sequence):
+    """Words naming a row of the same groups and counts that check_row takes."""
+    counts = {group: sum(1 for name in sequence if name == group) for group in groups_of(sequence)}
+    try:
+        row = common_centroid_row(counts)
+    except PatternError:
+        row = one_centroid_row(counts)
+    if row is None:
+        return f"no row of these counts ({_split(counts)}) with one centroid was found"
+    return f"the row {' '.join(row)} has the same counts and one centroid"
 
 
 def check_row(sequence):
@@ -133,7 +208,7 @@ def check_row(sequence):
     centres = {group: centroid(sequence, group) for group in groups}
     if len(set(centres.values())) > 1:
         listing = ", ".join(f"{g} at {float(c):g}" for g, c in centres.items())
-        raise PatternError(f"groups do not share a centroid: {listing}")
+        raise PatternError(f"groups do not share a centroid: {listing}; {_passing_row(sequence)}")
     return centres[groups[0]]
 
 

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import check_finite, check_grid, kit_root, length_param, rule, snap, um
+from .kit import check_finite, check_grid, kit_root, length_param, number, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row, groups_of, series_chain
 
 # head pads of the rppd PCell, measured from the body's ends
@@ -100,22 +100,22 @@ def least_gap():
 def check_units(width, length, gap, left=0.0, bottom=0.0):
     """Refuse rppd units or a gap that the kit's PCell or rules don't allow, as drawn on the grid."""
     check_finite(ResistorError, width=width, length=length, gap=gap, left=left, bottom=bottom)
-    check_grid(ResistorError, width=width, length=length, gap=gap)
     width_least = max(LEAST_WIDTH, length_param("rppd_minW"))
-    if snap(width) < width_least - 1e-9:
-        raise ResistorError(f"matched rppd units need a width of at least {width_least:g} um, got {width} "
-                            f"(the kit's rppd_minW is {length_param('rppd_minW'):g} um)")
-    if snap(length) < length_param("rppd_minL") - 1e-9:
-        raise ResistorError(f"rppd length {length} um is under the kit's least {length_param('rppd_minL'):g} um "
+    if width < width_least - 1e-9:
+        raise ResistorError(f"matched rppd units need a width of at least {number(width_least)} um, got {width} "
+                            f"(the kit's rppd_minW is {number(length_param('rppd_minW'))} um)")
+    if length < length_param("rppd_minL") - 1e-9:
+        raise ResistorError(f"rppd length {length} um is under the kit's least {number(length_param('rppd_minL'))} um "
                             f"(rppd_minL)")
     for name, value in (("width", width), ("length", length)):
         most = length_param(f"rppd_max{name[0].upper()}")
-        if snap(value) > most + 1e-9:
-            raise ResistorError(f"rppd {name} {value} um is over the kit's largest {most:g} um "
+        if value > most + 1e-9:
+            raise ResistorError(f"rppd {name} {value} um is over the kit's largest {number(most)} um "
                                 f"(rppd_max{name[0].upper()})")
-    if snap(gap) < least_gap() - 1e-9:
-        raise ResistorError(f"gap {gap} um between rppd units is under the kit's least {least_gap():g} um "
+    if gap < least_gap() - 1e-9:
+        raise ResistorError(f"gap {gap} um between rppd units is under the kit's least {number(least_gap())} um "
                             f"(Sal.b, pSD.b and EXTB.b between neighbouring units)")
+    check_grid(ResistorError, width=width, length=length, gap=gap, left=left, bottom=bottom)
 
 
 class ResistorRow(UnitRow):
@@ -158,13 +158,15 @@ class ResistorRow(UnitRow):
         turn either way. Returns a Series.
         """
         check_finite(ResistorError, step=step, width=width)
-        check_grid(ResistorError, step=step, width=width)
         if width < rule("Mn_a") - 1e-9:
-            raise ResistorError(f"link width {width} um is under the kit's {rule('Mn_a'):g} um (Mn.a)")
+            raise ResistorError(f"link width {width} um is under the kit's {number(rule('Mn_a'))} um (Mn.a); "
+                                f"the least link width is {number(rule('Mn_a'))} um")
+        check_grid(ResistorError, width=width)
         least_step = snap(width + rule("Mn_b"))
         if step < least_step - 1e-9:
             raise ResistorError(f"track step {step} um leaves links closer than Mn.b; the least step "
-                                f"for {width:g} um links is {least_step:g} um")
+                                f"for {number(width)} um links is {number(least_step)} um")
+        check_grid(ResistorError, step=step)
         groups = groups_of(self.sequence)
         chains = {group: series_chain(self.sequence, group) for group in groups}
         for unit in self.units:
@@ -220,6 +222,7 @@ class ResistorRow(UnitRow):
         """Short both heads of every dummy in Metal1 and carry it on to y, where the caller's
         rail (a substrate tap on vss, say) has its Metal1."""
         check_finite(ResistorError, y=y)
+        check_grid(ResistorError, y=y)
         for unit in self.dummies:
             low = min(y, unit.bottom - PAD_INSET - PAD_HEIGHT)
             high = max(y, unit.bottom + unit.length + PAD_INSET + PAD_HEIGHT)

@@ -33,7 +33,7 @@ def drc(gds, folder, cell=None):
     """
     folder, gds = Path(folder).resolve(), Path(gds).resolve()
     command = [sys.executable, tech_dir() / "drc" / "run_drc.py", f"--path={gds}", f"--run_dir={folder}",
-               "--no_density", "--mp=1"]
+               "--no_density", "--mp=1", "--density_thr=1", "--run_mode=flat"]
     if cell:
         command.append(f"--topcell={cell}")
     result = _run(command, folder, "deck.log")

@@ -391,13 +391,33 @@ def refused(tmp_path, what, value=0.0):
     ("cap_step", 0.7, "the least step for 0.5 um tracks is 0.71 um", 0.71),
     ("res_step", 0.7, "the least step for 0.5 um links is 0.71 um", 0.71),
     # the tracks' width is snapped to the grid, so 1.495 um carries three of 0.2 um
-    ("tracks", 1.49, "a unit width of at least 1.495 um in 1 finger,", 1.495),
+    ("tracks", 1.49, "a unit of 1.495 um in 1 finger carries them", 1.495),
 ])
 def test_refusal_names_the_least_that_passes(tmp_path, what, tight, named, least):
     message, at_least, under = refusals(tmp_path, what, tight, least, round(least - 0.005, 3))
     assert message.startswith("refused:") and named in message, message
     assert at_least == "drawn"
     assert under.startswith("refused:") and named in under, under
+
+
+PLACES = ["res_left", "res_tie", "cap_bottom", "mos_left", "mos_centre", "loop_left", "strip_bottom", "place"]
+
+
+@pytest.mark.parametrize("what", PLACES)
+def test_a_place_off_the_grid_is_refused_and_the_grid_value_taken(tmp_path, what):
+    under, on, over = refusals(tmp_path, what, 20.999, 21.0, 21.001)
+    assert on == "drawn"
+    assert under.startswith("refused:") and "20.999 um is off the 0.005 um grid; the nearest values on it " \
+        "are 20.995 um and 21 um" in under, under
+    assert over.startswith("refused:") and "21.001 um is off the 0.005 um grid; the nearest values on it " \
+        "are 21 um and 21.005 um" in over, over
+
+
+def test_a_place_off_the_grid_by_rounding_alone_is_on_it():
+    from rhomatch.kit import check_grid
+    from rhomatch.resistor import check_units
+    check_grid(ValueError, left=0.1 + 0.2, bottom=3 * 0.005 * 7)
+    check_units(2.0, 8.0, 1.0, left=0.1 + 0.2, bottom=20.000000000001)
 
 
 def test_capacitor_row_box_is_its_cell_box(tmp_path):
@@ -429,7 +449,7 @@ def test_least_capacitor_gap_takes_the_wider_plate(side, plate, least):
 
 @pytest.mark.parametrize("width, fingers, named", [
     (0.29, 2, "the least width in 2 fingers is 0.3 um"),
-    (5.005, 2, "the nearest widths are 5 um and 5.01 um"),
+    (5.005, 2, "the nearest widths that it contacts in 2 fingers are 5 um and 5.01 um"),
     (0.14, 1, "the least width in 1 finger is 0.15 um"),
 ])
 def test_unit_refusal_names_a_width_that_passes(width, fingers, named):
@@ -518,3 +538,43 @@ def test_pins_of_a_sub_cell_are_drawn_again_where_it_is_placed(tmp_path):
 def test_a_label_without_a_pin_shape_is_refused_when_lifted(tmp_path):
     message = refused(tmp_path, "lift", 1)
     assert message == "refused: the label b on Metal2 of part has no pin shape under it"
+
+
+# the refusals of the third block's review each name a value, and those values draw clean
+
+def named_values(tmp_path):
+    from rhomatch.patterns import PatternError, common_centroid_row
+    said = {}
+    said["tracks"] = refused(tmp_path, "tracks", 0.15)
+    with pytest.raises(mos.MosError) as gap:
+        mos.MosRow(None, "nmos", list("DABBAD"), 4.0, 0.5, 2, 0.582)
+    said["gap"] = str(gap.value)
+    for name, counts in (("split", {"A": 3, "B": 5}), ("row", {"A": 3, "B": 5, "C": 7})):
+        with pytest.raises(PatternError) as split:
+            common_centroid_row(counts)
+        said[name] = str(split.value)
+    return said
+
+
+def test_each_refusal_names_a_value_in_a_whole_sentence(tmp_path):
+    said = named_values(tmp_path)
+    assert "a unit of 1.495 um in 1 finger carries them" in said["tracks"]
+    assert "do not fit over a 0.15 um unit in 1 finger" in said["tracks"]
+    assert said["gap"].endswith("the least gap is 0.61 um")
+    assert said["split"].endswith("the doubled split A 6, B 10 has no odd group, and this generator arranges it")
+    assert re.search(r"but the row (D( [ABC])+ D) has one centroid, and a row given as that sequence is taken$",
+                     said["row"]), said["row"]
+
+
+def test_the_values_named_draw_clean(tmp_path):
+    from kit_decks import drc, violations
+    said = named_values(tmp_path)
+    width = re.search(r"a unit of ([0-9.]+) um", said["tracks"]).group(1)
+    gap = re.search(r"the least gap is ([0-9.]+) um", said["gap"]).group(1)
+    split = ",".join(name + count for name, count in
+                     re.findall(r"([A-Z]) (\d+)", said["split"].split("the doubled split")[1]))
+    row = re.search(r"the row (D( [ABC])+ D)", said["row"]).group(1).replace(" ", "")
+    out = tmp_path / "named.gds"
+    result = run_case("named_values.py", out, width=width, gap=gap, split=split, row=row)
+    assert result.returncode == 0 and out.is_file(), result.stdout + result.stderr
+    assert violations(drc(out, tmp_path / "drc")) == {}

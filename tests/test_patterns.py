@@ -46,12 +46,14 @@ def test_odd_split_is_refused():
 
 
 @pytest.mark.parametrize("counts, named, passes", [
-    ({"A": 1, "B": 3}, "the doubled split A 2, B 6 has", {"A": 2, "B": 6}),
-    ({"B": 3, "A": 1}, "the doubled split B 6, A 2 has", {"B": 6, "A": 2}),
-    ({"A": 5, "B": 5}, "the doubled split A 10, B 10 has", {"A": 10, "B": 10}),
+    ({"A": 1, "B": 3}, "the doubled split A 2, B 6 has no odd group, and this generator arranges it",
+     {"A": 2, "B": 6}),
+    ({"B": 3, "A": 1}, "the doubled split B 6, A 2 has no odd group", {"B": 6, "A": 2}),
+    ({"A": 5, "B": 5}, "the doubled split A 10, B 10 has no odd group", {"A": 10, "B": 10}),
     # doubled, 22 and 22 are too many, so the least split of the same ratio is named
-    ({"A": 11, "B": 11}, "the least split of the same ratio with one centroid is A 2, B 2",
+    ({"A": 11, "B": 11}, "the least split of the same ratio that it arranges is A 2, B 2",
      {"A": 2, "B": 2}),
+    ({"A": 1, "B": 1, "C": 1}, "the doubled split A 2, B 2, C 2 has no odd group", {"A": 2, "B": 2, "C": 2}),
 ])
 def test_odd_split_refusal_names_a_split_that_passes(counts, named, passes):
     with pytest.raises(PatternError, match=re.escape(named)):

@@ -1,7 +1,8 @@
 # One row the library may refuse, drawn at each value given. Prints "drawn" or the refusal for each.
 # Run: klayout -zz -r tests/cases/refusals.py -rd what=CASE -rd value=UM[,UM...] -rd out=FILE
 # (CASE is mos_gap, pmos_gap, ring_KIND_DEVICE, cap_gap, cap_unrouted, cap_step, res_step, tracks,
-# tie_first, terminal or lift)
+# tie_first, terminal, lift, or a place: res_left, res_tie, cap_bottom, mos_left, mos_centre,
+# loop_left (a ring), strip_bottom or place)
 import sys
 from pathlib import Path
 
@@ -9,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
 
 from rhomatch import guard, route  # noqa: E402
 from rhomatch.capacitor import CapacitorError, CapacitorRow  # noqa: E402
-from rhomatch.kit import CellError, Kit  # noqa: E402
+from rhomatch.kit import CellError, Kit, KitError  # noqa: E402
 from rhomatch.mos import MosError, MosRow  # noqa: E402
 from rhomatch.resistor import ResistorError, ResistorRow  # noqa: E402
 
@@ -56,6 +57,24 @@ def draw(kit, value):
                  rail="vss")
     elif what == "tie_first":
         CapacitorRow(kit, list("DBABBABD"), 5.0, 1.68).tie_dummies(-5.0)
+    elif what == "res_left":
+        ResistorRow(kit, list("DABBAD"), 2.0, 8.0, 1.0, left=value)
+    elif what == "res_tie":
+        ResistorRow(kit, list("DABBAD"), 2.0, 8.0, 1.0).tie_dummies(value)
+    elif what == "cap_bottom":
+        CapacitorRow(kit, list("DBABBABD"), 5.0, 1.68, bottom=value).route()
+    elif what == "mos_left":
+        MosRow(kit, "nmos", list("DABBAD"), 4.0, 0.5, 2, 0.8, left=value)
+    elif what == "mos_centre":
+        MosRow(kit, "pmos", list("DABBAD"), 4.0, 0.5, 2, 0.8, centre=value)
+    elif what == "loop_left":
+        guard.ring(kit, "ptap1", value, 0.0, value + 5.0, 5.0)
+    elif what == "strip_bottom":
+        guard.strip(kit, "ntap1", 0.0, value, 5.0, 30.0)
+    elif what == "place":
+        part = kit.cell("part")
+        route.pin(kit, "Metal2", "a", 0.0, 0.0, 0.5, 0.5, part)
+        kit.place(part, value, 5.0)
     elif what == "terminal":
         row = MosRow(kit, "nmos", list("DABBAD"), 4.0, 0.5, 2, 0.8)
         row.wire({"A": {"g": "ga", "d": "da"}, "B": {"g": "gb", "d": "db", "s": "vss"}}, rail="vss")
@@ -69,6 +88,6 @@ for value in [float(text) for text in str(globals().get("value", "0")).split(","
     try:
         draw(kit, value)
         print("drawn")
-    except (MosError, CapacitorError, ResistorError, guard.GuardError, route.RouteError) as error:
+    except (MosError, CapacitorError, ResistorError, guard.GuardError, route.RouteError, KitError) as error:
         print(f"refused: {error}")
 kit.write(globals()["out"])
