@@ -3,9 +3,10 @@
 from dataclasses import dataclass, field
 
 import math
+import re
 
 from . import route
-from .kit import check_finite, check_grid, grid, rule, snap, um
+from .kit import check_finite, check_grid, grid, kit_root, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row, groups_of
 
 PLATES = ("top", "bottom")
@@ -20,6 +21,51 @@ COMMON = "*"             # the track of a plate that every group shares
 
 class CapacitorError(ValueError):
     pass
+
+
+def _model_text(name):
+    path = kit_root() / "libs.tech" / "ngspice" / "models" / name
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise CapacitorError(f"the kit's model file {path} is missing") from None
+
+
+def _product(text, what):
+    """A model parameter written as a number or a product of numbers (0.9*1.5E-15)."""
+    try:
+        return math.prod(float(factor) for factor in text.split("*"))
+    except ValueError:
+        raise CapacitorError(f"cap_cmim's {what} {text!r} is not a number") from None
+
+
+def cmim_model(corner="typ"):
+    """Area capacitance (F/um2) and edge capacitance (F/um) of cap_cmim from the kit's model files.
+
+    The corner's section of cornerCAP.lib sets cap_carea and names the file whose cmim_core
+    model takes it as CJ, with its own CJSW.
+    """
+    section = re.search(rf"^\.LIB cap_{re.escape(corner)}\s*$(.*?)^\.ENDL", _model_text("cornerCAP.lib"),
+                        re.S | re.M | re.I)
+    if section is None:
+        raise CapacitorError(f"cornerCAP.lib has no section cap_{corner}")
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section.group(1), re.M)
+    include = re.search(r"^\.include\s+(\S+)\s*$", section.group(1), re.M)
+    if area is None or include is None:
+        raise CapacitorError(f"section cap_{corner} of cornerCAP.lib sets no cap_carea or includes no model")
+    card = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", _model_text(include.group(1)), re.M | re.S)
+    if card is None:
+        raise CapacitorError(f"{include.group(1)} has no cmim_core model")
+    fields = dict(re.findall(r"(\w+)\s*=\s*(\S+)", card.group(1)))
+    if fields.get("CJ") != "cap_carea" or "CJSW" not in fields:
+        raise CapacitorError(f"cmim_core in {include.group(1)} does not take CJ from cap_carea with a CJSW")
+    return {"area": _product(area.group(1), "cap_carea"), "edge": _product(fields["CJSW"], "CJSW")}
+
+
+def unit_farads(side, corner="typ"):
+    """Capacitance of one square unit of side um: its area and its edge, as ngspice takes them."""
+    model = cmim_model(corner)
+    return model["area"] * side * side + model["edge"] * 4 * side
 
 
 def least_side():

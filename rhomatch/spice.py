@@ -152,7 +152,10 @@ def value(output, name):
     match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)
     if not match:
         raise SpiceError(f"ngspice printed no value for {name}")
-    return float(match.group(1))
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise SpiceError(f"ngspice printed {name} as {match.group(1)!r}, not a number") from None
 
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18}

@@ -127,3 +127,9 @@ def test_spiceinit_command_writes_the_file_and_refuses_other_words(tmp_path, roo
     wrong = subprocess.run([sys.executable, "-m", "rhomatch.spice", "spice-init", str(tmp_path)], cwd=root,
                            capture_output=True, text=True)
     assert wrong.returncode == 2 and "usage" in wrong.stderr
+
+
+@pytest.mark.parametrize("printed", ["-", "2.7.7e-14", "e"])
+def test_a_printed_value_that_is_no_number_fails(printed):
+    with pytest.raises(SpiceError, match="not a number"):
+        spice.value(f"c_a = {printed}\n", "c_a")
