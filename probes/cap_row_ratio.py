@@ -234,7 +234,7 @@ COLUMNS = [("row", 24, "", lambda r: r.row.name),
            ("C_B fF", 10, ".3f", lambda r: r.farads["B"] * 1e15),
            ("ratio", 9, ".4f", lambda r: r.ratio),
            ("ideal", 7, ".3f", lambda r: r.row.ideal),
-           ("error %", 9, "+.2f", lambda r: r.error),
+           ("error %", 9, "", lambda r: f"{r.error:+.2f}"),
            ("wire A fF", 11, ".3f", lambda r: r.wiring["A"] * 1e15),
            ("wire B fF", 11, ".3f", lambda r: r.wiring["B"] * 1e15)]
 

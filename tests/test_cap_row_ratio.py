@@ -164,3 +164,12 @@ def test_schematic_of_a_common_plate_row_has_one_net_for_it():
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(probe.RatioError, match="missing"):
         probe.coupling(tmp_path / "none.spice", "ca_top", "ca_bottom")
+
+
+def test_table_has_a_line_a_row():
+    result = probe.Result(ROW, 1.99, True, {"A": 27.75e-15, "B": 41.87e-15}, {"A": 2.47e-15, "B": 3.95e-15},
+                          None, None)
+    head, line = probe.table([result]).splitlines()
+    assert head.split()[:3] == ["row", "side", "um"]
+    assert line.split() == ["cap_4_6_2um_own", "2", "1.99", "straight", "27.750", "41.870", "1.5088",
+                            "1.500", "+0.59", "2.470", "3.950"]
