@@ -2,6 +2,7 @@
 
 Run: build/venv/bin/python probes/cap_row_ratio.py [FOLDER]
 """
+import gzip
 import math
 import os
 import shutil
@@ -12,6 +13,7 @@ from collections import defaultdict
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
+from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -120,40 +122,56 @@ def extract(row, gds, folder):
     return raw, netlist
 
 
+def benches(row):
+    """(tag, top plates driven) of each copy of the row on the bench: each group's top plate alone,
+    and both at once, as the example's bench drives them, where the groups have bottom plates of
+    their own. Every bottom plate is sensed at 0 V, and every other port held there."""
+    copies = [(group.lower(), (row.net(group, "top"),)) for group in GROUPS]
+    if row.common is None:
+        copies.append(("both", tuple(row.net(group, "top") for group in GROUPS)))
+    return copies
+
+
 def deck(row, netlist):
-    """One copy of the row for each group: its top plate driven, its bottom plate sensed at 0 V
-    and every other port held at 0 V."""
     lines = [f"* {row.name}: plate-to-plate capacitance of each group",
              f".lib {spice.models() / 'cornerCAP.lib'} cap_typ",
              f".include {netlist}", ".temp 27"]
-    for group in GROUPS:
-        drive = row.net(group, "top")
-        sense = row.net(group, "bottom")
-        tag = group.lower()
+    bottoms = {row.net(group, "bottom") for group in GROUPS}
+    for tag, driven in benches(row):
         lines.append(f"x{tag} {' '.join(f'{tag}_{port}' for port in row.ports)} {row.name}")
         for port in row.ports:
-            value = "0 ac 1" if port == drive else "0"
-            name = "vsense" if port == sense else "v"
+            value = "0 ac 1" if port in driven else "0"
+            name = "vsense" if port in bottoms else "v"
             lines.append(f"{name}{tag}_{port} {tag}_{port} 0 {value}")
     lines += [".control", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
-    for group in GROUPS:
-        tag = group.lower()
-        lines.append(f"let c_{tag} = imag(i(vsense{tag}_{row.net(group, 'bottom')})) / (2 * pi * {FREQUENCY:g})")
-        lines.append(f"print c_{tag}")
+    for tag, group, bottom in readings(row):
+        lines.append(f"let c_{tag}_{group.lower()} = imag(i(vsense{tag}_{bottom})) / (2 * pi * {FREQUENCY:g})")
+        lines.append(f"print c_{tag}_{group.lower()}")
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def read(output):
-    """Each group's capacitance in F from what ngspice printed; a missing, garbled or
+def readings(row):
+    """(tag, group, bottom plate) of each current that the deck reads: a group's own bottom plate
+    with its top plate driven alone, and with both driven."""
+    found = []
+    for tag, driven in benches(row):
+        for group in GROUPS:
+            if tag == "both" or tag == group.lower():
+                found.append((tag, group, row.net(group, "bottom")))
+    return found
+
+
+def read(output, row):
+    """{tag: {group: capacitance in F}} from what ngspice printed; a missing, garbled or
     non-positive value fails."""
-    found = {}
-    for group in GROUPS:
-        name = f"c_{group.lower()}"
+    found = defaultdict(dict)
+    for tag, group, _ in readings(row):
+        name = f"c_{tag}_{group.lower()}"
         value = spice.value(output, name)
         if not math.isfinite(value) or value <= 0:
             raise RatioError(f"ngspice printed {name} = {value}; a plate-to-plate capacitance is above 0")
-        found[group] = value
-    return found
+        found[tag][group] = value
+    return dict(found)
 
 
 def layer_of(node):
@@ -186,6 +204,57 @@ def coupling(netlist, top, bottom):
     return sum(coupling_by_layers(netlist, top, bottom).values())
 
 
+def node_places(report):
+    """Centre (x, y) in um of each node of klayout-pex's resistor network, from its report."""
+    try:
+        with gzip.open(report, "rt") as handle:
+            tree = ElementTree.parse(handle)
+    except FileNotFoundError:
+        raise RatioError(f"klayout-pex's report {report} is missing") from None
+    except (OSError, ElementTree.ParseError) as error:
+        raise RatioError(f"klayout-pex's report {report} can't be read: {error}") from None
+    places = {}
+    for item in tree.iter("item"):
+        values = [value.text or "" for value in item.iter("value")]
+        nodes = [value.removeprefix("[#net] text: ") for value in values if value.startswith("[#net] text: ")]
+        polygons = [value.removeprefix("polygon: ") for value in values if value.startswith("polygon: ")]
+        if not nodes or not polygons:
+            continue
+        try:
+            points = [tuple(float(number) for number in point.split(","))
+                      for point in polygons[0].strip("()").split(";")]
+            x = sum(point[0] for point in points) / len(points)
+            y = sum(point[1] for point in points) / len(points)
+        except (ValueError, IndexError):
+            raise RatioError(f"{report}: polygon of node {nodes[0]} not read: {polygons[0]}") from None
+        if places.setdefault(nodes[0], (x, y)) != (x, y):
+            raise RatioError(f"{report}: node {nodes[0]} is marked at two places")
+    return places
+
+
+def tab_coupling(netlist, places, top, bottom, side, pitch):
+    """TopMetal1 of net top against Metal5 of net bottom in an unreduced extraction, in F, split
+    into the pairs of one unit ('own') and of neighbouring units ('neighbour'). A node belongs
+    to the unit whose centre is nearest; the row starts at x = 0."""
+    found = {"own": 0.0, "neighbour": 0.0}
+    for number, line in kpex.statements(Path(netlist).read_text()):
+        words = line.split()
+        if words[0][0] not in "Cc" or len(words) != 4:
+            continue
+        nodes = {kpex.net_of(node): node for node in words[1:3]}
+        if set(nodes) != {top, bottom}:
+            continue
+        if (layer_of(nodes[top]), layer_of(nodes[bottom])) != ("TopMetal1", "Metal5"):
+            continue
+        units = []
+        for node in (nodes[top], nodes[bottom]):
+            if node not in places:
+                raise RatioError(f"{netlist} line {number}: node {node} is not in klayout-pex's report")
+            units.append(round((places[node][0] - side / 2) / pitch))
+        found["own" if units[0] == units[1] else "neighbour"] += kpex.number_of(words[3])
+    return found
+
+
 @dataclass
 class Result:
     row: Row
@@ -195,6 +264,7 @@ class Result:
     wiring: dict        # group -> capacitance between its plates' wiring in the netlist
     netlist: Path
     raw: Path
+    both: dict = None   # group -> its bottom plate's capacitance with both top plates driven
 
     @property
     def ratio(self):
@@ -210,9 +280,10 @@ def measure(row, folder):
     folder.mkdir(parents=True, exist_ok=True)
     gds, gap, direct = draw(row, folder)
     raw, netlist = extract(row, gds, folder)
-    farads = read(spice.run(deck(row, netlist), folder / "bench"))
+    found = read(spice.run(deck(row, netlist), folder / "bench"), row)
+    farads = {group: found[group.lower()][group] for group in GROUPS}
     wiring = {group: coupling(netlist, row.net(group, "top"), row.net(group, "bottom")) for group in GROUPS}
-    return Result(row, gap, direct, farads, wiring, netlist, raw)
+    return Result(row, gap, direct, farads, wiring, netlist, raw, found.get("both"))
 
 
 def hand(row, wiring):
@@ -236,7 +307,8 @@ COLUMNS = [("row", 24, "", lambda r: r.row.name),
            ("ideal", 7, ".3f", lambda r: r.row.ideal),
            ("error %", 9, "", lambda r: f"{r.error:+.2f}"),
            ("wire A fF", 11, ".3f", lambda r: r.wiring["A"] * 1e15),
-           ("wire B fF", 11, ".3f", lambda r: r.wiring["B"] * 1e15)]
+           ("wire B fF", 11, ".3f", lambda r: r.wiring["B"] * 1e15),
+           ("both driven", 13, "", lambda r: f"{r.both['B'] / r.both['A']:.4f}" if r.both else "-")]
 
 
 def table(results):
@@ -249,15 +321,22 @@ def table(results):
 
 
 def breakdown(result):
-    """Each group's plate-to-plate wiring by layer pair in the unreduced extraction, largest first."""
+    """Each group's plate-to-plate wiring in the unreduced extraction by layer pair, largest first,
+    and its TopMetal1 to Metal5 part within one unit (a unit) and between neighbours (in all)."""
     row = result.row
-    unreduced = result.raw.parent / f"{row.name}__{row.name}" / f"{row.name}_k25d_pex_netlist.spice"
+    folder = result.raw.parent / f"{row.name}__{row.name}"
+    unreduced = folder / f"{row.name}_k25d_pex_netlist.spice"
+    places = node_places(folder / f"{row.name}_k25d_pex_report.rdb.gz")
     lines = []
     for group in GROUPS:
-        pairs = coupling_by_layers(unreduced, row.net(group, "top"), row.net(group, "bottom"))
+        top, bottom = row.net(group, "top"), row.net(group, "bottom")
+        pairs = coupling_by_layers(unreduced, top, bottom)
         parts = sorted(pairs.items(), key=lambda item: -item[1])
+        tabs = tab_coupling(unreduced, places, top, bottom, row.side, row.side + result.gap)
         lines.append(f"{row.name} {group} ({sum(pairs.values()) * 1e15:.3f} fF): " + ", ".join(
             f"{top}-{bottom} {value * 1e15:.3f}" for (top, bottom), value in parts if value * 1e15 >= 0.01))
+        lines.append(f"    TopMetal1-Metal5 {tabs['own'] * 1e15 / row.units(group):.3f} a unit, "
+                     f"{tabs['neighbour'] * 1e15:.3f} between neighbours")
     return lines
 
 

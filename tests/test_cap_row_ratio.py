@@ -1,5 +1,6 @@
 """The ratio probe of routed cap_cmim rows on one row, its hand value and its readers."""
 
+import gzip
 import importlib.util
 
 import pytest
@@ -102,28 +103,46 @@ def test_missing_model_fails(tmp_path, monkeypatch):
 
 # what ngspice prints
 
-GOOD = "c_a = 2.774754e-14\nc_b = 4.186618e-14\n"
+GOOD = "c_a_a = 2.774754e-14\nc_b_b = 4.186618e-14\nc_both_a = 2.9e-14\nc_both_b = 4.25e-14\n"
 
 
 def test_printed_values_are_read():
-    assert probe.read(GOOD) == {"A": 2.774754e-14, "B": 4.186618e-14}
-    assert probe.read(GOOD.replace("2.774754e-14", "1e-18"))["A"] == 1e-18
+    assert probe.read(GOOD, ROW) == {"a": {"A": 2.774754e-14}, "b": {"B": 4.186618e-14},
+                                     "both": {"A": 2.9e-14, "B": 4.25e-14}}
+    assert probe.read(GOOD.replace("2.774754e-14", "1e-18"), ROW)["a"]["A"] == 1e-18
+
+
+def test_a_common_plate_row_reads_one_group_at_a_time(tmp_path):
+    row = probe.Row(4, 6, 2.0, "bottom")
+    assert probe.read(GOOD, row) == {"a": {"A": 2.774754e-14}, "b": {"B": 4.186618e-14}}
+    text = probe.deck(row, tmp_path / "row.spice")
+    assert "xboth" not in text
+    assert text.count(" 0 ac 1") == 2 and "vsensea_c_bottom a_c_bottom 0 0" in text
+
+
+def test_deck_drives_each_top_plate_alone_and_both_together(tmp_path):
+    lines = probe.deck(ROW, tmp_path / "row.spice").splitlines()
+    driven = sorted(line.split()[1] for line in lines if line.endswith(" 0 ac 1"))
+    assert driven == ["a_ca_top", "b_cb_top", "both_ca_top", "both_cb_top"]
+    sensed = sorted(line.split()[1] for line in lines if line.startswith("vsense"))
+    assert sensed == sorted(f"{tag}_{net}" for tag in ("a", "b", "both") for net in ("ca_bottom", "cb_bottom"))
+    assert "let c_a_a = imag(i(vsensea_ca_bottom)) / (2 * pi * 1e+06)" in lines
 
 
 @pytest.mark.parametrize("output, message", [
-    ("", "no value for c_a"),
-    ("c_a = 2.774754e-14\n", "no value for c_b"),
-    (GOOD.replace("c_a = 2.774754e-14", "c_a = 2.77e-14 fF"), "no value for c_a"),
-    (GOOD.replace("2.774754e-14", "nan"), "no value for c_a"),
+    ("", "no value for c_a_a"),
+    (GOOD.replace("c_both_b = 4.25e-14\n", ""), "no value for c_both_b"),
+    (GOOD.replace("c_a_a = 2.774754e-14", "c_a_a = 2.77e-14 fF"), "no value for c_a_a"),
+    (GOOD.replace("2.774754e-14", "nan"), "no value for c_a_a"),
     (GOOD.replace("2.774754e-14", "-"), "not a number"),
     (GOOD.replace("2.774754e-14", "2.7.7e-14"), "not a number"),
-    (GOOD.replace("4.186618e-14", "0.000000e+00"), "c_b = 0.0"),
-    (GOOD.replace("4.186618e-14", "-1e-18"), "c_b = -1e-18"),
-    (GOOD.replace("4.186618e-14", "1e999"), "c_b = inf"),
+    (GOOD.replace("4.186618e-14", "0.000000e+00"), "c_b_b = 0.0"),
+    (GOOD.replace("4.186618e-14", "-1e-18"), "c_b_b = -1e-18"),
+    (GOOD.replace("4.186618e-14", "1e999"), "c_b_b = inf"),
 ])
 def test_missing_garbled_or_unphysical_values_fail(output, message):
     with pytest.raises((spice.SpiceError, probe.RatioError), match=message):
-        probe.read(output)
+        probe.read(output, ROW)
 
 
 def netlist(tmp_path, lines):
@@ -134,7 +153,8 @@ def netlist(tmp_path, lines):
 
 def test_coupling_counts_every_piece_of_both_nets(tmp_path):
     path = netlist(tmp_path, ["C1 ca_top ca_bottom 1f", "C2 ca_bottom.$3.Metal4 ca_top.$8.Metal3 0.5f",
-                              "C3 ca_top cb_bottom 2f", "C4 ca_top.P0.MIM vss 4f", "R1 ca_top ca_top.$8.Metal3 2"])
+                              "C3 ca_top cb_bottom 2f", "C4 ca_top.P0.MIM vss 4f",
+                              "R1 ca_top ca_top.$8.Metal3 2"])
     assert probe.coupling(path, "ca_top", "ca_bottom") == pytest.approx(1.5e-15)
     assert probe.coupling(path, "cb_top", "cb_bottom") == 0.0
     assert probe.coupling_by_layers(path, "ca_top", "ca_bottom") == pytest.approx(
@@ -172,4 +192,57 @@ def test_table_has_a_line_a_row():
     head, line = probe.table([result]).splitlines()
     assert head.split()[:3] == ["row", "side", "um"]
     assert line.split() == ["cap_4_6_2um_own", "2", "1.99", "straight", "27.750", "41.870", "1.5088",
-                            "1.500", "+0.59", "2.470", "3.950"]
+                            "1.500", "+0.59", "2.470", "3.950", "-"]
+    result.both = {"A": 29e-15, "B": 42.5e-15}
+    assert probe.table([result]).splitlines()[1].split()[-1] == "1.4655"
+
+
+# where klayout-pex's report puts each node
+
+def report(tmp_path, items):
+    body = "".join(f"<item><values><value>polygon: ({polygon})</value><value>[#net] text: {node}</value>"
+                   f"</values></item>" for node, polygon in items)
+    path = tmp_path / "report.rdb.gz"
+    with gzip.open(path, "wt") as handle:
+        handle.write(f'<?xml version="1.0" encoding="utf-8"?><report-database><items>{body}</items>'
+                     f"</report-database>")
+    return path
+
+
+def test_node_places_are_the_centres_of_their_marks(tmp_path):
+    path = report(tmp_path, [("ca_top.$1.TopMetal1", "0,0;0,2;2,2;2,0"),
+                             ("ca_bottom.P0.Metal5", "4,1;4,3;6,3;6,1")])
+    assert probe.node_places(path) == {"ca_top.$1.TopMetal1": (1.0, 1.0), "ca_bottom.P0.Metal5": (5.0, 2.0)}
+
+
+@pytest.mark.parametrize("items, message", [
+    ([("ca_top.$1.TopMetal1", "0,0;0,2;2")], "not read"),
+    ([("ca_top.$1.TopMetal1", "0,0;0,two")], "not read"),
+    ([("ca_top.$1.TopMetal1", "0,0;0,2"), ("ca_top.$1.TopMetal1", "1,0;1,2")], "two places"),
+])
+def test_garbled_node_marks_fail(tmp_path, items, message):
+    with pytest.raises(probe.RatioError, match=message):
+        probe.node_places(report(tmp_path, items))
+
+
+def test_missing_or_unreadable_report_fails(tmp_path):
+    with pytest.raises(probe.RatioError, match="missing"):
+        probe.node_places(tmp_path / "none.rdb.gz")
+    (tmp_path / "plain.rdb.gz").write_text("<report-database/>")
+    with pytest.raises(probe.RatioError, match="can't be read"):
+        probe.node_places(tmp_path / "plain.rdb.gz")
+
+
+def test_tab_coupling_splits_a_unit_from_its_neighbour(tmp_path):
+    # 2 um units at a 4 um pitch: unit 0 centred at 1 um, unit 1 at 5 um
+    places = {"ca_top.$1.TopMetal1": (0.1, 3.0), "ca_top.$2.TopMetal1": (4.1, 3.0), "ca_top.$3.Metal3": (0.1, 4.0),
+              "ca_bottom.P0.Metal5": (1.0, 1.0), "ca_bottom.$5.Metal5": (2.9, 3.0)}
+    path = netlist(tmp_path, ["C1 ca_top.$1.TopMetal1 ca_bottom.P0.Metal5 1f",
+                              "C2 ca_bottom.$5.Metal5 ca_top.$1.TopMetal1 0.5f",
+                              "C3 ca_top.$2.TopMetal1 ca_bottom.P0.Metal5 0.25f",
+                              "C4 ca_top.$3.Metal3 ca_bottom.P0.Metal5 2f"])
+    found = probe.tab_coupling(path, places, "ca_top", "ca_bottom", 2.0, 4.0)
+    assert found == pytest.approx({"own": 1.5e-15, "neighbour": 0.25e-15})
+    del places["ca_top.$2.TopMetal1"]
+    with pytest.raises(probe.RatioError, match="not in klayout-pex's report"):
+        probe.tab_coupling(path, places, "ca_top", "ca_bottom", 2.0, 4.0)

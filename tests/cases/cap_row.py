@@ -40,6 +40,6 @@ centre = rail.center()
 route.pin(kit, "Metal1", "vss", centre.x - PIN / 2, centre.y - PIN / 2, centre.x + PIN / 2, centre.y + PIN / 2)
 pins["vss"] = "Metal1"
 
-words = [f"gap={gap:g}", f"direct={int(routing.direct)}"] + [f"pin.{net}={layer}" for net, layer in pins.items()]
-print(" ".join(words))
+words = [f"gap={gap:g}", f"direct={int(routing.direct)}"]
+print(" ".join(words + [f"pin.{net}={layer}" for net, layer in pins.items()]))
 kit.write(values["out"])
