@@ -337,6 +337,14 @@ def breakdown(result):
             f"{top}-{bottom} {value * 1e15:.3f}" for (top, bottom), value in parts if value * 1e15 >= 0.01))
         lines.append(f"    TopMetal1-Metal5 {tabs['own'] * 1e15 / row.units(group):.3f} a unit, "
                      f"{tabs['neighbour'] * 1e15:.3f} between neighbours")
+    if row.common is None:
+        for driven, sensed in (("B", "A"), ("A", "B")):
+            pairs = coupling_by_layers(unreduced, row.net(driven, "top"), row.net(sensed, "bottom"))
+            if not pairs:
+                raise RatioError(f"{unreduced} has no capacitor from {driven}'s top plate to {sensed}'s bottom")
+            (top, bottom), largest = max(pairs.items(), key=lambda item: item[1])
+            lines.append(f"    {driven} top to {sensed} bottom {sum(pairs.values()) * 1e15:.3f}, "
+                         f"most {top}-{bottom} {largest * 1e15:.3f}")
     return lines
 
 
