@@ -899,7 +899,9 @@ at tt, ss_hot and ff_cold, each held to within 1 % of its unit count.
 
 The figures are from ``signoff run signoff/example.toml`` in the clean-clone CI run at
 f08bdc0 on eight cores. With the wiring extracted the resistor ratio is 0.5 % short of 3
-and the capacitor ratio 0.6 % short of 2. Neither has been traced to its wires yet.
+and the capacitor ratio 0.6 % short of 2. The resistor ratio has not been traced to its
+wires yet. The capacitor ratio is short because the bench drives both top plates at once
+(Capacitor rows, below).
 
 .. list-table::
    :header-rows: 1
@@ -974,6 +976,78 @@ from the PCell's plate out to the stack 0.9 um left of the centre, so on small u
 tabs set the least gap (``capacitor.routed_gap``): 1.99 um for 2 um units, and 2.19 um
 for the TIA's 1.8 um units, where ``tia_feedback`` uses 2.4 um (a pitch of 4.2 um). The
 row refuses such a gap when it is made, not only when it is routed.
+
+The routing adds capacitance between each group's own plates, and not in proportion to its
+units. ``probes/cap_row_ratio.py`` measures it. It draws 1:2 rows (A 2 units, B 4) and 2:3
+rows (the doubled split, A 4 and B 6) from ``common_centroid_row`` with 2, 5 and 10 um units
+at the least routed gap (1.99, 1.68 and 1.72 um), each in a cell of its own with its
+dummies tied to a ptap1 strip and pins on its tracks. Each row is extracted as ``make pex``
+extracts a cell (klayout-pex, 2.5D, RC, cap_cmim kept as a device) and benched in ngspice
+at 1 MHz with the kit's typical cap_cmim. A group's capacitance is the current into its
+bottom plate, held at 0 V, with 1 V on its top plate and every other net at 0 V. All of
+these rows take the straight tabs. The error is the ratio's, in % of the unit count ratio
+(run at eb40035):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Tracks
+     - 2 um units
+     - 5 um units
+     - 10 um units
+   * - 1:2, D B A B B A B D
+     - one per group and plate
+     - 2.0281 (+1.41 %)
+     - 2.0061 (+0.31 %)
+     - 2.0021 (+0.10 %)
+   * - 2:3, D B A A B B B B A A B D
+     - one per group and plate
+     - 1.5088 (+0.59 %)
+     - 1.5013 (+0.08 %)
+     - 1.5001 (+0.01 %)
+   * - 2:3, D B A A B B B B A A B D
+     - one bottom track (``common="bottom"``)
+     - 1.5210 (+1.40 %)
+     - 1.5037 (+0.24 %)
+     - 1.5013 (+0.09 %)
+
+B, whose tracks lie further out, reads high in every row. The script also breaks each
+group's plate-to-plate wiring down by layer, and by unit from where klayout-pex's report
+places each node. In the 1:2 row of 2 um units that wiring is 1.05 fF for A and 2.49 fF
+for B, and three quarters or more of it lies between the top plate's TopMetal1 and the
+bottom plate's Metal5. With straight tabs, a unit's TopMetal1 tab runs up to the group's
+top track alongside the unit's own Metal5 tab (over it on 5 um and 10 um units, whose
+plates reach past the tab), and B's tracks lie one step further out than A's (the top
+plates' tracks on the first two levels, the bottom plates' on the next two). Each B unit
+therefore carries 0.464 fF of it against 0.388 fF for an A unit at 2 um, 0.940 against
+0.821 fF at 5 um and 1.61 against 1.45 fF at 10 um. At 2 um that alone puts B about 1.1 %
+high in both rows. A unit's TopMetal1 tab also couples to the bottom plate of its left
+neighbour, which counts only where the neighbour is of the same group. In the 1:2 row only
+B has such a pair (the two B units in the middle, 0.13 fF), which adds 0.5 %. In the 2:3
+row both groups have one pair for every two units, and B's longer tabs make that 0.2 %.
+The other layers (the Metal5 tabs across the top tracks, the stacks' pads) come to more
+per unit for A and take back 0.2 % at 2 um in the 1:2 row and 0.7 % in the 2:3 row. The
+error falls with the unit's size, since the wiring grows with its side and the unit with
+its area.
+
+With one bottom track, B's top track (Metal3) runs along the shared track (Metal4) on the
+next level. B's top plate couples 0.54 fF on Metal3 to the bottom plates' Metal4 at 2 um
+and 1.64 fF at 10 um, against 0.06 fF and 0.19 fF for A's, whose track lies a level
+further away. This is what makes the common-bottom row worse than the one with a track
+per group.
+
+The example's bench drives both top plates at once, so each bottom plate also collects the
+other group's top plate. B's top track runs along A's bottom track on the next level, and
+in the 1:2 row of 5 um units B's top plate couples 1.06 fF to A's bottom plate against
+0.64 fF the other way. Read that way, the same extraction gives 1.9875 for that row, close
+to the 1.9869 to 1.9892 that the example's bench reads on Magic's extraction, and 1.4616
+for the 2:3 row of 2 um units. Which of the two readings matters depends on the circuit.
+One that switches a group's top plate alone sees the first, and one that drives both top
+plates from one node sees the second. ``tests/test_cap_row_ratio.py`` runs the 2:3 row of
+2 um units through the same code and holds each group's reading to within 0.2 % of its
+units at the kit's area and edge capacitance (``capacitor.unit_farads``, read from the
+kit's model files) plus the extracted capacitance between its plates.
 
 Rings and via stacks
 ~~~~~~~~~~~~~~~~~~~~

@@ -186,6 +186,20 @@ class CapacitorRow(UnitRow):
     (MIM edge to MIM edge), drawn into cell (the kit's top cell by default).
 
     The bottom plate is Metal5 and the top plate TopMetal1, as the PCell draws them.
+
+    The routing adds wiring between each group's plates, and it does not follow the unit
+    count. With klayout-pex's RC extraction, each group read with its top plate driven and
+    every other net at 0 V, rows at the least routed gap give these ratio errors
+    (probes/cap_row_ratio.py at eb40035):
+
+        row                        2 um     5 um     10 um
+        1:2, a track per group     +1.41 %  +0.31 %  +0.10 %
+        2:3, a track per group     +0.59 %  +0.08 %  +0.01 %
+        2:3, common="bottom"       +1.40 %  +0.24 %  +0.09 %
+
+    The group whose tracks lie further out reads high, mostly because each of its units'
+    TopMetal1 tabs runs one track step further alongside the unit's Metal5 tab. The design
+    description gives the breakdown (The library's rows, Capacitor rows).
     """
 
     def __init__(self, kit, sequence, side, gap, left=0.0, bottom=0.0, cell=None):
