@@ -19,7 +19,7 @@ def test_resistor_row_without_dummies_is_refused():
 
 
 def test_small_capacitor_unit_is_refused():
-    with pytest.raises(CapacitorError, match="below the kit's minimum"):
+    with pytest.raises(CapacitorError, match="below the kit's least 1.14 um \\(Mim.a\\)"):
         CapacitorRow(None, ROW, rule("Mim_a") - 0.01, 2.4)
 
 
