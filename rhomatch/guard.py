@@ -1,6 +1,7 @@
 """Closed guard rings of the kit's ptap1 or ntap1 around a region."""
 
 from dataclasses import dataclass, field
+from functools import lru_cache
 
 from . import route
 from .kit import check_finite, check_grid, grid, rule, snap, um
@@ -29,6 +30,12 @@ class Ring:
     bar: float
     bbox: object = field(default=None, repr=False)
     cell: object = field(default=None, repr=False)
+    draw: object = field(default=None, repr=False)
+
+    @property
+    def boundary(self):
+        """Box that keeps the kit's spaces to any neighbour whose boundary it touches, in um."""
+        return self.draw.boundary
 
 
 def ring(kit, kind, left, bottom, right, top, well=True, cell=None):
@@ -78,7 +85,7 @@ def ring(kit, kind, left, bottom, right, top, well=True, cell=None):
         margin = WELL_MARGIN
         draw.box("NWell", outer_left - margin, bottom - bar - margin, outer_right + margin,
                  top + bar + margin)
-    return Ring(kind, left, bottom, right, top, bar, draw.bbox, draw.cell)
+    return Ring(kind, left, bottom, right, top, bar, draw.bbox, draw.cell, draw)
 
 
 def _contact_margin(kit, cell):
@@ -144,7 +151,7 @@ def around_row(kit, kind, row, tracks, rail, clear):
                   well=row.device == "pmos", cell=row.cell)
     y = tracks.y(rail)
     width = tracks.width if rail in tracks.channel else GATE_TRACK_WIDTH
-    draw = route.Drawing(kit, row.cell)
+    draw = closed.draw
     outer_left, outer_right = closed.left - closed.bar, closed.right + closed.bar
     if tracks.left > outer_left:
         draw.strap("Metal2", (outer_left + width / 2, y), (tracks.left, y), width)
@@ -158,7 +165,8 @@ def around_row(kit, kind, row, tracks, rail, clear):
 
 def strip(kit, kind, left, bottom, right, top, cell=None):
     """A straight tap of the kit's ptap1 or ntap1 over the box in um, with Metal1 along it, for
-    the dummies and rails of a row to be tied to. Returns the Metal1 box."""
+    the dummies and rails of a row to be tied to. Returns the Metal1 box, which also carries
+    the strip's boundary and its drawing (draw)."""
     if kind not in BAR:
         raise GuardError(f"no tap of {kind!r}; taps are {', '.join(BAR)}")
     check_finite(GuardError, left=left, bottom=bottom, right=right, top=top)
@@ -170,4 +178,20 @@ def strip(kit, kind, left, bottom, right, top, cell=None):
     draw.place(kit.pcell(kind, w=um(right - left), l=um(top - bottom)), snap(left), snap(bottom))
     inset = METAL_INSET[kind]
     draw.box("Metal1", left + inset, bottom + inset, right - inset, top - inset)
-    return kit.db.DBox(snap(left + inset), snap(bottom + inset), snap(right - inset), snap(top - inset))
+    metal = _tap_box(kit.db.DBox)(snap(left + inset), snap(bottom + inset), snap(right - inset),
+                                  snap(top - inset))
+    metal.draw = draw
+    return metal
+
+
+@lru_cache(maxsize=None)
+def _tap_box(box):
+    # klayout.db is imported by a Kit only, so the class is made from the kit's DBox
+    class TapBox(box):
+        """The Metal1 box of a strip, with the strip's boundary."""
+
+        @property
+        def boundary(self):
+            return self.draw.boundary
+
+    return TapBox

@@ -57,6 +57,15 @@ def layer_number(name):
 
 
 @lru_cache(maxsize=None)
+def layer_names():
+    """Map (layer, datatype) to the name that layer_number takes, 'Metal1' or 'Metal1.pin'."""
+    names = {}
+    for key, number in layer_table().items():
+        names.setdefault(number, key.removesuffix(".drawing"))
+    return names
+
+
+@lru_cache(maxsize=None)
 def tech_params():
     path = klayout_dir() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
     return json.loads(path.read_text())["techParams"]
@@ -199,6 +208,22 @@ class Kit:
         parent = parent or self.top
         trans = self.db.DCplxTrans(1.0, 0, False, x, y)
         return parent.insert(self.db.DCellInstArray(cell.cell_index(), trans))
+
+    def layer_name(self, index):
+        """Name of a layer of the layout, as layer() takes it."""
+        info = self.layout.get_info(index)
+        try:
+            return layer_names()[(info.layer, info.datatype)]
+        except KeyError:
+            raise KitError(f"layer {info.layer}/{info.datatype} is not one of the kit's") from None
+
+    def boundary(self, cell):
+        """Box in um that a cell's parts and shapes need to themselves; cells placed with their
+        boundaries touching keep the kit's spaces between them."""
+        # spacing reads its rules from this module
+        from .spacing import cell_boundary
+
+        return cell_boundary(self, cell)
 
     def shapes_of(self, cell, name):
         """Region (um) of a layer in a cell, hierarchy flattened."""

@@ -166,6 +166,11 @@ class UnitRow:
         """Box around the units and everything the row has drawn so far, in um."""
         return self.draw.bbox
 
+    @property
+    def boundary(self):
+        """Box that keeps the kit's spaces to any neighbour whose boundary it touches, in um."""
+        return self.draw.boundary
+
     def of(self, group):
         return [unit for unit in self.units if unit.group == group]
 

@@ -2,7 +2,8 @@
 
 import math
 
-from .kit import KitError, grid, least_area, snap
+from . import spacing
+from .kit import KitError, grid, layer_number, least_area, snap
 
 METALS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -37,6 +38,15 @@ def via(kit, bottom, top, x, y, columns=2, rows=2, cell=None):
     Metal1 to Metal3 leaves 0.058 um2 of Metal2 against Mn.d's 0.144 um2), so each middle metal
     short of its area gets a pad that is longer along the stack's longer side.
     """
+    instance, pads = _stack(kit, bottom, top, x, y, columns, rows, cell)
+    drawn = instance.dbbox()
+    for _, box in pads:
+        drawn += box
+    return drawn
+
+
+def _stack(kit, bottom, top, x, y, columns, rows, cell):
+    """The via_stack instance of via() and its pads as (layer, DBox)."""
     for layer in (bottom, top):
         if layer not in METALS:
             raise RouteError(f"no via stack to {layer!r}; the stacks join {', '.join(METALS)}")
@@ -46,7 +56,7 @@ def via(kit, bottom, top, x, y, columns=2, rows=2, cell=None):
     stack = kit.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
     x, y = snap(x), snap(y)
     instance = kit.place(stack, x, y, cell)
-    drawn = instance.dbbox()
+    pads = []
     for layer in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
         least = least_area(layer)
         metal = kit.shapes_of(stack, layer).merged()
@@ -60,9 +70,10 @@ def via(kit, bottom, top, x, y, columns=2, rows=2, cell=None):
             height = max(height, _up(least / width))
         centre_x = x + box.center().x * kit.layout.dbu
         centre_y = y + box.center().y * kit.layout.dbu
-        drawn += kit.box(layer, centre_x - width / 2, centre_y - height / 2, centre_x + width / 2,
-                         centre_y + height / 2, cell).dbbox()
-    return drawn
+        pad = kit.box(layer, centre_x - width / 2, centre_y - height / 2, centre_x + width / 2,
+                      centre_y + height / 2, cell)
+        pads.append((layer, pad.dbbox()))
+    return instance, pads
 
 
 def _up(value):
@@ -153,29 +164,77 @@ def clear_of(x, spans):
 
 
 class Drawing:
-    """Shapes and instances drawn into one cell, with the box around all of them."""
+    """Shapes and instances drawn into one cell, with the box around all of them and the
+    boundary that keeps the kit's spaces to any neighbour (rhomatch.spacing)."""
 
     def __init__(self, kit, cell=None):
         self.kit = kit
         self.cell = cell or kit.top
         self.bbox = kit.db.DBox()
+        self.shapes = []        # (layer, DBox) of every box drawn
+        self.instances = []
+
+    def _add(self, layer, box):
+        self.shapes.append((layer, box))
+        self.bbox += box
 
     def place(self, pcell, x, y):
         instance = self.kit.place(pcell, x, y, self.cell)
+        self.instances.append(instance)
         self.bbox += instance.dbbox()
         return instance
 
     def box(self, layer, left, bottom, right, top):
-        self.bbox += self.kit.box(layer, left, bottom, right, top, self.cell).dbbox()
+        self._add(layer, self.kit.box(layer, left, bottom, right, top, self.cell).dbbox())
 
     def strap(self, layer, start, end, width):
-        self.bbox += strap(self.kit, layer, start, end, width, self.cell)
+        self._add(layer, strap(self.kit, layer, start, end, width, self.cell))
 
     def path(self, layer, points, width):
-        self.bbox += path(self.kit, layer, points, width, self.cell)
+        for start, end in zip(points, points[1:]):
+            self.strap(layer, start, end, width)
 
     def via(self, bottom, top, x, y, columns=2, rows=2):
-        self.bbox += via(self.kit, bottom, top, x, y, columns, rows, self.cell)
+        instance, pads = _stack(self.kit, bottom, top, x, y, columns, rows, self.cell)
+        self.instances.append(instance)
+        self.bbox += instance.dbbox()
+        for layer, box in pads:
+            self._add(layer, box)
 
     def pin(self, layer, net, left, bottom, right, top):
-        self.bbox += pin(self.kit, layer, net, left, bottom, right, top, self.cell)
+        drawn = pin(self.kit, layer, net, left, bottom, right, top, self.cell)
+        self._add(layer, drawn)
+        self.shapes.append((f"{layer}.pin", drawn))
+
+    def extents(self):
+        """{layer: DBox} of what was drawn on each layer, in um."""
+        found = {}
+        for layer, box in self.shapes:
+            found[layer] = found.get(layer, self.kit.db.DBox()) + box
+        for instance in self.instances:
+            for index in self.kit.layout.layer_indexes():
+                box = instance.dbbox(index)
+                if not box.empty():
+                    name = self.kit.layer_name(index)
+                    found[name] = found.get(name, self.kit.db.DBox()) + box
+        return found
+
+    def region(self, layer):
+        """What was drawn on layer, as a Region in database units."""
+        db, dbu = self.kit.db, self.kit.layout.dbu
+        region = db.Region()
+        for name, box in self.shapes:
+            if name == layer:
+                region.insert(box.to_itype(dbu))
+        index = self.kit.layout.find_layer(*layer_number(layer))
+        if index is not None:
+            for instance in self.instances:
+                region += db.Region(instance.cell.begin_shapes_rec(index)).transformed(instance.cplx_trans)
+        return region
+
+    @property
+    def boundary(self):
+        """Box in um around what was drawn, each layer grown by its half space to a neighbour."""
+        extents = self.extents()
+        regions = {layer: self.region(layer) for layer in spacing.WIDE if layer in extents}
+        return spacing.boundary(self.kit, extents, regions)
