@@ -997,6 +997,45 @@ the kit gives none for TopMetal1) a pad that is longer along the stack's longer 
 0.72 um x 0.2 um for one cut. ``tests/test_library_routing.py`` draws every bottom and
 top pair with one or two cuts each way and measures each middle metal.
 
+Boundaries
+~~~~~~~~~~
+
+The ``bbox`` of a part is only what it drew, and two parts placed with their bboxes
+touching break the kit's rules (Act.b between their active areas, for one). So every row, ring and strip also keeps a ``boundary``: each layer it has drawn, grown by
+half the least space that layer needs to any neighbour on any net. Parts and sub-cells
+placed with their boundaries touching are then clean in the kit's deck, whatever the
+neighbour holds. ``guard.strip`` still returns the Metal1 box that callers tie to, and that
+box carries the strip's ``bbox`` and ``boundary``. ``Kit.boundary(cell)`` gives the
+boundary of a whole sub-cell from everything in it, shapes drawn outside the library's
+parts included, so a block is built by placing its sub-cells with ``kit.place`` at their
+boundaries. Like ``bbox``, a boundary grows as the part draws its routing and ties.
+
+The half spaces are read from the kit's rules in ``rhomatch.spacing``. A layer keeps half
+of its own space (Act.b, Gat.b, M1.b, Mn.b, TM1.b, pSD.b, Sal.b and so on), and more
+where a rule to another layer needs more than the two halves give. pSD, for example,
+keeps 0.195 um instead of half of pSD.b, because an NFET gate can lie on the edge of a
+neighbour's active area, and pSD.j asks for 0.3 um to it. Contacts and vias keep half of
+their array spaces (Cnt.b1, V1.b1, Vn.b1), so that they never join a neighbour's array.
+Lines wider than the wide-line widths keep M1.e, Mn.e, M1.f or Mn.f less a narrow
+neighbour's half, and only where such a line lies, so a part with one wide track does not
+grow on every side. The wells need most. NWell keeps 0.9 um, half of NW.b1 between wells
+of different nets, and the nBuLay that the ntap1 PCell draws keeps 1.6 um, half of
+NBL.c, so an n+ ring's boundary lies 1.84 um outside its active area. The nBuLay that the
+deck makes in a wide NWell lies 1 um inside the well, so the well's half covers it.
+
+``tests/test_boundary.py`` draws seven kinds of part, each in a sub-cell: an nmos row in
+a ptap1 ring, a pmos row in an ntap1 ring, a pmos row with an ntap1 strip in its NWell, a
+routed rppd row with its dummies tied to a strip, a routed cap_cmim row, a lone strip and
+a block of two of these with a TopMetal1 pad of its own. It places every ordered pair with
+their boundaries touching, side by side and one above the other, in one GDS, and the kit's
+deck gives no marker on them. Three pairs whose halves add up to exactly their rule are
+placed again with their boundaries overlapping by 10 nm, and each gives one marker of that
+rule: Sal.b between rppd rows, NW.b1 between the pmos rows with strips and NBL.c between
+the ringed pmos rows. In its deep mode the deck gives two instances of one cell the same
+nets, and NW.b1 and NBL.c hold between different nets only, so each pair is drawn from two
+copies of the cells. The test runs the deck in flat mode, because in deep mode KLayout
+0.30.8 crashed on leaving the deck in two of eight runs on this GDS.
+
 Refusals
 ~~~~~~~~
 

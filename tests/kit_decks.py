@@ -1,6 +1,7 @@
 """The kit's own DRC deck and net-only extraction, run on a GDS that a test case drew."""
 
 import os
+import re
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -25,15 +26,17 @@ def _run(command, folder, log_name):
     return result
 
 
-def drc(gds, folder, cell=None):
-    """Markers of the kit's DRC deck (no density, as for a block) on gds: {rule: count}.
+def drc(gds, folder, cell=None, mode="deep"):
+    """Markers of the kit's DRC deck (no density, as for a block) on gds: {rule: count}. mode is
+    the deck's run mode, deep or flat.
 
     The deck exits 1 when it finds markers, so its report is read whatever the exit code, and
     a missing or unreadable report is an error rather than a clean result.
     """
     folder, gds = Path(folder).resolve(), Path(gds).resolve()
+    # two threads, as the machine's other work shares its cores (the deck takes every core by default)
     command = [sys.executable, tech_dir() / "drc" / "run_drc.py", f"--path={gds}", f"--run_dir={folder}",
-               "--no_density", "--mp=1"]
+               "--no_density", "--mp=1", "--density_thr=2", f"--run_mode={mode}"]
     if cell:
         command.append(f"--topcell={cell}")
     result = _run(command, folder, "deck.log")
@@ -66,6 +69,43 @@ def markers(report):
 
 def violations(counts):
     return {name: count for name, count in counts.items() if count}
+
+
+@dataclass
+class Marker:
+    rule: str
+    cell: str
+    box: tuple          # (left, bottom, right, top) in um, in the cell's coordinates
+
+
+NUMBER = r"-?[0-9.]+(?:[eE][+-]?[0-9]+)?"
+
+
+def located(report):
+    """Every marker of a KLayout report database with the box around its shape."""
+    try:
+        root = ElementTree.parse(report).getroot()
+    except ElementTree.ParseError as error:
+        raise DeckError(f"{report} can't be read: {error}") from None
+    found = []
+    for item in root.iterfind("items/item"):
+        name = (item.findtext("category") or "").strip("'")
+        cell = (item.findtext("cell") or "").strip("'")
+        points = [(float(x), float(y)) for value in item.iterfind("values/value")
+                  for x, y in re.findall(rf"({NUMBER}),({NUMBER})", value.text or "")]
+        if not points:
+            raise DeckError(f"{report} has a marker of rule {name!r} without a shape")
+        xs, ys = [x for x, _ in points], [y for _, y in points]
+        found.append(Marker(name, cell, (min(xs), min(ys), max(xs), max(ys))))
+    return found
+
+
+def report_of(folder):
+    """The one merged report of a drc() run in folder."""
+    reports = sorted(Path(folder).glob("*_full.lyrdb"))
+    if len(reports) != 1:
+        raise DeckError(f"{folder} holds {len(reports)} merged DRC reports")
+    return reports[0]
 
 
 @dataclass
