@@ -1170,8 +1170,8 @@ least value at the value named and 5 nm under it.
    * - a place off the 5 nm grid (a row's ``left``, ``bottom`` or ``centre``, a
        ring's or tap's edges, the ``y`` of ``tie_dummies``, ``Kit.place``)
      - the grid values either side (20.995 um and 21 um for 20.999 um)
-     - every shape of what is placed there would be off the grid (768 off-grid
-       markers for a 2:2 rppd row at 0.001 um)
+     - every shape of what is placed there would be off the grid (the review's
+       2:2 rppd row at 0.001 um gave 768 off-grid markers)
    * - a split with more than one odd group
      - the doubled split (A 2, B 6 for A 1, B 3), the least split of the same
        ratio where the doubled one is too large, or else a row of the counts
@@ -1207,9 +1207,10 @@ holds a contact. The centred channel also ends its gates below the row's gate ba
 short at 0.15 um, 10 nm at 0.2 um, joined from 0.22 um up), so the row draws each finger's
 poly up to the bar where it falls short. ``tests/test_mos_sweep.py`` draws every finger
 width from 0.15 um to 0.5 um in 5 nm steps, nmos and pmos, in one and in four fingers,
-with the tracks under the row and across it (580 rows in one GDS, each in its ring). Of
-these 228 are drawn and 352 refused (120 for open contacts, 232 for tracks that do not
-fit across the unit). The kit's net-only extraction finds every drawn unit's gate, source
+with the tracks under the row and across it, and fingers of 1, 1.5 and 2 um with the
+tracks across it, 580 rows of D A B B A D in one GDS, each in its ring. In its run at
+498ad17, 228 rows were drawn and 352 refused (120 for open contacts, 232 for tracks that
+do not fit across the unit, which only 2 um fingers carry). The kit's net-only extraction finds every drawn unit's gate, source
 and drain on its own net with its whole width, every dummy on the rail and every bulk
 tied to the rail through its ring, and the kit's DRC deck finds nothing. With the
 library as it was before (e30bb3b) the same sweep gave 840 devices with an open gate in

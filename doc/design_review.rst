@@ -859,3 +859,121 @@ f3db 787.63 MHz at ss_hot, offset 9.970 mV); only tia_bias's wiring capacitance 
 fault ground_strap stays not caught, as before. Between 82d162b and c1bcf9f only the
 line that ``.ci/run`` prints for CACE's verdict changed.
 
+
+Review of a third block
+-----------------------
+
+A third block was drawn from the README as a new user would: a 3:5 rppd ratio (drawn
+as 6:10 after the library refused the odd split and named it), a 1:8 nmos mirror in a
+ptap1 ring and a 2:3 cap_cmim ratio on a common bottom plate, each in a sub-cell, signed
+off with a configuration modelled on the example's. It was clean on its first drawing,
+and a random draw of 30 rows found none drawn wrong. The library was then pushed past
+that block. Its findings are numbered as in "Design review of the plan" (section A third
+block, and the views at held-out conditions). Findings 42, 44 and 46, on the LEF writer,
+the Verilog-A model and the antenna rules, are repaired apart. The repairs below are
+described in the design description, The library's rows (Refusals, Capacitor rows).
+They left the TIA's five GDS and the example's as they were: a KLayout XOR of every layer,
+and of the labels, of the six built at 498ad17 against those built at e30bb3b was empty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 37
+     - Narrow MOS units drawn with open gates
+     - high
+     - A 1:8 nmos mirror of 0.15 um single-finger units, tracks below: the PCell's
+       gate ends 35 nm short of the row's gate bar, every gate is a net of its own
+       (16 Gat.b, one Gat.e); 0.2 um the same, 0.25 um clean.
+     - Under 0.3 um a finger the PCell centres the channel on 0.3 um contact heads,
+       so its gates end below the bar. The row draws each finger's poly up to the
+       bar where it falls short.
+     - tests/test_mos_sweep.py: every finger width from 0.15 um to 0.5 um in 5 nm
+       steps, nmos and pmos, one and four fingers, tracks under the row and across
+       it, in one GDS (580 rows, 228 drawn). The kit's net-only extraction finds
+       every gate, source and drain on its own net and the kit's DRC deck finds
+       nothing. With the library of e30bb3b the same sweep gave 840 open gates in
+       the extraction, and 1176 Gat.b and 840 Gat.e markers.
+   * - 38
+     - Fingers drawn without contacts
+     - high
+     - 0.9 um in four fingers (0.225 um a finger): no source or drain contact, DRC
+       clean, every source and drain open.
+     - The PCell rounds the channel's offset on its heads down to the grid, so a
+       finger an odd number of grid steps under 0.3 um gets no contact.
+       ``check_unit`` refuses those widths (``mos.contacted``), naming the nearest
+       contacted ones (0.88 um and 0.92 um), and a row confirms from the placed
+       PCell that every column holds a contact.
+     - tests/test_mos_sweep.py (the sweep above, 120 rows refused for open
+       contacts, each naming widths that ``check_unit`` takes), and the rule's
+       cases at 0.15, 0.155, 0.16, 0.22, 0.225, 0.295 and 0.3 um.
+   * - 39
+     - A place off the grid is taken
+     - medium
+     - A 2:2 rppd row at left 0.001 um, its cell placed at x 20.001 um: 768
+       off-grid markers in 13 categories.
+     - ``kit.check_grid`` refuses a row's ``left``, ``bottom`` and ``centre``, a
+       ring's or tap's edges, the ``y`` of ``tie_dummies`` and ``Kit.place`` off the
+       grid, naming the grid values either side. A value within floating-point
+       rounding of a grid value is on it.
+     - test_a_place_off_the_grid_is_refused_and_the_grid_value_taken (eight places,
+       each at 20.999, 21 and 21.001 um) and
+       test_a_place_off_the_grid_by_rounding_alone_is_on_it.
+   * - 40
+     - Refusals that name a failing value, or stop mid-sentence
+     - low
+     - ``wire`` refuses a 0.15 um unit with "3 tracks do not fit on 0.3 um of active
+       area"; an nmos gap of 0.582 um names 0.58 and 0.585 um, both under 0.61 um;
+       the odd-split message ends "the doubled split A 6, B 10 has"; three odd
+       groups past the generator are refused with no split named.
+     - Limits are checked before the grid, and ``check_grid`` keeps the values it
+       names within the kit's limits. ``wire`` names the unit asked for and a unit
+       width that carries the tracks. The split messages are whole sentences, and
+       where no split of the ratio fits the generator they name a row of the counts
+       asked for whose groups share one centroid (``patterns.one_centroid_row``),
+       which ``check_row`` takes. ``check_row`` names such a row too.
+     - test_each_refusal_names_a_value_in_a_whole_sentence and
+       test_the_values_named_draw_clean (the four values drawn in one GDS, each
+       ringed, clean in the kit's DRC deck), tests/test_patterns.py.
+   * - 41
+     - Parts placed box to box are not clean
+     - medium
+     - Three sub-cells placed with their bounding boxes touching: six Act.b
+       markers.
+     - ``bbox`` stays the drawn extent. Every row, ring and strip also keeps a
+       ``boundary``: each layer it drew, grown by half its least space to a
+       neighbour on any net, from the kit's rules (``rhomatch.spacing``), and
+       ``Kit.boundary(cell)`` gives it for a sub-cell.
+     - tests/test_boundary.py: seven kinds of part placed boundary to boundary in
+       every ordered pair, side by side and stacked (98 placements), clean in the
+       kit's DRC deck; three pairs overlapping by 10 nm give one marker each of
+       their binding rule (Sal.b, NW.b1, NBL.c).
+   * - 43
+     - The ratio error of a routed capacitor row is unstated
+     - medium
+     - A 2:3 row of 2 um units on a common bottom plate read 1.517 to 1.520 plate
+       to plate on the extracted netlist, 1.503 at 5 um units.
+     - The errors of 1:2 and 2:3 rows at 2, 5 and 10 um units are measured on
+       klayout-pex's extraction and stated in the README and in ``CapacitorRow``'s
+       docstring. The routing is unchanged: a trial that ran every unit's tabs up to
+       the outermost track of its plate (a scratch copy, not committed) halved the
+       errors at 2 um but left the neighbour term and worsened the reading with both
+       top plates driven, so it does not make the wiring follow the unit count.
+     - probes/cap_row_ratio.py at eb40035 (the 2:3 row on one bottom track reads
+       1.5210 at 2 um and 1.5037 at 5 um, within 0.3 % of the review's figures), and
+       tests/test_cap_row_ratio.py, which holds each group of one row to its units
+       at the kit's area and edge capacitance plus its extracted wiring.
+   * - 45
+     - Docstrings that say what the code does not
+     - low
+     - ``Kit.shapes_of`` says um and returns database units; ``MosRow`` does not
+       say its width is the whole unit's; ``capacitor.least_gap`` gives 1.41 um for
+       every size.
+     - The three docstrings say what the code does.
+     -

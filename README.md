@@ -65,12 +65,47 @@ The steps for each part are:
 Sequences come from `rhomatch.patterns.common_centroid_row`, which arranges at most 20
 units, or 21 with one odd group. Every row and ring has a `bbox` (a `klayout.db.DBox` in
 um) of all it has drawn, and `Kit.cell(name)` makes a sub-cell to draw into. A pmos row
-sits in one NWell of its own. A size the kit or the routing can't take is refused with a
-value that would pass, for example "the least gap is 0.67 um" for a pmos row, or "the
-doubled split A 2, B 6 has" for a split of A 1 and B 3 that has no common centroid. A
-size off the kit's 5 nm grid is refused with the grid values either side of it, since
-snapping it would change the device. The routing of each array and where each least
-value comes from are described in `doc/design.rst` (The library's rows).
+sits in one NWell of its own.
+
+Every row, ring and strip also has a `boundary`, a `klayout.db.DBox` in um that holds half
+the kit's least space to a neighbour on any net for every layer it draws (for a strip it
+is carried on the Metal1 box that `guard.strip` returns). `Kit.boundary(cell)` gives the
+same for a whole sub-cell, so parts and sub-cells placed with their boundaries touching
+are clean in the kit's DRC deck whatever their neighbours hold. The wells set most of it:
+an n+ ring's boundary lies 1.84 um outside its active area, for the nBuLay that the ntap1
+PCell draws.
+
+The library takes the sizes and places below and draws each of them clean and connected.
+Anything else is refused before it is drawn, and the refusal names a value that passes
+every check of the call. A value off the kit's 5 nm grid is refused rather than snapped,
+since snapping would change the device or move every shape placed there.
+
+| Value | Taken | Refused, for example |
+| --- | --- | --- |
+| MOS unit width (`width` is the unit's whole width, over all its fingers) | fingers of 0.15 um or more on the grid that the kit's PCell contacts: every finger from 0.3 um up, and under 0.3 um those an even number of grid steps under it (0.15, 0.16 to 0.29 um) | 0.9 um in 4 fingers, "the nearest widths that it contacts in 4 fingers are 0.88 um and 0.92 um" |
+| MOS source and drain tracks across the unit (`wire`) | as many as fit on the unit's active area, 0.2 um wide and 0.3 um apart | 0.15 um in 1 finger, "a unit of 1.495 um in 1 finger carries them, or they can run under the row (below=True)" |
+| MOS gate length | 0.13 um and up | 0.125 um, "the least length is 0.13 um" |
+| rppd unit | 1 um to 1000 um wide, 0.5 um to 1000 um long | 0.495 um long, "under the kit's least 0.5 um" |
+| cap_cmim unit side | 1.145 um to 75 um | 1.14 um, "the least side is 1.145 um" |
+| gaps and clearances | the least value of the table above and up | a pmos gap of 0.61 um, "the least gap is 0.67 um" |
+| places: a row's `left`, `bottom` or `centre`, a ring's or tap's edges, the `y` of `tie_dummies`, `Kit.place` | any point on the grid | 20.999 um, "the nearest values on it are 20.995 um and 21 um" |
+| unit counts of `common_centroid_row` | at most one odd group | A 3 and B 5, "the doubled split A 6, B 10 has no odd group, and this generator arranges it"; where no split of the ratio fits, a row of the counts asked for whose groups share one centroid, to give as a sequence |
+
+The routing of each array, where each least value comes from and how the kit's PCell
+sets the contacted widths are described in `doc/design.rst` (The library's rows).
+
+A routed cap_cmim row adds wiring between each group's plates that does not follow its
+unit count, so the group whose tracks lie further out reads high. On klayout-pex's
+extraction, with one group's top plate driven at a time, the ratio error at the least
+routed gap is (`probes/cap_row_ratio.py` at eb40035):
+
+| Row | 2 um units | 5 um units | 10 um units |
+| --- | --- | --- | --- |
+| 1:2, a track per group and plate | +1.41 % | +0.31 % | +0.10 % |
+| 2:3, a track per group and plate | +0.59 % | +0.08 % | +0.01 % |
+| 2:3, one bottom track (`route(common="bottom")`) | +1.40 % | +0.24 % | +0.09 % |
+
+A ratio that must hold to a few tenths of a percent therefore takes units of 5 um or more.
 
 `python3 -m rhomatch.lef GDS CELL OUT --netlist NETLIST --power vdd --ground vss` writes a
 block's LEF abstract from its GDS. The pins are the labelled pin shapes of the top cell, in
