@@ -977,3 +977,36 @@ and of the labels, of the six built at 498ad17 against those built at e30bb3b wa
        every size.
      - The three docstrings say what the code does.
      -
+
+The clean-clone CI runs of the repair (``CI=true HOME=$(mktemp -d) bash .ci/run``, with
+``shared/`` beside the clone) both passed at fc9f562, on eight cores and on two
+(``taskset -c 0,1``). Times are those that ``.ci/run`` prints, in seconds. The new tests
+(the finger-width sweep, the boundaries, the named values, the places and the capacitor
+row) add about two minutes to ``make test``, most of it in the kit's DRC deck and
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18
+
+   * - Part
+     - eight cores
+     - two cores
+   * - ``make test`` (set-up, builds, 908 tests)
+     - 502 (pytest 381)
+     - 566 (pytest 424)
+   * - ``signoff run signoff/tia.toml``
+     - 620 (spec 321, faults 298)
+     - 1304 (spec 994, faults 309)
+   * - ``signoff run signoff/example.toml``
+     - 8, SIGNOFF PASS
+     - 11, SIGNOFF PASS
+   * - CACE at tt
+     - 78
+     - 107
+   * - whole run
+     - 1208 (20 min 8 s)
+     - 1988 (33 min 8 s)
+
+signoff's figures of the TIA equal those before the repair (f3db 787.63 MHz, offset
+9.970 mV, systematic offset 0.1049 mV), and the fault ground_strap stays not caught.

@@ -30,10 +30,10 @@ signoff run's `report.json`; RUN names that run.
 Builds run side by side on the cores that the process may use, and so do the project's own
 ngspice runs, each with one thread. CI must finish within 60 minutes on eight cores or on
 two, and should stay under 40. On this machine's eight cores (clean clone at commit
-3236d32) it took 17 min 43 s: 385 s for `make test`, 590 s for the TIA's signoff, 10 s for
+fc9f562) it took 20 min 8 s: 502 s for `make test`, 620 s for the TIA's signoff, 8 s for
 the example's and 78 s for CACE at tt. On two of its cores (`taskset -c 0,1`, clean clone
-at commit b5c1218) it took 30 min 30 s: 456 s, 1269 s, 11 s and 94 s. The runs are listed
-in `doc/design_review.rst` (CI with the views, and CI on a two-core machine).
+at the same commit) it took 33 min 8 s: 566 s, 1304 s, 11 s and 107 s. The runs are listed
+in `doc/design_review.rst` (Review of a third block, and CI on a two-core machine).
 
 ## Using the library in your own block
 
