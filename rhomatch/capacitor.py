@@ -6,7 +6,7 @@ import math
 import re
 
 from . import route
-from .kit import check_finite, check_grid, grid, kit_root, number, rule, snap, um
+from .kit import check_finite, check_grid, grid, model_text, number, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row, groups_of
 
 PLATES = ("top", "bottom")
@@ -23,14 +23,6 @@ class CapacitorError(ValueError):
     pass
 
 
-def _model_text(name):
-    path = kit_root() / "libs.tech" / "ngspice" / "models" / name
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise CapacitorError(f"the kit's model file {path} is missing") from None
-
-
 def _product(text, what):
     """A model parameter written as a number or a product of numbers (0.9*1.5E-15)."""
     try:
@@ -45,7 +37,7 @@ def cmim_model(corner="typ"):
     The corner's section of cornerCAP.lib sets cap_carea and names the file whose cmim_core
     model takes it as CJ, with its own CJSW.
     """
-    section = re.search(rf"^\.LIB cap_{re.escape(corner)}\s*$(.*?)^\.ENDL", _model_text("cornerCAP.lib"),
+    section = re.search(rf"^\.LIB cap_{re.escape(corner)}\s*$(.*?)^\.ENDL", model_text("cornerCAP.lib"),
                         re.S | re.M | re.I)
     if section is None:
         raise CapacitorError(f"cornerCAP.lib has no section cap_{corner}")
@@ -53,7 +45,7 @@ def cmim_model(corner="typ"):
     include = re.search(r"^\.include\s+(\S+)\s*$", section.group(1), re.M)
     if area is None or include is None:
         raise CapacitorError(f"section cap_{corner} of cornerCAP.lib sets no cap_carea or includes no model")
-    card = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", _model_text(include.group(1)), re.M | re.S)
+    card = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", model_text(include.group(1)), re.M | re.S)
     if card is None:
         raise CapacitorError(f"{include.group(1)} has no cmim_core model")
     fields = dict(re.findall(r"(\w+)\s*=\s*(\S+)", card.group(1)))

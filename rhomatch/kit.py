@@ -65,6 +65,15 @@ def layer_names():
     return names
 
 
+def model_text(name):
+    """Text of one of the kit's ngspice model files, such as 'cornerRES.lib'."""
+    path = kit_root() / "libs.tech" / "ngspice" / "models" / name
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise KitError(f"the kit's model file {path} is missing") from None
+
+
 @lru_cache(maxsize=None)
 def tech_params():
     path = klayout_dir() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from . import route
-from .kit import check_finite, check_grid, kit_root, length_param, number, rule, snap, um
+from .kit import check_finite, check_grid, length_param, model_text, number, rule, snap, um
 from .patterns import DUMMY, UnitRow, check_row, groups_of, series_chain
 
 # head pads of the rppd PCell, measured from the body's ends
@@ -22,18 +22,14 @@ class ResistorError(ValueError):
     pass
 
 
-def _model_text(name):
-    return (kit_root() / "libs.tech" / "ngspice" / "models" / name).read_text()
-
-
 def rppd_model(corner="typ"):
     """Sheet resistance, width offset and end resistance of rppd from the kit's model files."""
-    corners = _model_text("cornerRES.lib")
+    corners = model_text("cornerRES.lib")
     section = re.search(rf"\.LIB res_{corner}\b(.*?)\.ENDL", corners, re.S)
     if not section:
         raise ResistorError(f"cornerRES.lib has no section res_{corner}")
     rsh = re.search(r"rsh_rppd\s*=\s*([0-9.eE+-]+)", section.group(1))
-    model = _model_text("resistors_mod.lib")
+    model = model_text("resistors_mod.lib")
     body = re.search(r"\.subckt rppd\b(.*?)\.ends rppd", model, re.S)
     if not rsh or not body:
         raise ResistorError("rppd's sheet resistance or model not found in the kit")

@@ -6,6 +6,7 @@ import importlib.util
 import pytest
 
 from rhomatch import capacitor, spice
+from rhomatch.kit import KitError
 
 from conftest import ROOT
 
@@ -97,7 +98,7 @@ def test_missing_model_fails(tmp_path, monkeypatch):
     with pytest.raises(capacitor.CapacitorError, match="no section cap_wcs"):
         capacitor.cmim_model("wcs")
     (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib").unlink()
-    with pytest.raises(capacitor.CapacitorError, match="missing"):
+    with pytest.raises(KitError, match="cornerCAP.lib is missing"):
         capacitor.cmim_model()
 
 
