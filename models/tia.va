@@ -15,16 +15,16 @@ module tia_va(inp, inn, outp, outn, vdd, vss);
 
     // fitted parameters: written by python3 -m tia.vamodel fit, do not edit by hand
     // begin fitted
-    parameter real gm = 5.106618e-03 from (0:inf);
-    parameter real rout = 2.863761e+03 from (0:inf);
-    parameter real cout = 8.461661e-14 from [0:inf);
-    parameter real cin = 4.386079e-14 from [0:inf);
+    parameter real gm = 6.100984e-03 from (0:inf);
+    parameter real rout = 2.139117e+03 from (0:inf);
+    parameter real cout = 1.168001e-13 from [0:inf);
+    parameter real cin = 4.349547e-14 from [0:inf);
     parameter real rf = 4.332015e+03 from (0:inf);
-    parameter real cf = 2.126968e-14 from [0:inf);
+    parameter real cf = 2.118577e-14 from [0:inf);
     parameter real vocm = 6.629080e-01 from (0:inf);
     parameter real idd = 1.770365e-03 from [0:inf);
-    parameter real noise_input = 4.445633e-24 from [0:inf);
-    parameter real noise_output = 1.565686e-22 from [0:inf);
+    parameter real noise_input = 4.444475e-24 from [0:inf);
+    parameter real noise_output = 2.276969e-22 from [0:inf);
     // end fitted
 
     analog begin

@@ -20,7 +20,7 @@ rm -f build/venv/.cace_missing
 if ! build/venv/bin/python -m pip install -q -e ".[test,datasheet]"; then
   echo "setup: CACE did not install; the datasheet will come from the plain ngspice runner" >&2
   echo "pip install of the datasheet extra (cace==2.13.0) failed" > build/venv/.cace_missing
-  build/venv/bin/python -m pip install -q "matplotlib>=3.8" || true
+  build/venv/bin/python -m pip install -q "matplotlib>=3.8" "scipy>=1.11" "numpy>=1.26"
 fi
 
 # klayout-pex in a venv of its own, as it needs Python 3.12 or later

@@ -1,9 +1,11 @@
 """The Verilog-A model against the extracted transistor netlist, and the pieces of its fit."""
 
+import importlib.util
 import math
 import re
 import shutil
 import subprocess
+import sys
 
 import pytest
 
@@ -30,6 +32,19 @@ def named(transistors):
     return vamodel.extremes({corner: run["figures"] for corner, run in transistors.items()})
 
 
+@pytest.fixture(scope="module")
+def heavy(tmp_path_factory):
+    return vamodel.transistor_runs(vamodel.NETLIST, tmp_path_factory.mktemp("heavy"), load=vamodel.HEAVY_LOAD)
+
+
+def documented_loads():
+    """The loads (F) of the rows of doc/vamodel.rst."""
+    text = (ROOT / "doc" / "vamodel.rst").read_text()
+    rows = re.findall(r"^   \* - \w+.*\n     - ([0-9.]+)$", text, re.M)
+    assert rows, "doc/vamodel.rst has no row with a load"
+    return sorted({float(value) * 1e-15 for value in rows})
+
+
 def compiled(patch, folder):
     """models/tia.va with a test patch applied in a copy, compiled into folder."""
     (folder / "models").mkdir(parents=True)
@@ -52,9 +67,57 @@ def test_model_against_transistors(transistors, named, tmp_path):
     assert picked == named
     assert set(rows) == set(bench.corners())
     assert vamodel.failures(rows) == []
-    table = vamodel.rst(rows, picked, "a test")
+
+
+def test_model_against_transistors_at_the_heavy_load(heavy, tmp_path):
+    # every corner, so the corners of least bandwidth and most peaking at this load among them
+    rows, picked = vamodel.check(folder=tmp_path, transistors=heavy, load=vamodel.HEAVY_LOAD)
+    print(vamodel.table(rows, picked))
+    assert set(rows) == set(bench.corners())
+    assert vamodel.failures(rows) == []
+
+    # the table of doc/vamodel.rst reaches this load and no further
+    assert documented_loads() == [pytest.approx(vamodel.bench_loads()[1]), pytest.approx(vamodel.HEAVY_LOAD)]
+    table = vamodel.rst([(vamodel.HEAVY_LOAD, rows, picked)], "a test")
     assert table.count("   * - ") == len(rows) + 1
     assert f"{picked[0]} (least bandwidth" in table
+
+
+def patched_vamodel(patch, folder):
+    """tia/vamodel.py with a test patch applied in a copy, imported as a module of its own."""
+    (folder / "tia").mkdir(parents=True)
+    shutil.copy(ROOT / "tia" / "vamodel.py", folder / "tia" / "vamodel.py")
+    result = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(ROOT / "tests" / "cases" / patch)],
+                            cwd=folder, capture_output=True, text=True)
+    assert result.returncode == 0 and "offset" not in result.stdout, result.stdout + result.stderr
+    spec = importlib.util.spec_from_file_location(f"vamodel_{folder.name}", folder / "tia" / "vamodel.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_a_fit_at_the_bench_load_alone_fails_at_the_heavy_load(heavy, tmp_path):
+    # the cards of a fit that leaves out the heavy load pass at the bench's load and miss at the
+    # heavy one, at the corners of least bandwidth and most peaking there
+    least, most = vamodel.extremes({corner: run["figures"] for corner, run in heavy.items()})
+    corners = sorted({"tt", least, most})
+    broken = patched_vamodel("va_one_load_fit.patch", tmp_path / "copy")
+    fitted = broken.fit(vamodel.NETLIST, tmp_path / "fit", corners)
+    shutil.copy(vamodel.MODEL, tmp_path / "tia.va")
+    cards = tmp_path / "cards.spice"
+    broken.write(fitted, "a test", tmp_path / "tia.va", cards, tmp_path / "record.toml")
+
+    rows, _ = vamodel.check(cards=cards, folder=tmp_path / "heavy", corners=[least, most], transistors=heavy,
+                            load=vamodel.HEAVY_LOAD)
+    print(vamodel.table(rows, (least, most)))
+    failed = vamodel.failures(rows)
+    for corner in (least, most):
+        assert f"{corner} f3db_mhz" in failed
+
+    rows, _ = vamodel.check(cards=cards, folder=tmp_path / "bench", corners=[least, most])
+    print(vamodel.table(rows, (None, None)))
+    assert vamodel.failures(rows) == []
 
 
 # each test bug as the fit's own loop sees it, with the ac bench's loads
@@ -164,6 +227,40 @@ def test_fit_against_hand_calculation(transistors, tmp_path):
     assert extracted["zt_ohm"] == pytest.approx(transistors["tt"]["figures"]["zt_ohm"], rel=1e-4)
 
 
+def test_fitted_gm_and_rout_against_the_operating_point(tmp_path):
+    # a second simulation: gm and the output conductance of one half at the schematic's operating
+    # point at tt, the four input devices and the four load devices of half P. The extraction
+    # adds source wiring that degenerates gm by a few percent; a fit at one load had gm 20 % low
+    # and rout 37 % high
+    deck = bench.deck("ac", "tt", ROOT / "build" / "netlist" / "tia.spice")
+    prints = []
+    for k in range(1, 5):
+        prints += [f"print @n.xdut.xpair.xminp{k}.nsg13_lv_nmos[gm] @n.xdut.xpair.xminp{k}.nsg13_lv_nmos[gds]",
+                   f"print @n.xdut.xmirror.xmloadp{k}.nsg13_lv_pmos[gds]"]
+    assert "print idd_ma\n" in deck
+    output = spice.run(deck.replace("print idd_ma\n", "print idd_ma\n" + "\n".join(prints) + "\n", 1), tmp_path)
+    values = [(name, float(value)) for name, value in
+              re.findall(r"^@n\.xdut\.(\S+)\[\w+\] = (\S+)$", output, re.M)]
+    gm = sum(float(value) for value in re.findall(r"^@n\.xdut\.xpair\.\S+\[gm\] = (\S+)$", output, re.M))
+    gds = sum(float(value) for value in re.findall(r"^@n\.xdut\.\S+\[gds\] = (\S+)$", output, re.M))
+    assert len(values) == 12, output
+    card = cards()["tt"]
+    print(f"operating point: gm {gm * 1e3:.3f} mS, rout {1 / gds:.0f} ohm; card: gm {card['gm'] * 1e3:.3f} mS, "
+          f"rout {card['rout']:.0f} ohm")
+    assert card["gm"] == pytest.approx(gm, rel=0.1)
+    assert card["rout"] == pytest.approx(1 / gds, rel=0.1)
+
+
+def test_with_load_replaces_both_output_capacitors():
+    deck = (bench.BENCHES / "ac.sp").read_text()
+    loaded = vamodel.with_load(deck, 200e-15)
+    assert re.search(r"^cloadp outp 0 2e-13 ", loaded, re.M | re.I)
+    assert re.search(r"^cloadn outn 0 2e-13 ", loaded, re.M | re.I)
+    assert "50f" not in "".join(line for line in loaded.splitlines() if line.lower().startswith("cload"))
+    with pytest.raises(vamodel.ModelError, match="cloadp and cloadn"):
+        vamodel.with_load(deck.replace("cloadn outn 0", "cloadn outn vss"), 200e-15)
+
+
 def test_compiled_model_follows_its_loop(tmp_path):
     # OpenVAF has compiled this model wrongly when both halves held the same compound
     # capacitance beside the two noise terms, so every card is held to the fit's own loop
@@ -230,20 +327,35 @@ def test_extremes_in_both_orders():
 
 # the fit's pieces
 
+KNOWN = {"gm": 6e-3, "rout": 2.2e3, "cout": 115e-15, "cin": 45e-15, "rf": 4.3e3, "cf": 20e-15}
+
+
+def known_curve(cload, cpd=200e-15, loop=KNOWN):
+    curve = [(f, *vamodel.half(loop, f, cpd, cload)) for f in vamodel.frequencies(1e6, 1e10)]
+    return cload, vamodel.response_figures(loop, cpd, cload)["f3db_mhz"], curve
+
+
 def test_fit_recovers_a_known_loop():
-    known = {"gm": 5e-3, "rout": 3e3, "cout": 80e-15, "cin": 45e-15, "rf": 4.3e3, "cf": 20e-15}
-    cpd, cload = 200e-15, 50e-15
-    curve = [(f, *vamodel.half(known, f, cpd, cload)) for f in vamodel.frequencies(1e6, 1e10)]
-    f3db = vamodel.response_figures(known, cpd, cload)["f3db_mhz"]
-    fitted = vamodel.fit_loop(curve, cpd, cload, f3db)
-    for name, value in known.items():
-        assert fitted[name] == pytest.approx(value, rel=1e-3), name
+    fitted = vamodel.fit_loop([known_curve(50e-15), known_curve(200e-15)], 200e-15)
+    for name, value in KNOWN.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-4), name
+    assert fitted["fit_rms"] < 1e-6
 
 
-def test_fit_loop_refuses_a_non_inverting_curve():
+def test_fit_loop_refuses_one_load():
+    with pytest.raises(vamodel.ModelError, match="at least two loads"):
+        vamodel.fit_loop([known_curve(50e-15)], 200e-15)
+    with pytest.raises(vamodel.ModelError, match="a load of their own"):
+        vamodel.fit_loop([known_curve(50e-15), known_curve(50e-15)], 200e-15)
+
+
+def test_fit_loop_refuses_a_short_or_non_inverting_curve():
+    with pytest.raises(vamodel.ModelError, match="at 200 fF holds fewer than ten points"):
+        cload, f3db, curve = known_curve(200e-15)
+        vamodel.fit_loop([known_curve(50e-15), (cload, f3db, curve[:9])], 200e-15)
     curve = [(f, complex(3000, 0), complex(400, 0)) for f in vamodel.frequencies(1e6, 1e9)]
     with pytest.raises(vamodel.ModelError, match="inverting"):
-        vamodel.fit_loop(curve, 200e-15, 50e-15, 900)
+        vamodel.fit_loop([(50e-15, 900, curve), (200e-15, 700, curve)], 200e-15)
 
 
 def test_fit_noise_recovers_input_and_output_noise():
@@ -300,7 +412,8 @@ def test_columns_that_cant_be_read_fail(tmp_path):
 def test_write_round_trip_and_refusals(tmp_path):
     model = tmp_path / "tia.va"
     shutil.copy(vamodel.MODEL, model)
-    fitted = {corner: {"params": {**values, "fit_rms": 0.0}, "extracted": {"zt_ohm": 1.0}, "model": {"zt_ohm": 1.0}}
+    fitted = {corner: {"params": {**values, "fit_rms": 0.0}, "extracted": {"zt_ohm": 1.0}, "model": {"zt_ohm": 1.0},
+                       "extracted_heavy": {"zt_ohm": 2.0}, "model_heavy": {"zt_ohm": 2.0}}
               for corner, values in cards().items()}
     fitted["tt"]["params"]["gm"] = 1.234567e-3
     vamodel.write(fitted, "a test", model, tmp_path / "cards.spice", tmp_path / "record.toml")
@@ -308,6 +421,10 @@ def test_write_round_trip_and_refusals(tmp_path):
     assert cards(tmp_path / "cards.spice")["tt"]["gm"] == 1.234567e-3
     assert vamodel.read_record(tmp_path / "record.toml")["ss_hot"]["extracted"]["zt_ohm"] == 1.0
 
+    assert vamodel.read_record(tmp_path / "record.toml")["ss_hot"]["model_heavy"]["zt_ohm"] == 2.0
+    partial = {**fitted, "ss_hot": {kind: value for kind, value in fitted["ss_hot"].items() if kind != "extracted_heavy"}}
+    with pytest.raises(vamodel.ModelError, match="at ss_hot has no extracted_heavy"):
+        vamodel.write(partial, "a test", model, tmp_path / "c", tmp_path / "r")
     with pytest.raises(vamodel.ModelError, match="no tt set"):
         vamodel.write({"ss_hot": fitted["ss_hot"]}, "a test", model, tmp_path / "c", tmp_path / "r")
     model.write_text(model.read_text().replace("// begin fitted", "// fitted"))

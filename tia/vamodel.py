@@ -1,14 +1,17 @@
 """The TIA's Verilog-A model: its fit to the extracted netlist, and the check of one against the other.
 
-The fit runs the ac and noise benches on the extracted netlist at each corner of the lock and
-fits one parameter set per corner. DC fixes rf (all the input current flows through it) and
-ties gm to rout; cin, cout, cf and rout then follow from a least-squares fit of the complex
-transimpedance and input impedance up to twice the -3 dB frequency. The tt set goes into
-models/tia.va as its defaults and every set into models/tia_corners.spice as a .model card.
+The fit runs the ac and noise benches on the extracted netlist at each corner of the lock, with
+the bench's load and with a heavy one on each output, and fits one parameter set per corner.
+DC fixes rf (all the input current flows through it) and ties gm to rout; cin, cout, cf and
+rout then follow from a least-squares fit of the complex transimpedance and input impedance at
+both loads, each up to twice its -3 dB frequency. A fit at the bench's load alone can't tell
+the output capacitance from the transconductance, and its cards lost bandwidth too fast as the
+load grew. The tt set goes into models/tia.va as its defaults and every set into
+models/tia_corners.spice as a .model card.
 
-The check runs the same two benches on the compiled model and on the extracted netlist, and
-compares |Zt| at 1 MHz, the -3 dB frequency, the peaking, the integrated input noise, the output
-common mode and the supply current.
+The check runs the same two benches on the compiled model and on the extracted netlist, at
+either load, and compares |Zt| at 1 MHz, the -3 dB frequency, the peaking, the integrated input
+noise, the output common mode and the supply current.
 """
 
 import argparse
@@ -18,6 +21,9 @@ import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy
+from scipy import optimize
 
 from rhomatch import spice
 from rhomatch.kpex import KpexError, number_of
@@ -42,11 +48,15 @@ TOLERANCES = {
 }
 FIGURES = {"ac": ("zt_ohm", "f3db_mhz", "peaking_db", "idd_ma", "vocm_v"), "noise": ("in_rms_na",)}
 
+# the heaviest load on each output that the model is fitted to and checked at, beside the bench's
+# own; a post-amplifier's input can be this heavy
+HEAVY_LOAD = 200e-15
+
 # the ac bench's sweep, which the fit evaluates on too
 SWEEP = (1e6, 1e11, 50)
 # the noise fit leaves out the flicker noise below this
 NOISE_FROM_HZ = 3e6
-FIT_STEPS = 200
+FIT_EVALUATIONS = 2000
 PARAMETERS = ("gm", "rout", "cout", "cin", "rf", "cf", "vocm", "idd", "noise_input", "noise_output")
 
 
@@ -77,8 +87,9 @@ def bench_loads(deck=bench.BENCHES / "ac.sp"):
 # one half's loop
 
 def half(params, frequency, cpd, cload):
-    """(Zt, Zin) of one half at frequency: output and input voltage per ampere into the input."""
-    s = 2j * math.pi * frequency
+    """(Zt, Zin) of one half at frequency (a number or an array): output and input voltage per
+    ampere into the input."""
+    s = 2j * numpy.pi * numpy.asarray(frequency)
     feedback = 1 / params["rf"] + s * params["cf"]
     output = 1 / params["rout"] + s * (params["cout"] + cload) + feedback
     denominator = output * (s * (params["cin"] + cpd) + feedback) - feedback * (feedback - params["gm"])
@@ -111,71 +122,23 @@ def figures_of(magnitudes, grid):
 
 def response_figures(params, cpd, cload):
     grid = frequencies()
-    return figures_of([abs(half(params, f, cpd, cload)[0]) for f in grid], grid)
-
-
-# small solvers, to keep the fit free of anything beyond the standard library
-
-def solve(matrix, vector):
-    """x of matrix x = vector by Gaussian elimination with partial pivoting."""
-    size = len(vector)
-    rows = [list(matrix[k]) + [vector[k]] for k in range(size)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda k: abs(rows[k][column]))
-        if rows[pivot][column] == 0:
-            raise ModelError("the fit's normal equations are singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for k in range(column + 1, size):
-            factor = rows[k][column] / rows[column][column]
-            for j in range(column, size + 1):
-                rows[k][j] -= factor * rows[column][j]
-    result = [0.0] * size
-    for k in reversed(range(size)):
-        result[k] = (rows[k][size] - sum(rows[k][j] * result[j] for j in range(k + 1, size))) / rows[k][k]
-    return result
-
-
-def least_squares(residuals, start, steps=FIT_STEPS):
-    """Levenberg-Marquardt on a list of real residuals, from start; returns the best point."""
-    point = list(start)
-    current = residuals(point)
-    cost = sum(r * r for r in current)
-    damping = 1e-3
-    for _ in range(steps):
-        columns = []
-        for k in range(len(point)):
-            moved = list(point)
-            moved[k] += 1e-6
-            columns.append([(a - b) / 1e-6 for a, b in zip(residuals(moved), current)])
-        normal = [[sum(a * b for a, b in zip(columns[i], columns[j])) for j in range(len(point))]
-                  for i in range(len(point))]
-        gradient = [sum(a * b for a, b in zip(columns[i], current)) for i in range(len(point))]
-        improved = False
-        while damping < 1e12:
-            damped = [[normal[i][j] * (1 + damping if i == j else 1) for j in range(len(point))]
-                      for i in range(len(point))]
-            step = solve(damped, [-g for g in gradient])
-            trial = [p + d for p, d in zip(point, step)]
-            trial_residuals = residuals(trial)
-            trial_cost = sum(r * r for r in trial_residuals)
-            if trial_cost < cost:
-                improved = cost - trial_cost > 1e-12 * cost
-                point, current, cost = trial, trial_residuals, trial_cost
-                damping = max(damping / 10, 1e-12)
-                break
-            damping *= 10
-        if not improved:
-            break
-    return point, cost
+    return figures_of([float(abs(half(params, f, cpd, cload)[0])) for f in grid], grid)
 
 
 # the fit
 
-def fit_loop(curve, cpd, cload, f3db_mhz):
-    """gm, rout, cout, cin, rf and cf of one half from its curve [(f, Zt, Zin)]."""
-    if len(curve) < 10:
-        raise ModelError("the ac curve holds fewer than ten points")
-    _, zt_dc, zin_dc = curve[0]
+def fit_loop(curves, cpd):
+    """gm, rout, cout, cin, rf and cf of one half from its curves, each (cload, f3db_mhz,
+    [(f, Zt, Zin)]), all taken at the same operating point with different loads."""
+    if len(curves) < 2:
+        raise ModelError("the fit needs the curves of at least two loads")
+    if len({cload for cload, _, _ in curves}) != len(curves):
+        raise ModelError("the fit's curves must each have a load of their own")
+    for cload, _, curve in curves:
+        if len(curve) < 10:
+            raise ModelError(f"the ac curve at {cload * 1e15:g} fF holds fewer than ten points")
+    _, _, first = curves[0]
+    _, zt_dc, zin_dc = first[0]
     zt, zin = zt_dc.real, zin_dc.real
     if not (zt < 0 < zin):
         raise ModelError(f"an inverting half with a positive input resistance was expected, not Zt {zt:.1f} "
@@ -184,25 +147,36 @@ def fit_loop(curve, cpd, cload, f3db_mhz):
     gf = 1 / rf
 
     def loop(point):
-        go, cin, cout, cf = (math.exp(x) for x in point)
+        go, cin, cout, cf = numpy.exp(point)
         total = (go / gf + 1) / zin
         return {"gm": gf * (1 - zt * total), "rout": 1 / go, "cout": cout, "cin": cin, "rf": rf, "cf": cf}
 
-    points = [(f, a, b) for f, a, b in curve if f <= 2 * f3db_mhz * 1e6]
+    # each load's curve up to twice its own -3 dB frequency
+    data = []
+    for cload, f3db_mhz, curve in curves:
+        kept = [(f, a, b) for f, a, b in curve if f <= 2 * f3db_mhz * 1e6]
+        f, measured_zt, measured_zin = (numpy.array(column) for column in zip(*kept))
+        data.append((cload, f, measured_zt, measured_zin))
 
     def residuals(point):
         params = loop(point)
         values = []
-        for f, measured_zt, measured_zin in points:
+        for cload, f, measured_zt, measured_zin in data:
             model_zt, model_zin = half(params, f, cpd, cload)
             values += [(model_zt - measured_zt).real / abs(zt), (model_zt - measured_zt).imag / abs(zt),
                        (model_zin - measured_zin).real / zin, (model_zin - measured_zin).imag / zin]
-        return values
+        return numpy.concatenate(values)
 
-    start = [math.log(1e-3), math.log(20e-15), math.log(20e-15), math.log(15e-15)]
-    best, cost = least_squares(residuals, start)
-    params = loop(best)
-    params["fit_rms"] = math.sqrt(cost / len(residuals(best)))
+    # natural logarithms of go, cin, cout and cf, kept within bounds that no half of this TIA
+    # comes near, so that a step of the solver can't overflow
+    start = numpy.log([1e-3, 20e-15, 20e-15, 15e-15])
+    bounds = (numpy.log([1e-6, 1e-16, 1e-16, 1e-16]), numpy.log([1.0, 1e-11, 1e-11, 1e-11]))
+    result = optimize.least_squares(residuals, start, bounds=bounds, method="trf", xtol=1e-12, ftol=1e-12,
+                                    gtol=1e-12, max_nfev=FIT_EVALUATIONS)
+    if not result.success:
+        raise ModelError(f"the fit did not converge: {result.message}")
+    params = loop(result.x)
+    params["fit_rms"] = float(numpy.sqrt(numpy.mean(result.fun ** 2)))
     return params
 
 
@@ -224,17 +198,16 @@ def fit_noise(spectrum, params, cpd, start=NOISE_FROM_HZ):
     points = [(output_referral(params, f, cpd), density * density) for f, density in spectrum if f >= start]
     if len(points) < 3:
         raise ModelError(f"the noise spectrum holds fewer than three points from {start:g} Hz")
-    weights = [1 / (psd * psd) for _, psd in points]
-    s00 = sum(w / 4 for w in weights)
-    s01 = sum(w * r / 4 for w, (r, _) in zip(weights, points))
-    s11 = sum(w * r * r / 4 for w, (r, _) in zip(weights, points))
-    b0 = sum(w * psd / 2 for w, (_, psd) in zip(weights, points))
-    b1 = sum(w * psd * r / 2 for w, (r, psd) in zip(weights, points))
-    found = solve([[s00, s01], [s01, s11]], [b0, b1])
+    referral, psd = (numpy.array(column) for column in zip(*points))
+    # rows scaled by 1/psd, so the fit is in relative error
+    matrix = numpy.column_stack([numpy.full_like(referral, 0.5), referral / 2]) / psd[:, None]
+    found, _, rank, _ = numpy.linalg.lstsq(matrix, numpy.ones_like(psd), rcond=None)
+    if rank < 2:
+        raise ModelError("the noise fit's two terms can't be told apart")
     for name, value in zip(("input", "output"), found):
         if value <= 0:
             raise ModelError(f"the {name} noise fitted at or below zero ({value:g} A2/Hz)")
-    return tuple(found)
+    return float(found[0]), float(found[1])
 
 
 # bench runs
@@ -272,8 +245,21 @@ def read_columns(path, pairs):
     return rows
 
 
-def measure(corner, netlist, folder, osdi=()):
-    """The ac and noise benches at corner: their figures, the ac curve and the noise spectrum."""
+def with_load(deck, load):
+    """deck with load (F) on each output in place of the bench's own capacitors."""
+    count = 0
+    for name, node in (("cloadp", "outp"), ("cloadn", "outn")):
+        deck, found = re.subn(rf"^({name}\s+{node}\s+0\s+)\S+", rf"\g<1>{load:.6g}", deck,
+                              flags=re.M | re.I)
+        count += found
+    if count != 2:
+        raise ModelError("the bench deck has no capacitors cloadp and cloadn from outp and outn to ground")
+    return deck
+
+
+def measure(corner, netlist, folder, osdi=(), load=None):
+    """The ac and noise benches at corner: their figures, the ac curve and the noise spectrum.
+    load (F) replaces the bench's own capacitance on each output."""
     folder = Path(folder)
     if corner not in bench.corners():
         raise ModelError(f"the lock has no corner {corner}")
@@ -282,6 +268,8 @@ def measure(corner, netlist, folder, osdi=()):
                      "wrdata curve.txt real(vod) imag(vod) real(vid) imag(vid)"])
     noise = with_lines(bench.deck("noise", corner, netlist), ["wrdata spectrum.txt inoise_spectrum"],
                        after="setplot noise1")
+    if load is not None:
+        ac, noise = with_load(ac, load), with_load(noise, load)
     found = {}
     for name, deck in (("ac", ac), ("noise", noise)):
         output = spice.run(deck, folder / name, osdi=osdi)
@@ -326,18 +314,27 @@ def number(value):
 
 
 def fit(netlist, folder, corners=None):
-    """One fitted parameter set per corner, with the extracted figures that it was fitted to."""
+    """One fitted parameter set per corner, with the extracted figures that it was fitted to,
+    at the bench's load and at the heavy one."""
     corners = list(corners or bench.corners())
     cpd, cload = bench_loads()
-    runs = pool_map(lambda corner: measure(corner, netlist, Path(folder) / corner), corners)
+    loads = {"bench": cload, "heavy": HEAVY_LOAD}
+    jobs = [(corner, kind) for corner in corners for kind in loads]
+    runs = dict(zip(jobs, pool_map(lambda job: measure(job[0], netlist, Path(folder) / f"{job[0]}_{job[1]}",
+                                                       load=loads[job[1]]), jobs)))
     fitted = {}
-    for corner, run in zip(corners, runs):
-        params = fit_loop(run["curve"], cpd, cload, run["figures"]["f3db_mhz"])
-        noise_input, noise_output = fit_noise(run["spectrum"], params, cpd)
-        params.update(vocm=run["figures"]["vocm_v"], idd=run["figures"]["idd_ma"] * 1e-3,
+    for corner in corners:
+        light, heavy = runs[(corner, "bench")], runs[(corner, "heavy")]
+        curves = [(loads[kind], runs[(corner, kind)]["figures"]["f3db_mhz"], runs[(corner, kind)]["curve"])
+                  for kind in loads]
+        params = fit_loop(curves, cpd)
+        noise_input, noise_output = fit_noise(light["spectrum"], params, cpd)
+        params.update(vocm=light["figures"]["vocm_v"], idd=light["figures"]["idd_ma"] * 1e-3,
                       noise_input=noise_input, noise_output=noise_output)
-        fitted[corner] = {"params": params, "extracted": run["figures"],
-                          "model": response_figures(params, cpd, cload)}
+        fitted[corner] = {"params": params, "extracted": light["figures"],
+                          "model": response_figures(params, cpd, cload),
+                          "extracted_heavy": heavy["figures"],
+                          "model_heavy": response_figures(params, cpd, HEAVY_LOAD)}
     return fitted
 
 
@@ -345,6 +342,11 @@ def write(fitted, source, model=MODEL, cards=CARDS, record=RECORD):
     """tt's set as the model's defaults, a .model card per corner and the record of the fit."""
     if "tt" not in fitted:
         raise ModelError("the fit has no tt set for the model's defaults")
+    kinds = ("extracted", "model", "extracted_heavy", "model_heavy")
+    for corner, entry in fitted.items():
+        missing = [kind for kind in ("params", *kinds) if kind not in entry]
+        if missing:
+            raise ModelError(f"the fit at {corner} has no {', '.join(missing)}")
     text = Path(model).read_text()
     block = re.search(r"( *)// begin fitted\n(.*?)\n *// end fitted", text, re.S)
     if block is None:
@@ -369,11 +371,12 @@ def write(fitted, source, model=MODEL, cards=CARDS, record=RECORD):
     Path(cards).write_text("\n".join(head + body) + "\n")
 
     out = [f"# the fit of models/tia.va, generated by python3 -m tia.vamodel fit from {source}",
-           "# extracted: the benches on the extracted netlist; model: the fitted loop, worked out by the fit"]
+           "# extracted: the benches on the extracted netlist; model: the fitted loop, worked out by the fit;",
+           f"# _heavy: the same with {HEAVY_LOAD * 1e15:g} fF on each output in place of the bench's load"]
     for corner, entry in fitted.items():
         out.append(f"\n[{corner}]")
         out.append("fit_rms = " + number(entry["params"]["fit_rms"]))
-        for kind in ("extracted", "model"):
+        for kind in kinds:
             pairs = ", ".join(f"{name} = {entry[kind][name]:.6g}" for name in sorted(entry[kind]))
             out.append(f"{kind} = {{ {pairs} }}")
     Path(record).write_text("\n".join(out) + "\n")
@@ -422,36 +425,36 @@ def compare(model, transistors, tolerances=TOLERANCES):
     return rows
 
 
-def transistor_runs(netlist, folder, corners=None):
-    """The benches on the transistor netlist, by corner."""
+def transistor_runs(netlist, folder, corners=None, load=None):
+    """The benches on the transistor netlist, by corner; load (F) in place of the bench's own."""
     if not Path(netlist).is_file():
         raise ModelError(f"transistor netlist {netlist} is missing; run make pex")
     corners = list(corners or bench.corners())
-    runs = pool_map(lambda corner: measure(corner, netlist, Path(folder) / corner), corners)
+    runs = pool_map(lambda corner: measure(corner, netlist, Path(folder) / corner, load=load), corners)
     return dict(zip(corners, runs))
 
 
-def model_runs(osdi, cards, folder, corners=None):
+def model_runs(osdi, cards, folder, corners=None, load=None):
     """The benches on the compiled model with each corner's card, by corner."""
     if not Path(osdi).is_file():
         raise ModelError(f"compiled model {osdi} is missing; run make models")
     corners = list(corners or bench.corners())
     runs = pool_map(lambda corner: measure(corner, model_netlist(corner, Path(folder) / corner, cards),
-                                           Path(folder) / corner, osdi=(osdi,)), corners)
+                                           Path(folder) / corner, osdi=(osdi,), load=load), corners)
     return dict(zip(corners, runs))
 
 
-def check(netlist=NETLIST, osdi=OSDI, cards=CARDS, folder=None, corners=None, transistors=None):
+def check(netlist=NETLIST, osdi=OSDI, cards=CARDS, folder=None, corners=None, transistors=None, load=None):
     """Model against transistors at every corner: {corner: rows}, and the two extreme corners.
-    transistors may hold runs of transistor_runs already made."""
+    transistors may hold runs of transistor_runs already made, at the same load."""
     folder = Path(folder)
     if transistors is None:
-        transistors = transistor_runs(netlist, folder / "transistors", corners)
+        transistors = transistor_runs(netlist, folder / "transistors", corners, load)
     corners = list(corners or transistors)
     missing = [corner for corner in corners if corner not in transistors]
     if missing:
         raise ModelError(f"no transistor run at {', '.join(missing)}")
-    models = model_runs(osdi, cards, folder / "model", corners)
+    models = model_runs(osdi, cards, folder / "model", corners, load)
     rows = {corner: compare(models[corner]["figures"], transistors[corner]["figures"]) for corner in corners}
     named = extremes({corner: run["figures"] for corner, run in transistors.items()})
     return rows, named
@@ -480,19 +483,24 @@ SHOWN = (("zt_ohm", "Zt (ohm)", "{:.1f}"), ("f3db_mhz", "-3 dB (MHz)", "{:.1f}")
          ("peaking_db", "peaking (dB)", "{:.3f}"), ("in_rms_na", "noise (nA)", "{:.2f}"))
 
 
-def rst(rows, named, run):
-    """The comparison as a reStructuredText list-table, for doc/design.rst."""
-    least, most = named
+def rst(checks, run):
+    """The comparison as a reStructuredText list-table, for doc/design.rst. checks holds
+    (load in F, rows, named) for each load, and the table has a row for each corner and load."""
     lines = [f".. list-table:: Model and extracted transistor netlist ({run})", "   :header-rows: 1", "",
-             "   * - Corner"]
+             "   * - Corner", "     - Load (fF)"]
     for _, title, _ in SHOWN:
         lines += [f"     - {title}, model", f"     - {title}, transistors"]
-    for corner, corner_rows in rows.items():
-        found = {row[0]: row for row in corner_rows}
-        notes = [note for note, pick in (("least bandwidth", least), ("most peaking", most)) if pick == corner]
-        lines.append(f"   * - {corner}" + (f" ({', '.join(notes)})" if notes else ""))
-        for name, _, form in SHOWN:
-            lines += [f"     - {form.format(found[name][1])}", f"     - {form.format(found[name][2])}"]
+    corners = list(checks[0][1])
+    for corner in corners:
+        for load, rows, named in checks:
+            if corner not in rows:
+                raise ModelError(f"the check at {load * 1e15:g} fF has no {corner}")
+            found = {row[0]: row for row in rows[corner]}
+            notes = [note for note, pick in zip(("least bandwidth", "most peaking"), named) if pick == corner]
+            lines.append(f"   * - {corner}" + (f" ({', '.join(notes)})" if notes else ""))
+            lines.append(f"     - {load * 1e15:g}")
+            for name, _, form in SHOWN:
+                lines += [f"     - {form.format(found[name][1])}", f"     - {form.format(found[name][2])}"]
     return "\n".join(lines) + "\n"
 
 
@@ -512,18 +520,25 @@ def main(argv=None):
             fitted = fit(args.netlist, Path(args.folder) / "fit")
             write(fitted, args.source)
             for corner, entry in fitted.items():
-                print(corner, {k: round(v, 4) for k, v in entry["extracted"].items()},
-                      {k: round(v, 4) for k, v in entry["model"].items()},
-                      f"fit rms {entry['params']['fit_rms']:.4f}")
+                for kind in ("extracted", "model", "extracted_heavy", "model_heavy"):
+                    print(corner, kind, {k: round(v, 4) for k, v in entry[kind].items()})
+                print(corner, f"fit rms {entry['params']['fit_rms']:.2e}")
             return 0
-        rows, named = check(args.netlist, args.osdi, CARDS, Path(args.folder) / "check")
+        checks = []
+        for load in (bench_loads()[1], HEAVY_LOAD):
+            rows, named = check(args.netlist, args.osdi, CARDS, Path(args.folder) / f"check_{load * 1e15:g}f",
+                                load=load)
+            checks.append((load, rows, named))
     except (ModelError, bench.BenchError, spice.SpiceError) as error:
         print(f"tia.vamodel: {error}", file=sys.stderr)
         return 1
-    print(table(rows, named))
+    failed = []
+    for load, rows, named in checks:
+        print(f"with {load * 1e15:g} fF on each output")
+        print(table(rows, named))
+        failed += [f"{item} at {load * 1e15:g} fF" for item in failures(rows)]
     if args.rst:
-        Path(args.rst).write_text(rst(rows, named, args.run))
-    failed = failures(rows)
+        Path(args.rst).write_text(rst(checks, args.run))
     if failed:
         print(f"tia.vamodel: the model misses the transistor netlist on {', '.join(failed)}", file=sys.stderr)
         return 1
