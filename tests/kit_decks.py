@@ -50,6 +50,44 @@ def drc(gds, folder, cell=None, mode="flat"):
     return markers(reports[0])
 
 
+ANTENNA_LOG = "antenna.log"
+ANTENNA_DONE = "Completed running Antenna checks."
+
+
+def antenna(gds, folder, cell=None):
+    """Markers of the kit's antenna rules (Ant.a to Ant.i) on gds: {rule: count}.
+
+    The runner exits 1 on markers and on a failure alike, and KLayout has crashed on leaving
+    after printing its count, so the exit code is not read. A run counts only with the runner's
+    completion line in its log and exactly one antenna report.
+    """
+    folder, gds = Path(folder).resolve(), Path(gds).resolve()
+    if not gds.is_file():
+        raise DeckError(f"{gds} is missing")
+    command = [sys.executable, tech_dir() / "drc" / "run_drc.py", f"--path={gds}", f"--run_dir={folder}",
+               "--antenna_only", "--mp=1", "--density_thr=2", "--run_mode=flat"]
+    if cell:
+        command.append(f"--topcell={cell}")
+    _run(command, folder, ANTENNA_LOG)
+    return antenna_report(folder)
+
+
+def antenna_report(folder):
+    """{rule: count} of the antenna run in folder, from its log and its one report."""
+    folder = Path(folder)
+    log = folder / ANTENNA_LOG
+    text = log.read_text() if log.is_file() else ""
+    if not any(line.rstrip().endswith(ANTENNA_DONE) for line in text.splitlines()):
+        raise DeckError(f"the kit's antenna run in {folder} did not complete; see {log}")
+    reports = sorted(folder.glob("*_antenna.lyrdb"))
+    if len(reports) != 1:
+        raise DeckError(f"the kit's antenna run wrote {len(reports)} reports in {folder}; see {log}")
+    counts = markers(reports[0])
+    if not any(name.startswith("Ant.") for name in counts):
+        raise DeckError(f"{reports[0]} lists no antenna rule, only {', '.join(counts)}")
+    return counts
+
+
 def markers(report):
     """{rule: count} of a KLayout report database; every rule of the deck is listed, at 0 or more."""
     try:
