@@ -1518,6 +1518,76 @@ The clean-clone CI at commit 60d61fb ran in 3 min 14 s on this machine's eight c
 51 s for ``make test`` (set-up, builds and 197 tests) and 143 s for the signoff run, of
 which the rows took 86 s and the seven faults 57 s. The plan allows 60 minutes.
 
+Antenna rules
+~~~~~~~~~~~~~
+
+signoff's DRC runs the kit's main and extra rules but not its antenna rules (Ant.a to
+Ant.i, 31 categories), so ``make test`` runs them itself on every built layout.
+``tests/test_antenna.py`` takes the layouts from the sign-off configurations
+(``signoff/*.toml``, each one's ``[library]`` layout pattern and ``[[cell]]`` names), so
+the TIA's five cells and the example block are checked today and the matched test cells
+will be once their configuration is in. A listed cell whose GDS is missing fails. Each
+layout goes through the kit's DRC runner with ``--antenna_only``, flat and on one process,
+and the test reads the markers of every category from the report and allows none. The
+runner exits 1 on markers as on a failure, so its exit code is not read. Instead a run
+counts only when its log holds the runner's completion line and it wrote exactly one
+report that names the antenna rules. A missing, doubled or garbled report fails.
+
+We leave the density rules for a finished tile. signoff runs DRC on a block without
+them, and none of these cells is a finished tile.
+
+A planted gate shows that the rules see a gate drawn by the library.
+``tests/cases/antenna_gate.py`` draws one nmos unit of 0.15 um by 0.13 um (0.0195 um2 of
+gate) with the library's gate contact, no diode on the net, and a 0.16 um Metal1 line up
+from the contact. Without a diode the kit allows 200 times the gate area in metal
+(Ant.b), 3.9 um2 here. A 25.1 um line puts 5 % more Metal1 than that on the gate and
+breaks Ant.b, and a 22.6 um line, 5 % less, is clean. Ant.b adds up the metal from
+Metal1 upwards, so the one line breaks it at every level from Metal1 to TopMetal2, with
+one marker each.
+
+``pytest tests/test_antenna.py`` at commit 4876206 on this machine's eight cores took
+32 s for 25 tests:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Categories read
+     - Markers
+     - Time (s)
+   * - ``tia_feedback``
+     - 31
+     - 0
+     - 3.2
+   * - ``tia_input_pair``
+     - 31
+     - 0
+     - 3.0
+   * - ``tia_load_mirror``
+     - 31
+     - 0
+     - 3.3
+   * - ``tia_bias``
+     - 31
+     - 0
+     - 3.1
+   * - ``tia``
+     - 31
+     - 0
+     - 3.2
+   * - ``matched_block`` (the example)
+     - 31
+     - 0
+     - 3.7
+   * - planted gate, 5 % past Ant.b
+     - 31
+     - 7 (Ant.b, Metal1 to TopMetal2)
+     - 6.5
+   * - planted gate, 5 % short of Ant.b
+     - 31
+     - 0
+     - 5.9
+
 Extraction
 ----------
 

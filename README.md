@@ -23,6 +23,15 @@ on the extracted netlist (`make cace-runs CACE_CORNER=tt`) and prints its summar
 prints `signoff/pending` and the extraction that each cell was signed off on. It prints
 the cores it had and the time of each part.
 
+signoff's DRC leaves out the kit's antenna rules, so `make test` runs them on every built
+layout (`tests/test_antenna.py`). The layouts are taken from the `[library]` layout
+pattern and `[[cell]]` names of each configuration in `signoff/`, so a listed cell whose
+GDS is missing fails, and each run's report is read marker by marker and must hold none.
+The density rules are left for a finished tile, because signoff runs DRC on a block
+without them and none of these cells is one. `pytest tests/test_antenna.py` at commit
+4876206 took 32 s on this machine's eight cores, about 3 s a layout (TIA design,
+Antenna rules).
+
 `make datasheet RUN="..."` runs the CACE table at all seven corners on both netlists and
 writes `doc/datasheet.rst` and its plots in `doc/datasheet/` from those runs and the last
 signoff run's `report.json`; RUN names that run.
