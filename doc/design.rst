@@ -1961,24 +1961,41 @@ uses it through one card a corner, with the .osdi loaded in its ``.spiceinit``
     Ntia inp inn outp outn vdd vss tia_tt
 
 ``make va-fit`` runs the ac and noise benches on the extracted netlist
-(``build/pex/tia.spice``) at each of the seven corners and fits one card per corner
-(``python3 -m tia.vamodel fit``). At DC all of the input current flows through Rf, so
-``rf`` is the input voltage minus the output voltage per ampere, and the two DC voltages
-tie ``gm`` to ``rout``. ``rout``, ``cin``, ``cout`` and ``cf`` then come from a
-least-squares fit of the complex Zt and input impedance from 1 MHz to twice the -3 dB
-frequency. The two noise currents are then a linear least-squares fit of the noise
-bench's input-referred density from 3 MHz up, which leaves out the MOS flicker noise
-below. The committed cards were fitted to the extraction that commit 3236d32 builds. At
-tt they give gm 5.11 mS, rout 2.86 kOhm, rf 4.33 kOhm, cf 21.3 fF, cin 43.9 fF and cout
-84.6 fF, and noise currents of 4.45e-24 A2/Hz at the input (4kT/Rf is 3.83e-24 A2/Hz) and
-1.57e-22 A2/Hz at the output. The tt card is also written into the model as its defaults,
-and ``models/tia_fit.toml`` records each corner's extracted figures and the figures of the
-fitted loop. The fit found the same cards again from the same extraction.
+(``build/pex/tia.spice``) at each of the seven corners, once with the bench's 50 fF on each
+output and once with 200 fF, and fits one card per corner (``python3 -m tia.vamodel fit``).
+At DC all of the input current flows through Rf, so ``rf`` is the input voltage minus the
+output voltage per ampere, and the two DC voltages tie ``gm`` to ``rout``. ``rout``,
+``cin``, ``cout`` and ``cf`` then come from a least-squares fit (scipy's
+``least_squares``) of the complex Zt and input impedance at both loads, each from 1 MHz to
+twice its own -3 dB frequency. The two noise currents are then a linear least-squares fit
+of the noise bench's input-referred density at the bench's load from 3 MHz up, which leaves
+out the MOS flicker noise below. The committed cards were fitted at commit 829e963. At tt
+they give gm 6.10 mS, rout 2.14 kOhm, rf 4.33 kOhm, cf 21.2 fF, cin 43.5 fF and cout
+116.8 fF, and noise currents of 4.44e-24 A2/Hz at the input (4kT/Rf is 3.83e-24 A2/Hz)
+and 2.28e-22 A2/Hz at the output. The tt card is also written into the model as its
+defaults, and ``models/tia_fit.toml`` records each corner's extracted figures and the
+figures of the fitted loop at both loads.
+
+The second load is there because one load does not pin the loop down. Fitted at 50 fF
+alone, the cards met the bench to 0.02 % but gave gm 5.11 mS and rout 2.86 kOhm, and with
+150 fF and 200 fF on each output the model's -3 dB frequency fell 2.35 % and 3.22 % below
+the transistors' at tt, past its tolerance (design review, finding 44). The schematic's
+operating point at tt gives the half 6.37 mS and 2.09 kOhm (four input devices and four
+loads), and ``tests/test_vamodel.py`` holds the tt card within 10 % of both, so a fit that
+trades gm for output capacitance again would fail there. The review expected a second
+pole inside the amplifier. ``probes/va_load_fit.py`` (run at commit 829e963) fitted the
+loop as it is, with a pole in gm and with a resistance between the drains and the output
+pin, each at 50 fF alone and at 50 fF and 200 fF together, at tt, ss_cold and ff_cold.
+Fitted at one load, none of the three followed the load: at 200 fF the first two read
+2.9 % to 3.9 % low and the output wire 21 % to 24 % high. Fitted at both loads, the loop
+as it is stays within 0.2 % and 0.021 dB from 50 fF to 300 fF, and the output wire (15 to
+18 ohm) within 0.02 %. So the model keeps its loop and the fit takes both loads.
 
 The check (``tia.vamodel.check``, run by ``tests/test_vamodel.py`` in CI and by
 ``make va-report``) runs the same ac and noise benches on the compiled model and on the
-extracted netlist at every corner and compares six figures. It names the corners of
-least bandwidth (ss_hot) and most peaking (ss_cold) among them.
+extracted netlist at every corner, with 50 fF and with 200 fF on each output, and
+compares six figures. It names the corners of least bandwidth and most peaking at each
+load, which are ss_hot and ss_cold at 50 fF and ss_cold and ff_cold at 200 fF.
 
 .. list-table::
    :header-rows: 1
@@ -1998,24 +2015,29 @@ least bandwidth (ss_hot) and most peaking (ss_cold) among them.
    * - supply current
      - 1 %
 
-The fit lands within 0.02 % of the -3 dB frequency and 0.005 dB of the peaking at every
-corner, so these bounds are tighter than a behavioural model usually gets. We chose them
-to see a pole moved by 20 %. The figures of this paragraph and the next come from
-``tests/test_vamodel.py`` run again with ``-s`` in the build of the clean-clone CI run at
-commit 3236d32. Three test bugs (``tests/cases/va_*.patch``), each applied
-to a copy of the model, fail the check at tt, ss_hot and ss_cold. At tt a doubled Rf gives
-7926 ohm against 3871 ohm. 20 % more capacitance on each input node, with the photodiode,
-gives 885.4 MHz against 970.8 MHz. 20 % more on each output node, with the load, gives
-935.8 MHz (3.6 %) and 0.359 dB against 0.165 dB, which a 5 % bound on the -3 dB frequency
-would have passed. The check also fails on a missing .osdi, a missing transistor netlist
-and an ac output without one of its figures. ``tests/test_vamodel.py`` also holds the tt
-card to a nodal analysis typed out in the test, and the compiled model to the fit's own
-loop at every corner.
+The model holds these from the bench's 50 fF up to 200 fF on each output at every corner.
+The fit lands within 0.23 % of the -3 dB frequency and 0.016 dB of the peaking at every
+corner and either load (table below), so these bounds are tighter than a behavioural model
+usually gets. We chose them to see a pole moved by 20 %. The figures of this paragraph
+and the next come from ``tests/test_vamodel.py`` run with ``-s`` at commit 829e963. Three
+test bugs (``tests/cases/va_*.patch``), each applied to a copy of the model, fail the
+check at tt, ss_hot and ss_cold with 50 fF. At tt a doubled Rf gives 7895 ohm against
+3871 ohm. 20 % more capacitance on each input node, with the photodiode, gives 884.7 MHz
+against 970.8 MHz. 20 % more on each output node, with the load, gives 934.0 MHz (3.8 %)
+and 0.364 dB against 0.165 dB, and 2.6 % at ss_hot, which a 5 % bound on the -3 dB
+frequency would have passed. A fourth (``va_one_load_fit.patch``), applied to a copy of
+``tia/vamodel.py``, fits the cards at the bench's load alone. Its cards pass at 50 fF and
+fail at 200 fF at ss_cold (666.3 MHz against 686.4 MHz, and 1.331 dB against 1.229 dB)
+and at ff_cold (897.5 MHz against 934.5 MHz). The check also fails on a missing .osdi, a
+missing transistor netlist and an ac output without one of its figures.
+``tests/test_vamodel.py`` also holds the tt card to a nodal analysis typed out in the
+test, and the compiled model to the fit's own loop at every corner.
 
 The same test runs the ac and noise benches at tt with the photodiode changed to 100 fF
 and to 400 fF, which the fit never saw, and holds the model to the transistors with the
-tolerances above. The -3 dB frequency then agrees within 0.06 % (1218 MHz and 698 MHz),
-and the integrated noise within 1.1 % and 2.4 %.
+tolerances above. The -3 dB frequency then agrees within 0.12 % (1217 MHz against
+1218 MHz, and 697.6 MHz against 698.4 MHz), and the integrated noise within 1.1 % and
+2.4 %.
 
 Note that OpenVAF compiled an earlier form of the model wrongly. That form had the input
 noise as one contribution of ``white_noise`` plus ``flicker_noise`` between inp and inn.
