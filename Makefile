@@ -42,14 +42,20 @@ build/gds/%.gds: cells/%.py params/tia.toml $(LIBRARY) $(DESIGN)
 # the top cell reads its sub-cells' GDS
 build/gds/tia.gds: $(SUBCELLS:%=build/gds/%.gds)
 
-# the TIA's abstract, from its GDS and the port order of its netlist; lef/tia.lef is the
-# committed copy that signoff compares with this one
-lef: build/lef/tia.lef
+# the abstracts of the TIA and of the example block, from their GDS and the port order of their
+# netlists; lef/ holds the committed copies that signoff compares with these. The TIA is fed at
+# its two star points alone, so each of its supplies must stay one pin shape
+lef: build/lef/tia.lef build/lef/matched_block.lef
 
 build/lef/tia.lef: build/gds/tia.gds build/netlist/tia.spice rhomatch/lef.py | build/venv/.done
 	@mkdir -p $(@D)
 	$(PYTHON) -m rhomatch.lef build/gds/tia.gds tia $@ --netlist build/netlist/tia.spice \
-	  --power vdd --ground vss
+	  --power vdd --ground vss --single vdd --single vss
+
+build/lef/matched_block.lef: build/example/matched_block.gds examples/matched_block.spice rhomatch/lef.py | build/venv/.done
+	@mkdir -p $(@D)
+	$(PYTHON) -m rhomatch.lef build/example/matched_block.gds matched_block $@ \
+	  --netlist examples/matched_block.spice --power vdd --ground vss
 
 # the TIA's Verilog-A model, compiled for ngspice; python3 -m tia.vamodel fit writes its
 # parameters from the extracted netlist, and tests/test_vamodel.py checks it against that netlist

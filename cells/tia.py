@@ -156,4 +156,7 @@ route.strap(kit, "Metal3", (x_pb, bias_pb.y), (x_pb, mirror_pb.y), COLUMN)
 route.via(kit, "Metal2", "Metal3", x_pb, mirror_pb.y, columns=2, rows=2)
 route.strap(kit, "Metal2", (mirror.box.right - 0.5, mirror_pb.y), (x_pb, mirror_pb.y), COLUMN)
 
+# the block's outline, which the LEF's SIZE takes
+kit.draw_boundary()
+
 kit.write(globals().get("out", f"build/gds/{CELL}.gds"))

@@ -72,4 +72,7 @@ for cell in (resistors, pair, mirror, capacitors):
     route.lift_pins(kit, kit.place(cell, x - box.left, -box.bottom))
     x += box.width() + SPACE
 
+# the block's outline on prBoundary, from which its LEF takes its size
+kit.draw_boundary()
+
 kit.write(globals().get("out", "matched_block.gds"))

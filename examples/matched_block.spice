@@ -1,5 +1,6 @@
 * matched_block: typed out by examples/matched_block_netlist.py; do not edit
 .subckt matched_block ra_p ra_n rb_p rb_n ga da gb db mg mout ca_top ca_bottom cb_top cb_bottom vdd vss
+*.PININFO ra_p:B ra_n:B rb_p:B rb_n:B ga:I da:O gb:I db:O mg:I mout:O ca_top:B ca_bottom:B cb_top:B cb_bottom:B vdd:B vss:B
 * 1:3 rppd pair, dummies shorted to vss
 XRA1 ra_p ra_1 vss rppd w=2e-6 l=8e-6 m=1 b=0
 XRA2 ra_1 ra_n vss rppd w=2e-6 l=8e-6 m=1 b=0

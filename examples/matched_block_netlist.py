@@ -6,6 +6,11 @@ from pathlib import Path
 
 PORTS = ("ra_p ra_n rb_p rb_n ga da gb db mg mout ca_top ca_bottom cb_top cb_bottom vdd vss")
 
+# directions for the LEF: the gates and the mirror's diode take a signal, the drains give one,
+# and the passives and supplies take either
+INPUTS = ("ga", "gb", "mg")
+OUTPUTS = ("da", "db", "mout")
+
 RPPD = "rppd w=2e-6 l=8e-6 m=1 b=0"
 NMOS = "sg13_lv_nmos w=4e-6 l=0.5e-6 ng=2 m=1"
 PMOS = "sg13_lv_pmos w=2e-6 l=0.5e-6 ng=1 m=1"
@@ -18,6 +23,10 @@ def chain(name, start, end, units):
     return [f"X{name.upper()}{k + 1} {a} {b} vss {RPPD}" for k, (a, b) in enumerate(zip(nodes, nodes[1:]))]
 
 
+def direction(port):
+    return "I" if port in INPUTS else "O" if port in OUTPUTS else "B"
+
+
 def repeat(prefix, units, terminals, model):
     return [f"X{prefix}{k + 1} {terminals} {model}" for k in range(units)]
 
@@ -25,6 +34,7 @@ def repeat(prefix, units, terminals, model):
 def netlist():
     lines = ["* matched_block: typed out by examples/matched_block_netlist.py; do not edit",
              f".subckt matched_block {PORTS}",
+             "*.PININFO " + " ".join(f"{port}:{direction(port)}" for port in PORTS.split()),
              "* 1:3 rppd pair, dummies shorted to vss"]
     lines += chain("ra", "ra_p", "ra_n", 2) + chain("rb", "rb_p", "rb_n", 6)
     lines += repeat("RD", 2, "vss vss vss", RPPD)

@@ -4,9 +4,9 @@ DIVIDERCHAR "/" ;
 
 MACRO tia
   CLASS BLOCK ;
-  ORIGIN 28.650 0.000 ;
-  FOREIGN tia -28.650 0.000 ;
-  SIZE 57.300 BY 86.985 ;
+  ORIGIN 30.240 0.195 ;
+  FOREIGN tia -30.240 -0.195 ;
+  SIZE 59.085 BY 87.470 ;
   SYMMETRY X Y ;
   PIN inp
     DIRECTION INPUT ;
@@ -58,9 +58,9 @@ MACRO tia
   END vss
   OBS
     LAYER Metal1 ;
-      RECT -28.650 0.000 28.650 86.985 ;
+      RECT -30.240 -0.195 28.845 87.275 ;
     LAYER Metal2 ;
-      RECT -28.650 0.000 28.650 86.985 ;
+      RECT -30.240 -0.195 28.845 87.275 ;
     LAYER Metal3 ;
       RECT 17.070 1.425 17.770 2.035 ;
       RECT 8.420 1.530 8.820 34.635 ;

@@ -258,6 +258,22 @@ class Kit:
 
         return cell_boundary(self, cell)
 
+    def draw_boundary(self, cell=None):
+        """Draw the cell's boundary (the top cell's by default) on prBoundary, in place of any
+        drawn there before, and return it in um. rhomatch.lef takes a block's SIZE from it."""
+        cell = cell or self.top
+        layer = self.layer("prBoundary")
+        cell.shapes(layer).clear()
+        box = self.boundary(cell)
+        if box.empty():
+            raise KitError(f"cell {cell.name} is empty and has no boundary")
+
+        # the halves are on the grid already; rounding outwards keeps every shape inside
+        outward = self.db.DBox(nearest_on_grid(box.left)[0], nearest_on_grid(box.bottom)[0],
+                               nearest_on_grid(box.right)[1], nearest_on_grid(box.top)[1])
+        cell.shapes(layer).insert(outward)
+        return outward
+
     def shapes_of(self, cell, name):
         """Region of a layer in a cell, hierarchy flattened, in database units (1 nm); multiply
         by layout.dbu for um."""

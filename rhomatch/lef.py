@@ -1,6 +1,6 @@
 """The LEF abstract of a block drawn with the library, read back from its GDS.
 
-    python -m rhomatch.lef GDS CELL OUT --netlist NETLIST --power vdd --ground vss
+    python -m rhomatch.lef GDS CELL OUT --netlist NETLIST --power vdd --ground vss [--single vss]
 """
 
 import argparse
@@ -11,13 +11,16 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .kit import KitError, grid, layer_number
+from .kit import KitError, grid, layer_names, layer_number
 from .route import METALS
 
 LAYERS = METALS[METALS.index("Metal1"):]
 
 # purposes that are metal on the wafer
 METAL_PURPOSES = ("drawing", "filler")
+
+# the kit's cells draw their boundary on the second
+BOUNDARY_LAYERS = ("prBoundary", "prBoundary.boundary")
 
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT",
               "ipin": "INPUT", "opin": "OUTPUT", "iopin": "INOUT"}
@@ -32,7 +35,11 @@ class Pin:
     name: str
     direction: str
     use: str
-    shapes: list         # (layer, db.Polygon)
+    ports: list          # each a list of (layer, db.Polygon)
+
+    @property
+    def shapes(self):
+        return [shape for port in self.ports for shape in port]
 
 
 # netlist
@@ -133,6 +140,46 @@ def describe(layout, layer, polygon):
     return f"{layer} ({box.left:g}, {box.bottom:g}; {box.right:g}, {box.top:g})"
 
 
+def name_of(layout, index):
+    info = layout.get_info(index)
+    return layer_names().get((info.layer, info.datatype), f"{info.layer}/{info.datatype}")
+
+
+def outline(layout, top):
+    """The box that SIZE gives: the top cell's own prBoundary shape, or without one the bounding
+    box of everything in the cell. Anything drawn outside a prBoundary is refused."""
+    indexes = [index for index in (layer_index(layout, name) for name in BOUNDARY_LAYERS) if index is not None]
+    drawn = [(name_of(layout, index), shape.polygon) for index in indexes
+             for shape in top.shapes(index).each() if shape.polygon is not None]
+    if not drawn:
+        box = top.bbox()
+        if box.empty():
+            raise LefError(f"cell {top.name} is empty")
+        return box
+
+    listed = "; ".join(describe(layout, layer, polygon) for layer, polygon in drawn)
+    if len(drawn) > 1:
+        raise LefError(f"cell {top.name} has {len(drawn)} prBoundary shapes, and its SIZE needs one: {listed}")
+    if not drawn[0][1].is_box():
+        raise LefError(f"the prBoundary of cell {top.name} is no rectangle: {listed}")
+
+    box = drawn[0][1].bbox()
+    inside = db.Region(box)
+    outside = []
+    for index in layout.layer_indexes():
+        if index in indexes:
+            continue
+        # labels are points; a Region keeps them as empty polygons, which would all count
+        shapes = top.begin_shapes_rec(index)
+        shapes.shape_flags = db.Shapes.SAll - db.Shapes.STexts
+        beyond = db.Region(shapes) - inside
+        if not beyond.is_empty():
+            outside.append(describe(layout, name_of(layout, index), db.Polygon(beyond.bbox())))
+    if outside:
+        raise LefError(f"cell {top.name} has shapes outside its {listed}: {'; '.join(sorted(outside))}")
+    return box
+
+
 def labelled_pins(layout, top):
     """Pin shapes of the top cell by the net of the labels on them, and labels on no pin shape.
 
@@ -170,8 +217,8 @@ def labelled_pins(layout, top):
 
 
 def obstruction(layout, top, layer, pins, whole):
-    """Polygons that cover the layer's metal, hierarchy flattened, or the whole box where the
-    layer has metal, and leave its pin shapes open."""
+    """Polygons that cover the layer's metal, hierarchy flattened, or the box whole where the layer
+    has metal, and leave its pin shapes open."""
     metal = db.Region()
     for purpose in METAL_PURPOSES:
         index = layer_index(layout, f"{layer}.{purpose}")
@@ -180,7 +227,7 @@ def obstruction(layout, top, layer, pins, whole):
     metal.merge()
     if metal.is_empty():
         return []
-    cover = db.Region(top.bbox()) if whole else metal
+    cover = metal if whole is None else db.Region(whole)
     return list((cover - pins).decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each())
 
 
@@ -213,9 +260,7 @@ def order(polygon):
 
 def abstract(layout, top, pins):
     cell = top.name
-    box = top.bbox()
-    if box.empty():
-        raise LefError(f"cell {cell} is empty")
+    box = outline(layout, top)
     dbu = layout.dbu
 
     # The LEF keeps the GDS coordinates. ORIGIN moves the box's lower left corner to the
@@ -229,15 +274,17 @@ def abstract(layout, top, pins):
              "  SYMMETRY X Y ;"]
 
     for pin in pins:
-        lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;",
-                  "    PORT"]
-        for layer in LAYERS:
-            polygons = sorted((polygon for on, polygon in pin.shapes if on == layer), key=order)
-            if polygons:
-                lines.append(f"      LAYER {layer} ;")
-                lines += [geometry(layout, layer, polygon, "        ", f"pin {pin.name} on {layer}")
-                          for polygon in polygons]
-        lines += ["    END", f"  END {pin.name}"]
+        lines += [f"  PIN {pin.name}", f"    DIRECTION {pin.direction} ;", f"    USE {pin.use} ;"]
+        for port in pin.ports:
+            lines.append("    PORT")
+            for layer in LAYERS:
+                polygons = sorted((polygon for on, polygon in port if on == layer), key=order)
+                if polygons:
+                    lines.append(f"      LAYER {layer} ;")
+                    lines += [geometry(layout, layer, polygon, "        ", f"pin {pin.name} on {layer}")
+                              for polygon in polygons]
+            lines.append("    END")
+        lines.append(f"  END {pin.name}")
 
     # Below the lowest pin layer the whole box is obstructed. Those layers hold the devices' own
     # straps, and a wire threaded through their gaps would couple unequally into the matched
@@ -247,7 +294,7 @@ def abstract(layout, top, pins):
     covered = []
     for layer in LAYERS:
         own = db.Region([polygon for pin in pins for on, polygon in pin.shapes if on == layer])
-        whole = LAYERS.index(layer) < lowest
+        whole = box if LAYERS.index(layer) < lowest else None
         polygons = sorted(obstruction(layout, top, layer, own, whole), key=order)
         if polygons:
             covered.append(f"    LAYER {layer} ;")
@@ -260,8 +307,9 @@ def abstract(layout, top, pins):
     return "\n".join(lines) + "\n"
 
 
-def write(gds, cell, out, netlist, power=(), ground=()):
-    """Write the LEF of cell to out; returns its text."""
+def write(gds, cell, out, netlist, power=(), ground=(), single=()):
+    """Write the LEF of cell to out; returns its text. A supply drawn as several pin shapes
+    becomes one PIN with a PORT for each, and a port named in single must be one pin shape."""
     layout, top = load(gds, cell)
     ports = read_ports(netlist, cell)
     shapes, loose = labelled_pins(layout, top)
@@ -274,11 +322,15 @@ def write(gds, cell, out, netlist, power=(), ground=()):
     for net in supplies:
         if net not in names:
             raise LefError(f"supply {net} is not a port of .subckt {cell} in {netlist}")
+    for net in single:
+        kind = "supply" if net in supplies else "port"
+        if net not in names:
+            raise LefError(f"{kind} {net} is not a port of .subckt {cell} in {netlist}")
         found = shapes.get(net, [])
         if len(found) != 1:
             listed = "; ".join(describe(layout, layer, polygon) for layer, polygon in found) or "none"
-            raise LefError(f"supply {net} must be exactly one pin shape, so that every user feeds "
-                           f"the block at the same point; found {len(found)}: {listed}")
+            raise LefError(f"{kind} {net} must be exactly one pin shape (--single), so that every user "
+                           f"feeds the block at the same point; found {len(found)}: {listed}")
 
     unpinned = [name for name in names if name not in shapes]
     if unpinned:
@@ -292,7 +344,12 @@ def write(gds, cell, out, netlist, power=(), ground=()):
         raise LefError(f"pins {', '.join(strangers)} of cell {cell} are not ports of .subckt {cell} "
                        f"in {netlist}")
 
-    pins = [Pin(name, direction, supplies.get(name, "SIGNAL"), shapes[name]) for name, direction in ports]
+    pins = []
+    for name, direction in ports:
+        found = shapes[name]
+        separate = name in supplies and name not in single
+        pins.append(Pin(name, direction, supplies.get(name, "SIGNAL"),
+                        [[shape] for shape in found] if separate else [found]))
     text = abstract(layout, top, pins)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -309,10 +366,14 @@ def main(argv):
     parser.add_argument("--netlist", required=True, help="SPICE netlist with .subckt CELL")
     parser.add_argument("--power", action="append", default=[], help="a power net (repeatable)")
     parser.add_argument("--ground", action="append", default=[], help="a ground net (repeatable)")
+    parser.add_argument("--single", action="append", default=[], metavar="NET",
+                        help="a port that the block must be fed at exactly one point, such as a star "
+                             "point: refuse it unless it is one pin shape (repeatable). Without it a "
+                             "supply of several pin shapes gets a PORT for each.")
     arguments = parser.parse_args(argv)
     try:
         write(arguments.gds, arguments.cell, arguments.out, arguments.netlist, arguments.power,
-              arguments.ground)
+              arguments.ground, arguments.single)
     except (LefError, KitError) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1

@@ -332,14 +332,14 @@ def test_example_capacitor_groups_share_a_centroid_with_dummies_tied(example):
     assert tops[0] not in {net for key in groups for net in key}
 
 
-def test_example_top_cell_holds_only_its_parts_and_their_ports(example):
+def test_example_top_cell_holds_only_its_parts_their_ports_and_its_outline(example):
     _, out = example
     layout = db.Layout()
     layout.read(str(out))
     top = layout.top_cell()
     assert sorted(layout.cell(i.cell_index).name for i in top.each_inst()) == sorted(PARTS)
     ports = tomllib.loads((ROOT / "signoff" / "example.toml").read_text())["cell"][0]["ports"].split()
-    labels, pins, metal = [], db.Region(), db.Region()
+    labels, pins, metal, outlines = [], db.Region(), db.Region(), []
     for index in layout.layer_indexes():
         info = layout.get_info(index)
         name = [key for key, value in layer_table().items() if value == (info.layer, info.datatype)][0]
@@ -348,12 +348,22 @@ def test_example_top_cell_holds_only_its_parts_and_their_ports(example):
             labels += [shape.text_string for shape in shapes.each()]
         elif name.endswith(".pin"):
             pins.insert(shapes)
+        elif name == "prBoundary.drawing":
+            outlines += [shape.box for shape in shapes.each()]
         else:
             metal.insert(shapes)
     # each port once on its sub-cell's pin, vss once in each part that taps the substrate
     assert sorted(set(labels)) == sorted(ports)
     assert sorted(labels) == sorted(ports + ["vss", "vss"])
     assert (metal.merged() ^ pins.merged()).is_empty()
+    # one prBoundary, with room around everything the parts draw
+    outline = layout.find_layer(*layer_number("prBoundary"))
+    drawn = db.Box()
+    for index in layout.layer_indexes():
+        if index != outline:
+            drawn += top.bbox_per_layer(index)
+    assert len(outlines) == 1
+    assert outlines[0].contains(drawn.p1) and outlines[0].contains(drawn.p2) and outlines[0] != drawn
 
 
 def test_example_schematic_is_the_one_its_script_types_out(tmp_path):
