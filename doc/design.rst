@@ -1270,8 +1270,10 @@ files and places them on the block's axis, x = 0. From the bottom up:
      - top
      - its vdd riser points up to the vdd star
 
-The block is 57.3 um by 87.0 um, 4984 um2 against the stretch row's 10000 um2. The
-bias cell alone is 2095 um2, so the plan's 60 um by 60 um was not reached.
+The block's prBoundary (Views, LEF abstract) is 59.085 um by 87.47 um, 5168 um2 against
+the stretch row's 10000 um2 (signoff's ``tia.area_um2`` with ``--only drc,lef,rebuilt,lvs``
+at commit 962d374). The bias cell alone is 2095 um2, so the plan's 60 um by 60 um was not
+reached.
 
 Columns of the halves
 ~~~~~~~~~~~~~~~~~~~~~
@@ -1710,7 +1712,8 @@ straps. That shape is the only LEF pin of each supply, and the extraction port s
 on it, so the offset does not depend on where the user connects. The top cell draws
 the two star points (Whole TIA layout, Supply and ground straps), and they are its
 only supply pins. In ``lef/tia.lef`` each of them is the one pin shape of its supply,
-and ``rhomatch.lef`` refuses a supply drawn as more than one (Views, LEF abstract).
+and ``make lef`` has ``rhomatch.lef`` refuse either supply drawn as more than one
+(``--single``, Views, LEF abstract).
 
 Output common mode
 ------------------
@@ -1843,29 +1846,53 @@ LEF abstract
 ~~~~~~~~~~~~
 
 ``make lef`` writes ``build/lef/tia.lef`` with ``rhomatch.lef`` from the GDS and the port
-list of ``build/netlist/tia.spice``, and ``lef/tia.lef`` is the committed copy. signoff
-compares the two (``[[rebuilt]]``) and checks the committed one against the layout (its
-lef check: size, pins on their own nets, all metal covered).
+list of ``build/netlist/tia.spice``, and ``lef/tia.lef`` is the committed copy. It writes
+the example block of the library the same way, from ``build/example/matched_block.gds`` and
+``examples/matched_block.spice`` into ``build/lef/matched_block.lef``, with
+``lef/matched_block.lef`` as its committed copy. signoff compares each pair
+(``[[rebuilt]]`` in ``signoff/tia.toml`` and ``signoff/example.toml``) and checks the
+committed one against the layout (its lef check: size, pins on their own nets, all metal
+covered). At commit 962d374 both checks passed on both blocks, in a whole
+``signoff run signoff/example.toml`` and in ``signoff run signoff/tia.toml --only
+drc,lef,rebuilt,lvs``.
 
-The LEF keeps the GDS coordinates. The block spans x from -28.65 um to 28.65 um, so
-``ORIGIN 28.650 0.000`` moves its lower left corner to the placement point and
-``FOREIGN tia -28.650 0.000`` says where that corner lies in the GDS. signoff's lef check
-does not read the FOREIGN point, so it was checked with KLayout's LEF/DEF reader instead.
-A DEF with tia placed at (100, 50) put the GDS exactly on the placement, while
-``FOREIGN tia 0 0`` put it 28.65 um to the left.
+The outline of each block is its prBoundary (189/0), which the cell script draws last with
+``kit.draw_boundary()``. That is ``Kit.boundary`` of the top cell (The library's rows,
+Boundaries) rounded outwards to the grid, so a neighbour placed against the outline keeps
+the kit's spaces. The LEF's SIZE, ORIGIN and FOREIGN come from it. The writer refuses a
+second prBoundary shape, one that is not a rectangle, and any shape outside it. A top cell
+without prBoundary takes its bounding box instead.
+
+The LEF keeps the GDS coordinates. The TIA's prBoundary spans x from -30.24 um to
+28.845 um and y from -0.195 um to 87.275 um, so ``ORIGIN 30.240 0.195`` moves its lower
+left corner to the placement point and ``FOREIGN tia -30.240 -0.195`` says where that
+corner lies in the GDS (``make lef`` at commit 962d374). signoff's lef check does not read
+the FOREIGN point, so it was checked with KLayout's LEF/DEF reader instead (the klayout
+0.30.14 module of ``build/venv``, at the same commit). A DEF with tia placed at (100, 50)
+put the GDS's prBoundary exactly on the placement, from (100, 50) to (159.085, 137.47),
+while ``FOREIGN tia 0 0`` put it 30.24 um to the left and 0.195 um lower.
 
 The pins are the labelled pin shapes of the top cell. inp, inn, outp and outn are Metal3
 pads on the columns of the halves. vss is the Metal4 pad and vdd the Metal5 pad of the two
 star points on the block's axis, and each is the only pin shape of its supply, so both
 halves return through equal paths wherever the user connects (design review, second
-review, case 1). The writer refuses a supply with more or fewer than one pin shape, and
-refuses a port without a pin or a pin that is not a port.
+review, case 1). ``make lef`` names both supplies with ``--single``, so the writer refuses
+either with more or fewer than one pin shape. It also refuses a port without a pin, a pin
+that is not a port and a netlist that gives a port no direction.
 
-Metal1 and Metal2, the layers below the lowest pin, are obstructed over the whole block.
-They hold the devices' own straps, and a wire threaded through their gaps would couple
-unequally into the matched pairs. From Metal3 up the obstruction is the exact metal with
-each pin shape left open, so the pins can be reached from the layer above. The file holds
-157 rectangles in about 7 KB.
+Without ``--single`` a supply drawn as several pin shapes is one PIN with a PORT for each.
+The example block's vss is such a supply, with a Metal1 pin in each of the three parts that
+tap the substrate, and its schematic gives the directions on a ``*.PININFO`` line: ga, gb
+and mg are inputs, da, db and mout outputs, and the resistor and capacitor terminals and
+the supplies inout.
+
+Metal1 and Metal2, the layers below the TIA's lowest pin, are obstructed over the whole
+prBoundary. They hold the devices' own straps, and a wire threaded through their gaps would
+couple unequally into the matched pairs. From Metal3 up the obstruction is the exact metal
+with each pin shape left open, so the pins can be reached from the layer above. The example
+has pins on Metal1, so every layer of it is obstructed by its exact metal. At commit
+962d374 ``lef/tia.lef`` holds 157 rectangles in about 7 KB and ``lef/matched_block.lef``
+387 rectangles in about 17 KB.
 
 Verilog-A model
 ~~~~~~~~~~~~~~~

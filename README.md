@@ -48,11 +48,13 @@ KLayout has its own Python and does not see `build/venv`, so the folder that hol
 `examples/matched_block.py` draws a 1:3 rppd pair, a common-centroid nmos pair in a p+
 ring, a 1:4 pmos mirror in an n+ ring and a 1:2 cap_cmim pair with the library alone, each
 into a sub-cell of its own, places them side by side and draws each sub-cell's pins again
-in the top cell as its ports (`route.lift_pins`). Its MOS rows and rings sit at the least
-gap and clearance that the library names. The tests run it and read its GDS back, and
-`signoff run signoff/example.toml` signs it off against its schematic
-(`examples/matched_block.spice`, typed out by `examples/matched_block_netlist.py`) with
-DRC, LVS, extraction and a bench of the four ratios (`examples/matched_block_ratios.sp`).
+in the top cell as its ports (`route.lift_pins`). Last it draws the top cell's outline on
+the kit's prBoundary layer (`kit.draw_boundary()`), from which its LEF takes its size. Its
+MOS rows and rings sit at the least gap and clearance that the library names. The tests run
+it and read its GDS back, and `signoff run signoff/example.toml` signs it off against its
+schematic (`examples/matched_block.spice`, typed out by `examples/matched_block_netlist.py`)
+with DRC, LVS, extraction, its LEF (`lef/matched_block.lef`, below) and a bench of the four
+ratios (`examples/matched_block_ratios.sp`).
 The steps for each part are:
 
 | Part | Place | Route | Tie | Least gap or clearance |
@@ -73,7 +75,8 @@ is carried on the Metal1 box that `guard.strip` returns). `Kit.boundary(cell)` g
 same for a whole sub-cell, so parts and sub-cells placed with their boundaries touching
 are clean in the kit's DRC deck whatever their neighbours hold. The wells set most of it:
 an n+ ring's boundary lies 1.84 um outside its active area, for the nBuLay that the ntap1
-PCell draws.
+PCell draws. `Kit.draw_boundary(cell)` draws the box on prBoundary (189/0), in the top cell
+unless another is given, and replaces any prBoundary drawn there before.
 
 The library takes the sizes and places below and draws each of them clean and connected.
 Anything else is refused before it is drawn, and the refusal names a value that passes
@@ -108,10 +111,25 @@ routed gap is (`probes/cap_row_ratio.py` at eb40035):
 A ratio that must hold to a few tenths of a percent therefore takes units of 5 um or more.
 
 `python3 -m rhomatch.lef GDS CELL OUT --netlist NETLIST --power vdd --ground vss` writes a
-block's LEF abstract from its GDS. The pins are the labelled pin shapes of the top cell, in
-the order and with the directions of the netlist's `.subckt`, and every other piece of metal
-is under an obstruction. A supply named by `--power` or `--ground` must be one pin shape,
-so a block that feeds matched halves from a star point can't be offered a second feed.
+block's LEF abstract from its GDS, and `make lef` writes the example's this way into
+`build/lef/matched_block.lef`. The pins are the labelled pin shapes of the top cell, in the
+order and with the directions of the netlist's `.subckt`, and every other piece of metal is
+under an obstruction. The netlist must give every port a direction, as xschem writes it: one
+`*.PININFO` line (`ga:I da:O vdd:B`) or `*.ipin`, `*.opin` and `*.iopin` lines after the
+`.subckt` line. A netlist without them is refused, and `examples/matched_block_netlist.py`
+shows the first form.
+
+A supply named by `--power` or `--ground` becomes one PIN with a PORT for each of its pin
+shapes. The example's vss has three, one in each part that taps the substrate. A block that
+must be fed at exactly one point names that net with `--single NET` as well, and the writer
+then refuses it unless it is one pin shape, naming every shape it found. The TIA's `make lef`
+does this for vdd and vss, so a block that feeds matched halves from a star point can't be
+offered a second feed.
+
+The macro's SIZE, ORIGIN and FOREIGN come from the top cell's own prBoundary shape (189/0,
+or 189/4 as the kit's standard cells draw it). A second prBoundary shape, one that is not a
+rectangle, or anything drawn outside it is refused. A top cell without prBoundary takes its
+bounding box, which is tighter than the spaces its neighbours need.
 
 ## Tools the project needs
 
@@ -141,7 +159,7 @@ These come with the machine and are not installed by the project, except klayout
 | `cace/` | the CACE table `tia.yaml`, typed out from the locked limits by `python3 -m tia.cace table`, and the testbenches (`templates/tb_*.sch`), which carry CACE's placeholders |
 | `benches/` | signoff's ngspice decks, which make writes from the testbenches (not committed) |
 | `doc/datasheet.rst` | the datasheet, written by `make datasheet`, with its plots in `doc/datasheet/` |
-| `lef/tia.lef` | the TIA's LEF abstract, written by `make lef` from the GDS; signoff compares it with the one just built |
+| `lef/` | the LEF abstracts of the TIA (`tia.lef`) and of the example block (`matched_block.lef`), written by `make lef` from their GDS; signoff compares each with the one just built |
 | `models/` | the TIA's Verilog-A model, its `.model` card for each corner and the record of its fit, written by `make va-fit` from the extracted netlist |
 | `signoff/` | the sign-off configurations (the TIA's and the example block's), the locked limits and the pending list |
 | `tests/` | pytest tests, cases written by the project (`cases/`), files taken from tool runs (`fixtures/`) and the fault patches (`faults/`) |
