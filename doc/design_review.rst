@@ -1010,3 +1010,74 @@ extraction.
 
 signoff's figures of the TIA equal those before the repair (f3db 787.63 MHz, offset
 9.970 mV, systematic offset 0.1049 mV), and the fault ground_strap stays not caught.
+
+Review of the views at held-out conditions
+------------------------------------------
+
+The same review checked the TIA's three views with scripts written apart from the
+project's tests, at conditions those tests do not use. The symbol's port order, every
+LEF pin and obstruction against the GDS, and the LEF placed through a DEF came out right.
+Three findings remained, numbered as in "Design review of the plan" (section A third
+block, and the views at held-out conditions).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 42
+     - The README's LEF command fails on the README's example
+     - medium
+     - ``python3 -m rhomatch.lef`` on examples/matched_block: its schematic has no pin
+       directions; with them, ``--ground vss`` is refused because the top cell has
+       three vss pin shapes, one per sub-cell.
+     - A supply of several pin shapes is one PIN with a PORT for each. A block fed at
+       one point names the net with ``--single`` and keeps the refusal, which the
+       TIA's ``make lef`` does for vdd and vss. The example's schematic carries a
+       ``*.PININFO`` line, ``make lef`` writes ``lef/matched_block.lef`` and
+       ``signoff/example.toml`` names it. The TIA and the example draw their outline
+       on prBoundary (``Kit.draw_boundary``) and the LEF's SIZE, ORIGIN and FOREIGN
+       come from it.
+     - tests/test_lef.py: a block with two vss shapes gives one PIN with two PORTs and
+       is refused with both shapes named under ``--single``; a netlist without
+       directions, a port without its pin shape, a garbled GDS, two prBoundary shapes
+       and metal outside the outline are refused; the example's vss is one PIN with
+       three PORTs. ``signoff run signoff/example.toml`` at 962d374: SIGNOFF PASS with
+       its lef check (133.2 by 16.275 um) and rebuilt check passing. The TIA's LEF
+       grew from 57.3 by 86.985 um to 59.085 by 87.47 um and its area from 4984.2 to
+       5168.2 um2, since the outline holds half the least space to a neighbour.
+   * - 44
+     - The Verilog-A model's agreement falls with the output load
+     - low
+     - With 150 fF and 200 fF on each output, the model's -3 dB frequency is 2.35 % and
+       3.22 % below the transistors' at tt and its peaking 0.10 and 0.13 dB above.
+     - No element was missing. The fit at 50 fF alone gave gm 5.11 mS and rout
+       2.86 kOhm, where the schematic's operating point gives 6.37 mS and 2.09 kOhm, because one
+       load does not tell the output capacitance from gm. The fit now takes the bench's
+       curve and one with 200 fF on each output (``scipy.optimize.least_squares``),
+       and gives gm 6.10 mS and rout 2.14 kOhm at tt. A pole in gm or a resistance
+       between the drains and the output pin, each fitted at one load, did no better.
+     - tests/test_vamodel.py at every corner with 50 fF and with 200 fF: largest
+       errors 0.23 % of the -3 dB frequency and 0.016 dB of peaking. The deliberate
+       test bug ``va_one_load_fit.patch`` fits at 50 fF alone, passes there and fails
+       at 200 fF at ss_cold and ff_cold (2.93 % and 3.97 %). The tt card is held
+       within 10 % of the operating point's gm and rout. probes/va_load_fit.py at
+       829e963 gives the three forms fitted at one load and at two.
+   * - 46
+     - The kit's antenna rules are run by no check
+     - medium
+     - signoff's DRC notes that the antenna rules are not run, and the project ran
+       none, so zero errors on the kit's full deck was not shown.
+     - ``make test`` runs the kit's DRC runner with ``--antenna_only`` on every layout
+       that a sign-off configuration lists, and reads each report's markers. A run
+       counts only with the runner's completion line and one report that names the
+       antenna rules. Density is left for a finished tile.
+     - tests/test_antenna.py at 4876206: the TIA's five cells and the example read
+       31 categories each with no marker. A 0.15 um by 0.13 um gate with 5 % more
+       Metal1 than Ant.b allows gives seven Ant.b markers (Metal1 to TopMetal2), and
+       5 % less is clean. A missing, doubled, garbled or rule-less report fails.
