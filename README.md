@@ -169,7 +169,7 @@ These come with the machine and are not installed by the project, except klayout
 | `benches/` | signoff's ngspice decks, which make writes from the testbenches (not committed) |
 | `doc/datasheet.rst` | the datasheet, written by `make datasheet`, with its plots in `doc/datasheet/` |
 | `lef/` | the LEF abstracts of the TIA (`tia.lef`) and of the example block (`matched_block.lef`), written by `make lef` from their GDS; signoff compares each with the one just built |
-| `models/` | the TIA's Verilog-A model, its `.model` card for each corner and the record of its fit, written by `make va-fit` from the extracted netlist with the bench's 50 fF and with 200 fF on each output; the model holds its tolerances over that range at every corner (`doc/vamodel.rst`) |
+| `models/` | the TIA's Verilog-A model, its `.model` card for each corner and the record of its fit, written by `make va-fit` from the extracted netlist with the bench's 50 fF and with 200 fF on each output; the model holds its tolerances over that range at every corner (TIA design, Verilog-A model) |
 | `signoff/` | the sign-off configurations (the TIA's and the example block's), the locked limits and the pending list |
 | `tests/` | pytest tests, cases written by the project (`cases/`), files taken from tool runs (`fixtures/`) and the fault patches (`faults/`) |
 | `examples/` | a block drawn with the library alone, as a user of the library would write it, with its typed-out schematic and the bench of its ratios |
