@@ -1,4 +1,4 @@
-.. list-table:: Model and extracted transistor netlist (provisional)
+.. list-table:: Model and extracted transistor netlist (make va-report at commit ce1bfa7, in a build of that commit on this machine)
    :header-rows: 1
 
    * - Corner
