@@ -1840,6 +1840,9 @@ both benches without mismatch and judges neither; the datasheet shows signoff's 
 for the two rows and names the run. The area row is CACE's ``magic_area`` on the layout: Magic's bounding
 box of the top cell gives 4998.7 um2, 0.29 % above the 4984.2 um2 of KLayout's
 bounding box that signoff reports. Where the difference comes from was not looked into.
+Both figures come from the datasheet's run, before the top cell drew its outline on
+prBoundary. signoff's figure is now the outline's area, 5168.2 um2 (Whole TIA layout),
+and the datasheet will show it from its next run.
 
 ``tests/test_cace.py`` runs CACE at tt on the extracted netlist for the five rows that
 both CACE and ``signoff sim`` print (Zt, -3 dB frequency, peaking, supply current and
