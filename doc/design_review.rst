@@ -1011,8 +1011,8 @@ extraction.
 signoff's figures of the TIA equal those before the repair (f3db 787.63 MHz, offset
 9.970 mV, systematic offset 0.1049 mV), and the fault ground_strap stays not caught.
 
-Review of the views at held-out conditions
-------------------------------------------
+Review of the TIA's views
+--------------------------
 
 The same review checked the TIA's three views with scripts written apart from the
 project's tests, at conditions those tests do not use. The symbol's port order, every

@@ -52,9 +52,9 @@ def tool(cell, copy, inputs, root=ROOT):
     return f"{match.group(1)} ({match.group(2)})"
 
 
-def extracted_cells(config, root=ROOT):
-    """Name of the configuration and its cells that are extracted, in their order."""
-    name, cells, library, pending, read = None, [], {}, [Path(config)], set()
+def configuration_tables(config, root=ROOT):
+    """The tables of a sign-off configuration and of the files it includes, in the order read."""
+    tables, pending, read = [], [Path(config)], set()
     while pending:
         path = pending.pop(0)
         if path in read:
@@ -66,9 +66,17 @@ def extracted_cells(config, root=ROOT):
             raise ReportError(f"configuration {path} is missing") from None
         except tomllib.TOMLDecodeError as error:
             raise ReportError(f"configuration {path} can't be read: {error}") from None
-        name = name or table.get("name") or Path(config).stem
         included = table.get("include", [])
         pending += [Path(item) for item in ([included] if isinstance(included, str) else included)]
+        tables.append(table)
+    return tables
+
+
+def extracted_cells(config, root=ROOT):
+    """Name of the configuration and its cells that are extracted, in their order."""
+    name, cells, library = None, [], {}
+    for table in configuration_tables(config, root):
+        name = name or table.get("name") or Path(config).stem
         library.update(table.get("library", {}))
         cells += table.get("cell", [])
 

@@ -1,7 +1,6 @@
 """The kit's antenna rules on every layout that a sign-off configuration lists, and on a planted gate."""
 
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,11 +8,16 @@ import pytest
 
 from rhomatch.kit import rule
 
+from conftest import load_script
 from kit_decks import DeckError, antenna, antenna_report, violations
 from test_mos import run_case
 
 ROOT = Path(__file__).resolve().parent.parent
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+
+
+# the configuration reader of the extraction report, which follows include the same way
+REPORT = load_script("extraction_report")
 
 
 class ConfigError(RuntimeError):
@@ -28,22 +32,10 @@ def configurations(root=ROOT):
 
 
 def _tables(config, root):
-    tables, pending, read = [], [Path(config)], set()
-    while pending:
-        path = pending.pop(0)
-        if path in read:
-            raise ConfigError(f"configuration {path} is included twice")
-        read.add(path)
-        try:
-            table = tomllib.loads((root / path).read_text())
-        except FileNotFoundError:
-            raise ConfigError(f"configuration {path} is missing") from None
-        except tomllib.TOMLDecodeError as error:
-            raise ConfigError(f"configuration {path} can't be read: {error}") from None
-        included = table.get("include", [])
-        pending += [Path(item) for item in ([included] if isinstance(included, str) else included)]
-        tables.append(table)
-    return tables
+    try:
+        return REPORT.configuration_tables(config, root)
+    except REPORT.ReportError as error:
+        raise ConfigError(str(error)) from None
 
 
 def _expand(text, variables):
