@@ -1081,3 +1081,10 @@ block, and the views at held-out conditions).
        31 categories each with no marker. A 0.15 um by 0.13 um gate with 5 % more
        Metal1 than Ant.b allows gives seven Ant.b markers (Metal1 to TopMetal2), and
        5 % less is clean. A missing, doubled, garbled or rule-less report fails.
+
+The clean-clone CI run of these repairs at dbf0425 on eight cores passed in 1239 s
+(20 min 39 s). ``make test`` took 568 s, of which pytest took 460 s for 955 tests. The
+TIA's signoff took 586 s (SIGNOFF OPEN on the listed ground_strap fault alone), the
+example's 7 s (SIGNOFF PASS, with its lef check on three items), and CACE at tt 78 s.
+signoff's figures of the TIA are those before the repairs (f3db 787.63 MHz, offset
+9.970 mV, systematic offset 0.1049 mV), and its area is now the outline's, 5168.2 um2.

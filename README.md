@@ -39,10 +39,11 @@ signoff run's `report.json`; RUN names that run.
 Builds run side by side on the cores that the process may use, and so do the project's own
 ngspice runs, each with one thread. CI must finish within 60 minutes on eight cores or on
 two, and should stay under 40. On this machine's eight cores (clean clone at commit
-fc9f562) it took 20 min 8 s: 502 s for `make test`, 620 s for the TIA's signoff, 8 s for
+dbf0425) it took 20 min 39 s: 568 s for `make test`, 586 s for the TIA's signoff, 7 s for
 the example's and 78 s for CACE at tt. On two of its cores (`taskset -c 0,1`, clean clone
-at the same commit) it took 33 min 8 s: 566 s, 1304 s, 11 s and 107 s. The runs are listed
-in `doc/design_review.rst` (Review of a third block, and CI on a two-core machine).
+at commit fc9f562, before the antenna rules and the model's second load were added) it
+took 33 min 8 s: 566 s, 1304 s, 11 s and 107 s. The runs are listed in the design review
+(Review of the TIA's views, Review of a third block, and CI on a two-core machine).
 
 ## Using the library in your own block
 
