@@ -45,13 +45,21 @@ def documented_loads():
     return sorted({float(value) * 1e-15 for value in rows})
 
 
-def compiled(patch, folder):
-    """models/tia.va with a test patch applied in a copy, compiled into folder."""
-    (folder / "models").mkdir(parents=True)
-    shutil.copy(vamodel.MODEL, folder / "models" / "tia.va")
+def patched_copy(source, patch, folder):
+    """A copy of the project's file source (relative to the root) in folder, with a test patch
+    applied; returns the copy."""
+    copy = folder / source
+    copy.parent.mkdir(parents=True)
+    shutil.copy(ROOT / source, copy)
     result = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(ROOT / "tests" / "cases" / patch)],
                             cwd=folder, capture_output=True, text=True)
     assert result.returncode == 0 and "offset" not in result.stdout, result.stdout + result.stderr
+    return copy
+
+
+def compiled(patch, folder):
+    """models/tia.va with a test patch applied in a copy, compiled into folder."""
+    patched_copy("models/tia.va", patch, folder)
     osdi = folder / "tia.osdi"
     result = subprocess.run(["openvaf", "models/tia.va", "-o", str(osdi)], cwd=folder,
                             capture_output=True, text=True)
@@ -85,12 +93,8 @@ def test_model_against_transistors_at_the_heavy_load(heavy, tmp_path):
 
 def patched_vamodel(patch, folder):
     """tia/vamodel.py with a test patch applied in a copy, imported as a module of its own."""
-    (folder / "tia").mkdir(parents=True)
-    shutil.copy(ROOT / "tia" / "vamodel.py", folder / "tia" / "vamodel.py")
-    result = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(ROOT / "tests" / "cases" / patch)],
-                            cwd=folder, capture_output=True, text=True)
-    assert result.returncode == 0 and "offset" not in result.stdout, result.stdout + result.stderr
-    spec = importlib.util.spec_from_file_location(f"vamodel_{folder.name}", folder / "tia" / "vamodel.py")
+    copy = patched_copy("tia/vamodel.py", patch, folder)
+    spec = importlib.util.spec_from_file_location(f"vamodel_{folder.name}", copy)
     module = importlib.util.module_from_spec(spec)
     sys.modules[spec.name] = module
     spec.loader.exec_module(module)
