@@ -16,7 +16,7 @@ DESIGN := $(wildcard tia/*.py)
 # builds run side by side on the cores that this process may use (nproc counts its affinity)
 JOBS := $(shell nproc)
 
-.PHONY: all gds netlist benches pex example lef models va-fit va-report signoff test setup clean sizing tables report cace-runs datasheet
+.PHONY: all gds netlist benches pex example lef models va-fit va-report signoff test setup clean sizing tables report cace-runs datasheet unit-width
 .DELETE_ON_ERROR:
 
 all: gds netlist benches pex example lef models
@@ -149,6 +149,12 @@ tables: setup
 
 sizing: setup
 	$(PYTHON) -m tia.sizing params/tia.toml
+
+# the unit width of a matched rppd pair by equations 7.6A and 7.6B of The Art of Analog Layout,
+# section 7.2.1, with the matching target given as a pair that matches as wanted, and what the
+# kit's mismatch model gives for both: make unit-width PAIR="100000 100000" REFERENCE="6 10000"
+unit-width: setup
+	$(PYTHON) scripts/unit_width.py --pair $(PAIR) --reference $(REFERENCE)
 
 signoff: setup
 	$(MAKE) -j$(JOBS) all

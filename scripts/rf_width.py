@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tia import params  # noqa: E402
 from rhomatch.kit import KitError, kit_root  # noqa: E402
 from rhomatch.resistor import ResistorError, rppd_model, rppd_ohms  # noqa: E402
+from rhomatch.scaling import resistor_mismatch  # noqa: E402
 
 WIDTHS_UM = (1.0, 1.5, 2.0, 3.0)
 LIMIT_3SIGMA = 0.01
@@ -67,7 +68,7 @@ def rf_mismatch(model, k, rf_ohms, units, width):
     length = body / units * effective / model["rsh"]
 
     # equation 7.5 on the bodies, plus the two ends of every unit
-    variance = (k["k_a"] + k["k_p"] / effective) / (effective**2 * body)
+    variance = resistor_mismatch(effective, body, k["k_a"], k["k_p"]) ** 2
     variance += units * k["k_e"] / (effective**3 * body**2)
 
     # the heads carry no mismatch in the model, so they dilute it
