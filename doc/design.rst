@@ -1243,6 +1243,121 @@ The move of the routing from ``cells/tia_feedback.py`` into the library left the
 layout as it was. A KLayout XOR of every layer of the five cells built at ccfe04c
 against those built at bf5668c was empty.
 
+Unit sizing
+-----------
+
+``rhomatch.scaling`` holds the sizing rules of The Art of Analog Layout (Hastings),
+section 7.2, once for every block: equation 7.4 (the random mismatch of a capacitor pair),
+equation 7.5 (of a resistor pair), each with its constants k_a and k_p, equations 7.6A
+and 7.6B with the width that takes the larger of the two, and the ratios of two drawn
+widths, two drawn lengths (each length may be divided into equal segments) and the
+areas of two drawn rectangles under a process bias (section 7.2.2). A pair of two
+different values is given as a pair, and the smaller value is used, as section 7.2.1 says.
+A width, resistance, capacitance or matching target at or below zero, or one that is not
+a finite number, is refused with an error that names the argument, and so is a negative
+constant or a bias that leaves nothing of a size. ``scripts/rf_width.py`` takes
+equation 7.5 from the module.
+
+The worked examples of the text, as ``tests/test_scaling.py`` computes them from their
+sizes (run with ``pytest -s`` at commit 4dae039):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Example
+     - Computed
+     - The text
+   * - 6 um at 10 kOhm scaled to 100 kOhm, 7.6A and 7.6B
+     - 1.897 um and 2.785 um; the larger is 7.6B
+     - 1.90 um and 2.78 um
+   * - 6 um at 10 kOhm scaled to 1 kOhm, 7.6A and 7.6B
+     - 18.974 um and 12.927 um; the larger is 7.6A
+     - (not worked in the text)
+   * - widths 2 um and 4 um, bias 0.1 um
+     - 0.5122
+     - 0.512
+   * - lengths 20 um and 40 um, bias 0.2 um
+     - 0.50249
+     - 0.503
+   * - the same in 20 um segments
+     - 0.5 exactly
+     - 0.5
+   * - capacitors 10 um x 10 um and 10 um x 20 um, bias 0.1 um
+     - 102.01 um2 / 203.01 um2 = 0.50249
+     - 102.1 um2 and 0.5029
+
+The text's 0.503 is 0.5025 rounded up, and the test holds 0.50249. The capacitor
+example is not recomputed in the text: 10.1 squared is 102.01, not 102.1, and the ratio is
+0.5025, not 0.5029. The test holds 0.5025 and prints the text's figure beside it only.
+
+The kit's constants
+~~~~~~~~~~~~~~~~~~~
+
+The kit's mismatch models map onto the two equations. For rppd (res_typ_mismatch) the
+fit of ``scripts/rf_width.py`` (Feedback network, Unit width) gives k_a = 2 rsh
+(smm_rsh / 100)^2 = 0.117 ohm um^2 and k_p = 2 rsh smm_w^2 = 0.052 ohm um^3, on the drawn width
+plus 0.012 um. For cap_cmim (cap_typ_mismatch) the kit draws one factor per instance with a
+relative sigma of 1 % and divides its deviation by the square root of the area in um2,
+so the mismatch scales with the area alone: with C the area part of the capacitance,
+k_a = 2 x (1 %)^2 x 1.5 fF/um2 = 3.0e-4 fF and k_p = 0. ``scripts/unit_width.py``
+reads both from the model files and refuses a cap_cmim model whose draw or scale has
+another form. The edge term of cap_cmim (40 aF/um) adds 0.8 fF to a 5 um unit of
+37.5 fF, so equation 7.4 on the whole capacitance would read 1 % low there.
+
+Both were checked against a Monte Carlo of the kit's models,
+``scripts/unit_width_mc.sp`` (1000 samples, seed 7), which ``tests/test_scaling.py``
+runs and holds within 10 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Sigma of the pair, Monte Carlo
+     - Equation
+   * - two rppd units of 2 um x 40 um
+     - 0.2705 %
+     - 0.2595 % (7.5 on the 5169 ohm body, diluted by the 35 ohm of heads)
+   * - two cap_cmim units of 10 um x 10 um
+     - 0.1417 %
+     - 0.1414 % (7.4 on 150 fF)
+
+The rppd figure leaves out the ends' term of the model, 0.5 % of the sigma at this
+length; ``scripts/rf_width.py`` adds it for the Rf strings.
+
+With the kit's constants the section's claim holds: the width that equation 7.5 needs
+lies between the two of 7.6A and 7.6B, and the larger matches at least as well as the
+reference. ``make unit-width PAIR="R_A R_B" REFERENCE="W R"`` prints the widths of 7.6A
+and 7.6B for a pair, with the matching target given as a pair that matches as wanted (as
+the text's example does), the larger rounded up to the 5 nm grid, and what the kit's
+model gives for both (bodies only). For the text's example it printed, at commit 4dae039:
+
+.. list-table::
+   :header-rows: 1
+
+   * - New pair
+     - 7.6A
+     - 7.6B
+     - Unit width
+     - 3 sigma, reference / new pair (kit)
+     - Width for the reference's 3 sigma (kit)
+   * - 100 kOhm
+     - 1.897 um
+     - 2.785 um
+     - 2.785 um
+     - 0.1769 % / 0.1249 %
+     - 2.014 um
+   * - 1 kOhm
+     - 18.974 um
+     - 12.927 um
+     - 18.975 um
+     - 0.1769 % / 0.1729 %
+     - 18.552 um
+
+The kit's rppd is areal: k_p / k_a is 0.44 um, so above a few um the width follows 7.6A,
+and 7.6B, the larger at high resistance, leaves margin there. The section's advice that
+matched poly resistors be at least 2 um to 3 um wide because of the poly grains is not
+in the kit's model, so it is not in the figures either.
+
 Whole TIA layout
 ----------------
 

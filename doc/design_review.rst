@@ -277,6 +277,104 @@ gate-source voltage for the same current, and the common mode drops by 49 mV to
 both hot ff corners while 16 um clears it by 45 mV or more. The sizing has to
 settle the width against this with the real bias current.
 
+Review of the plan for the matched cells
+----------------------------------------
+
+Before the work on the matched test cells, the match lint and the rule scripts was handed
+out, one review of the plan and of the work orders for that part hunted faults in
+ordinary operation, at limits and errors, and against the budgets. Its findings are
+numbered as in "Design review of the plan" (section Review of the plan for the matched
+cells, the lint and the rule scripts). Each stays open until the test or run named for it
+exists and passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 7 30 26 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 9
+     - cap_ratio read from the current into the driven plate
+     - high
+     - On the TIA's extracted Cf at 1 MHz the driven top plate read 16.49 fF (P)
+       and 15.09 fF (N), against 11.85 fF and 11.70 fF plate to plate, because the
+       current into the driven plate adds that net's capacitance to vss. In a 1:2
+       cell of 5 um units (76.6 fF and 153.2 fF) one unshared 1 fF lead to the
+       substrate gives -0.64 %, past the 0.5 % row.
+     - The bench reads the current in the 0 V source of the undriven plate, with
+       every other net at AC ground, and a test drives either plate and gets the
+       same value.
+     - Open: comes with the cap_ratio cell and its bench (``matched:*`` in
+       signoff/pending). The example block's capacitor bench reads the undriven
+       bottom plates but drives both groups' top plates at once, and reads 0.6 %
+       short of 2 (design description, The library's rows); it is not the cell's
+       bench.
+   * - 10
+     - Two [[fault]] entries of one name
+     - medium
+     - unit_width on lvs and on the lint, and guard_ring_removed on drc and on the
+       lint, each from one patch. signoff stops the whole faults check with "each
+       [[fault]] needs a name, or a patch, of its own", so the faults caught today
+       would fail with it.
+     - Every entry has a name of its own: unit_width_lvs, unit_width_lint,
+       guard_ring_removed_lint.
+     - Open: the entries come with the segmented resistor array and the lint
+       (``rhomatch:fault:unit_width`` and ``rhomatch:fault:guard_ring_removed`` in
+       signoff/pending). The one guard_ring_removed entry of signoff/tia.toml today
+       is the drc one.
+   * - 11
+     - A dummy dropped in the generator stops the build
+     - medium
+     - ``rhomatch.patterns.check_row`` refuses a row without end dummies, so the
+       patched ``make gds`` exits 1 and signoff reports a failed build, which is not
+       a catch.
+     - The patch deletes a placed dummy in the cell script after the row is drawn,
+       and a test requires ``make gds`` to succeed under each lint patch.
+     - Open: comes with the lint (``rhomatch:fault:dummy_removed`` in
+       signoff/pending).
+   * - 12
+     - Rule tests that do not pin LU.b's "every part"
+     - medium
+     - In the kit's deck a 40 um N+ strip with a tie 1 um from its near end gave no
+       LU.b error, with its far end 41 um away. Cases of an area at 19.99 um and
+       20.01 um also pass a script that measures the nearest point. Built cells have
+       no TopMetal2, and tia_input_pair has no NWell, so "a GDS without the layers
+       fails" would fail every cell.
+     - Strips whose far end reaches 19.99 um and 20.01 um; a rule with nothing to
+       measure in a cell says so and does not fail.
+     - Open: comes with the rule scripts (``rhomatch:rules:lu_b`` and
+       ``rhomatch:rules:wide_metal`` in signoff/pending).
+   * - 13
+     - Work orders of two or three pieces each
+     - medium
+     - The segmented resistor order held the scaling module, the ratio generator,
+       the cell with its configuration, the lint's GDS reader for three device kinds
+       and the fault, about nine hours. Rule scripts with crossings held about six.
+     - Split into scaling; the res_ratio cell; the lint's geometry with unit_width;
+       and the rules apart from the crossings.
+     - No test covers a plan of work. The orders are split that way, and the
+       first, the scaling module, was built and tested alone (tests/test_scaling.py;
+       design description, Unit sizing). The others are open in signoff/pending
+       (``matched:*``, ``rhomatch:lint``, ``rhomatch:rules:lu_b``,
+       ``rhomatch:rules:wide_metal``, ``rhomatch:crossings``).
+
+The review also found figures that hold. Those of the scaling module are now held by
+tests/test_scaling.py: 7.6A gives 1.897 um and 7.6B 2.785 um for the text's example, 7.6A
+is the larger at 1 kOhm (18.97 um against 12.93 um), 20.2/40.2 and 102.01/203.01 are both
+0.50249, k_a = 2 rsh (smm_rsh / 100)^2 and k_p = 2 rsh smm_w^2 for the kit's rppd
+(0.117 ohm um^2 and 0.052 ohm um^3), and the kit's cap_cmim mismatch is drawn per
+instance and scales with the inverse square root of the area alone, so its k_p is zero
+(the model's form is read and checked, and a Monte Carlo of two 10 um units gave 0.1417 %
+against 0.1414 % from equation 7.4). The rest come with the cells that need them and are
+not checked here: signoff's LVS compares device values exactly and flagged a 0.25 % width
+change; the 0.1 % resistor row is reachable with even unit counts (extracted links of
+10.4 ohm to 11.8 ohm and leads of 5.0 ohm leave a 2:4 array about 1 ohm off in 4.3 kohm);
+a unit placed at 90 degrees shows as R90 in the GDS.
+
 Review of the split of the design code
 --------------------------------------
 

@@ -120,6 +120,16 @@ routed gap is (`probes/cap_row_ratio.py` at eb40035):
 
 A ratio that must hold to a few tenths of a percent therefore takes units of 5 um or more.
 
+The size of a matched unit comes from `rhomatch.scaling`: equations 7.4 (a capacitor pair)
+and 7.5 (a resistor pair) of The Art of Analog Layout (Hastings), section 7.2.1, each with
+its k_a and k_p, equations 7.6A and 7.6B and the width that takes the larger of the two,
+and the ratios of two drawn widths, lengths or rectangles under a process bias (section
+7.2.2). `make unit-width PAIR="100000 100000" REFERENCE="6 10000"` prints the width of a
+matched rppd pair by 7.6A and 7.6B, from a pair that matches as wanted (6 um at 10 kOhm
+here, the text's example), and what the kit's mismatch model gives for both. The kit's
+constants are in the design description (Unit sizing): for rppd k_a = 0.117 ohm um^2 and
+k_p = 0.052 ohm um^3, for cap_cmim k_a = 3.0e-4 fF on the area part of C and k_p = 0.
+
 `python3 -m rhomatch.lef GDS CELL OUT --netlist NETLIST --power vdd --ground vss` writes a
 block's LEF abstract from its GDS, and `make lef` writes the example's this way into
 `build/lef/matched_block.lef`. The pins are the labelled pin shapes of the top cell, in the
@@ -161,7 +171,7 @@ These come with the machine and are not installed by the project, except klayout
 
 | Folder | Contents |
 | --- | --- |
-| `rhomatch/` | the library: kit access, patterns, resistor, capacitor and MOS rows, guard rings, routing, gm/ID tables, ngspice runs and the corners of a limits file |
+| `rhomatch/` | the library: kit access, patterns, resistor, capacitor and MOS rows, guard rings, routing, unit sizing by the mismatch equations, gm/ID tables, ngspice runs and the corners of a limits file |
 | `tia/` | the TIA's design code (the parameter file's reader, sizing, benches, typed-out schematics, the comparison of two extractions of the feedback network, signoff's decks from the testbench templates, the CACE table and its runs, and the datasheet writer), which the library never imports |
 | `params/tia.toml` | the one parameter file that schematics, layouts and benches read, written by `make sizing` |
 | `cells/` | one script per cell, with its matching intent (`CELL.toml`) beside it |
