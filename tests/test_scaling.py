@@ -23,20 +23,16 @@ def unit_width():
 
 # section 7.2.1: equations 7.6A and 7.6B
 
-def test_worked_example_scaled_to_100_kohm_takes_7_6b():
-    areal = scaling.width_areal(6, 10e3, 100e3)
-    peripheral = scaling.width_peripheral(6, 10e3, 100e3)
-    assert areal == pytest.approx(1.90, abs=0.01)
-    assert peripheral == pytest.approx(2.78, abs=0.01)
-    assert scaling.scaled_width(6, 10e3, 100e3) == peripheral
-
-
-def test_worked_example_scaled_to_1_kohm_takes_7_6a():
-    areal = scaling.width_areal(6, 10e3, 1e3)
-    peripheral = scaling.width_peripheral(6, 10e3, 1e3)
-    assert areal == pytest.approx(18.97, abs=0.01)
-    assert peripheral == pytest.approx(12.93, abs=0.01)
-    assert scaling.scaled_width(6, 10e3, 1e3) == areal
+@pytest.mark.parametrize("r2, areal, peripheral, larger", [
+    (100e3, 1.90, 2.78, "peripheral"),   # the text's example: 7.6B is the larger
+    (1e3, 18.97, 12.93, "areal"),        # scaled down, 7.6A is the larger
+])
+def test_worked_example_takes_the_larger_of_7_6a_and_7_6b(r2, areal, peripheral, larger):
+    widths = {"areal": scaling.width_areal(6, 10e3, r2),
+              "peripheral": scaling.width_peripheral(6, 10e3, r2)}
+    assert widths["areal"] == pytest.approx(areal, abs=0.01)
+    assert widths["peripheral"] == pytest.approx(peripheral, abs=0.01)
+    assert scaling.scaled_width(6, 10e3, r2) == widths[larger]
 
 
 @pytest.mark.parametrize("pair", [(100e3, 200e3), (200e3, 100e3)])
