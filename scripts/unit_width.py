@@ -14,7 +14,6 @@ the width at which the new pair's 3 sigma equals the reference's.
 """
 
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
@@ -25,13 +24,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rf_width  # noqa: E402
 from rhomatch import scaling  # noqa: E402
 from rhomatch.capacitor import CapacitorError, cmim_model  # noqa: E402
-from rhomatch.kit import KitError, grid, model_text, number  # noqa: E402
+from rhomatch.kit import KitError, model_text, nearest_on_grid, number  # noqa: E402
 from rhomatch.resistor import LEAST_WIDTH, ResistorError  # noqa: E402
 
-NUMBER = r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
 # the per-instance draw of cap_cmim and the scale that carries it, as the kit's mismatch model
 # writes them; any other form is refused, because k_a below is read off these two
-CMIM_DRAW = rf"^\.param\s+cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*{NUMBER}\s*,\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\)'"
+CMIM_DRAW = rf"^\.param\s+cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*{rf_width.NUMBER}\s*,\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\)'"
 CMIM_SCALE = "scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'"
 
 
@@ -66,12 +64,6 @@ def cmim_constants():
     return {"k_a": 2 * sigma**2 * area_ff, "k_p": 0.0, "sigma": sigma, "area_ff_um2": area_ff}
 
 
-def grid_above(value):
-    """The first value on the kit's grid at or above value, in um."""
-    step = grid()
-    return round(math.ceil(round(value / step, 6)) * step, 6)
-
-
 def report(pair, reference):
     """The lines that the make target prints, for a pair of resistances and a reference
     (width, resistance)."""
@@ -79,7 +71,7 @@ def report(pair, reference):
     areal = scaling.width_areal(w1, r1, pair)
     peripheral = scaling.width_peripheral(w1, r1, pair)
     width = scaling.scaled_width(w1, r1, pair)
-    drawn = grid_above(width)
+    drawn = nearest_on_grid(width)[1]
     r2 = min(pair)
     lines = [
         f"pair {pair[0]:g} ohm and {pair[1]:g} ohm: equations 7.6A and 7.6B take the smaller, {r2:g} ohm",
